@@ -19,7 +19,7 @@
 .include ../cells/column.sp
 .include common.inc
 .include logic.inc
-xcol pg tx rst_b rs shr shs iref cmp_clk swap th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
+xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 * Row lines: the calibration state of gen_rows.tcl for three slots (rst_b low throughout, tx high
 * 520-650 ns of each slot and from the start in the first, the bias charge at 523 ns of each slot),
 * then the pixel stays in reset with tx low. shr and shs track from the start and open at 3.4 us.

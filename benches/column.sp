@@ -8,7 +8,7 @@
 .include common.inc
 .include logic.inc
 .include column.rows.inc
-xcol pg tx rst_b rs shr shs iref cmp_clk swap th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
+xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .csparam nbias_e={nbias}
 .csparam vlo_half={vdd_lo/2}
 .tran 1n 9.6u

@@ -10,7 +10,7 @@
 .include common.inc
 .include code16.inc
 .include linearity.rows.inc
-xcol pg tx rst_b rs shr shs iref cmp_clk swap th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
+xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 10.8u
 .control
 save out_r out_s xcol.col xcol.xpix.fd

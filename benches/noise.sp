@@ -20,7 +20,7 @@
 .include code16.inc
 * KLU breaks .noise in this ngspice
 .options sparse
-xcol pg tx rst_b rs shr shs iref cmp_clk swap th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
+xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 * static row lines: reset off, transfer gate off, both sample-and-holds tracking (altered below)
 vrst rst_s 0 {vdd}
 vtx tx_s 0 0

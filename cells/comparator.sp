@@ -8,7 +8,7 @@
 *   q        : q = 1 (vdd) when the positive input is above the negative one; with sw = 0, q = 1 means
 *              inp > inn. q holds its value through precharge, until the next evaluation.
 *   vbn      : gate of the column's unit nmos sink (W=2u L=4u carries 1.25 uA)
-.subckt comparator inp inn clk sw sw_b q vbn vdd vss
+.subckt comparator inp inn clk sw sw_b q vbn cal_done vdd_lo vdd vss
 
 * --- swap: hv pmos pass gates; inputs at 2.3-3.25 V give |Vgs| >= 2.3 V when on, so pmos pass them
 * with no threshold loss; gate sees the full supply: L = 0.5u. W=4u keeps the on resistance small
