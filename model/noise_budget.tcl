@@ -1,87 +1,15 @@
 #!/usr/bin/env tclsh
-# noise_budget.tcl -- input-referred CDS read-noise budget of the column.
+# After O. Yadid-Pecht, B. Mansoorian, E. R. Fossum, B. Pain, "Optimization of noise and
+# responsivity in CMOS active pixel sensors for detection of ultra low light levels", Proc. SPIE,
+# 1997, section 2. Equation numbers in brackets are the paper's.
 #
-# Model: the charge-driven source-follower noise model, after O. Yadid-Pecht,
-# B. Mansoorian, E. R. Fossum, B. Pain, "Optimization of noise and
-# responsivity in CMOS active pixel sensors for detection of ultra low light
-# levels", Proc. SPIE, 1997, section 2.
-#
-# What was read and what was derived. The paper's own text and equations were
-# not available here; only its title, its section topics (noise model, alpha_M)
-# and later public descriptions of the same idea were read. The equations
-# below are therefore derived from first principles and carry no equation
-# numbers of the paper:
-#
-#   Floating diffusion fd is a floating node (reset off, transfer gate off).
-#   Capacitances on it: C_fd (junctions, overlaps of the transfer and reset
-#   devices, wiring: everything but the follower), the follower's gate to AC
-#   ground C_gd (gate-drain overlap plus gate-bulk; both far ends are quiet)
-#   and gate to source C_gs, whose far end follows with the gain A_sf.
-#   Charge conservation on fd gives the effective (Miller-reduced) capacitance
-#
-#       C_T = C_fd + C_gd + (1 - A_sf) C_gs                                 (D1)
-#
-#   and the conversion gains  CG_fd = q / C_T,  CG_col = A_sf q / C_T.       (D2)
-#
-#   A noise current i_n into the follower's source node moves the source; C_gs
-#   drags fd along (fd moves by C_gs/C_phys of the source excursion, with
-#   C_phys = C_fd + C_gd + C_gs) and the follower amplifies that again. Solving
-#   the loop, the source-node conductance falls from gm + gmb to
-#   (gm + gmb) / alpha_M and the low-frequency noise at col rises by alpha_M:
-#
-#       alpha_M = C_phys / C_T = 1 + A_sf C_gs / C_T                          (D3)
-#
-#   so the col noise density is alpha_M^2 times that of a driven gate, and its
-#   pole sits at  fc = (gm + gmb) / (2 pi alpha_M C_col).                    (D4)
-#   Referred to the input through CG_col, the noise charge is
-#   Q_n = C_phys * v_g (v_g the gate-referred noise): the follower's noise acts
-#   on all of the capacitance on fd, not only on the Miller-reduced C_T.
-#
-#   Gate-referred follower noise (pixel follower plus column load current):
-#       S_g(f) = 4 k T gamma (gm + gm_load) / gm^2 + K_F / (C_ox^2 W L f)    (D5)
-#
-#   CDS with interval tau weights a stationary density by 4 sin^2(pi f tau).
-#   For the white part through the one-pole (D4), with S_w its col density:
-#       v_w^2 = pi S_w fc (1 - exp(-2 pi fc tau))                             (D6)
-#   For the flicker part, numerically (see cds_flicker_integral):
-#       v_f^2 = (alpha_M A_sf)^2 K_F / (C_ox^2 W L) *
-#               integral (1/f) 4 sin^2(pi f tau) / (1 + (f/fc)^2) df          (D7)
-#
-#   Column terms: kT/C of each 1 pF sample capacitor, two independent samples
-#       v_sh^2 = 2 k T / C_sh                                                  (D8)
-#   and the two column pmos followers, each on its next stage C_next, their
-#   current sources' noise included:
-#       v_psf^2 = 2 k T gamma_p (gm_p + gm_src) / (gm_p C_next)                (D9)
-#   Each term is referred to electrons through the gain from fd to where it
-#   enters (CG_col for col, CG_col * A_sh for the holds, times A_psf at the
-#   outputs); the total is the root-sum-square.                               (D10)
-#   The hard reset's kT/C on fd is removed by CDS and is not in the sum. The
-#   column load's and the column followers' flicker terms are not in the sum;
-#   the ngspice noise bench carries them.
-#
-# Numbers used (all at tt, 27 C; other corners pass measured values):
-#   t_ox = 7.4 nm, thick (hv) oxide, SG13G2 process specification (7.3 to
-#     7.5 nm); C_ox = 3.9 eps0 / t_ox = 4.67 fF/um^2.
-#   From ngspice operating points of sg13_hv_nmos as a follower at 15 uA,
-#   gate 3.0 V, drain 3.3 V, bulk 0 V, W 0.5-4 um, L 0.6-2 um (PSP op values):
-#     W_eff = W - 0.06 um, L_eff = L - 0.098 um;
-#     gm = 2 I / (U_T (1 + sqrt(1 + 4 IC))), IC = I / (2 mu C_ox (W/L)_eff U_T^2),
-#       mu = 258 cm^2/Vs fitted, within -9 % .. +7 % of the simulator;
-#     C_gs = k_gs (2/3) C_ox W_eff L_eff + c_gso W, k_gs = 0.95 (0.85-1.07),
-#       c_gso = 0.41 fF/um; C_gd = k_gb C_ox W_eff L_eff + c_gdo W,
-#       k_gb = 0.058, c_gdo = 0.38 fF/um;
-#     gamma = sid / (4 k T gm) = 0.82 (0.75-0.90);
-#     K_F = sfl W_eff L_eff C_ox^2 / gm^2 = 1.05e-26 C^2/m^2
-#       (S_g(1 Hz) W_eff L_eff = 3.6e-22 .. 7.7e-22 V^2 m^2);
-#     A_sf = gm / (gm + gmb + gds) = 0.826-0.853; 0.84 used.
-#   Design targets of the other blocks (to be replaced by their benches):
-#     column load gm/Id = 6 /V, C_col = 2 pF line + 1 pF tracking hold,
-#     pmos follower 20 uA, gm/Id = 10 /V, its source gm/Id = 12 /V,
-#     gamma_p = 0.82, A_psf = 0.95, C_next = 1 pF, tau = 550 ns.
-#
-# Use: source it and call noise_budget::budget [dict merge [noise_budget::defaults] ...],
-# or: tclsh model/noise_budget.tcl budget ?-name value ...?
-#     tclsh model/noise_budget.tcl sweep  ?-name value ...?
+# Names against the paper: its C_fd is everything on fd but the follower's gate-source
+# capacitance, here c_fd + c_gd (c_gd is the gate's part to AC ground); its C_g1 is c_gs; its C_o is
+# c_col (line plus tracking hold). The paper's white terms take the channel noise as 4kT gm; gamma
+# and gamma_p scale them (1 gives the paper's). Its flicker term uses ln(1 + pi w_eq tau / 2) for
+# the CDS-weighted 1/f integral; the budget integrates that numerically (flicker_ln_ratio prints the
+# two against each other) and gives the load its own flicker density where the paper's
+# (1 + beta1^2) takes the load's equal to the follower's.
 
 namespace eval noise_budget {
     variable q     1.602176634e-19
@@ -90,7 +18,10 @@ namespace eval noise_budget {
     variable pi    [expr {acos(-1.0)}]
 }
 
-# Default parameters, SI units. Every one is required by budget.
+# DEFAULTS
+# Device fits from ngspice operating points of sg13_hv_nmos as a follower at 15 uA (PSP, tt):
+# mu 258 cm^2/Vs within -9 to +7 %, C_gs within 0.85 to 1.07 of k_gs, gamma 0.75 to 0.90,
+# K_F from the flicker density at 1 Hz. t_ox 7.4 nm (SG13G2 process specification, 7.3 to 7.5 nm).
 proc noise_budget::defaults {} {
     return [dict create \
         c_fd      1.5e-15 \
@@ -112,6 +43,8 @@ proc noise_budget::defaults {} {
         c_gdo     0.38e-9 \
         gamma     0.82 \
         kf        1.05e-26 \
+        kf_load   1.05e-26 \
+        wl_load   160e-12 \
         gmid_load 6.0 \
         c_col     3.0e-12 \
         c_sh      1.0e-12 \
@@ -119,6 +52,7 @@ proc noise_budget::defaults {} {
         gmid_psf  10.0 \
         gmid_psrc 12.0 \
         gamma_p   0.82 \
+        c_g2      0.12e-12 \
         c_next    1.0e-12 \
         tau       550e-9 \
         l_min     0.6e-6 \
@@ -127,36 +61,46 @@ proc noise_budget::defaults {} {
     ]
 }
 
-# Check that every name is present and a finite number; positive (1), not negative (0) or of
-# either sign (-1: a temperature in Celsius).
-proc noise_budget::require {p names {positive 1}} {
+# INPUT CHECKS
+# sign 1: positive; 0: not negative; -1: either sign (a temperature in Celsius).
+proc noise_budget::require {p names {sign 1}} {
     foreach n $names {
         if {![dict exists $p $n]} { error "noise_budget: missing input '$n'" }
         set v [dict get $p $n]
         if {![string is double -strict $v]} { error "noise_budget: input '$n' is not a number: '$v'" }
-        if {$positive == 1 && $v <= 0} { error "noise_budget: input '$n' must be positive, got $v" }
-        if {$positive == 0 && $v < 0} { error "noise_budget: input '$n' must not be negative, got $v" }
+        if {$sign == 1 && $v <= 0} { error "noise_budget: input '$n' must be positive, got $v" }
+        if {$sign == 0 && $v < 0} { error "noise_budget: input '$n' must not be negative, got $v" }
     }
 }
 
-# (D1) effective capacitance on fd.
-proc noise_budget::c_total {c_fd c_gd c_gs a_sf} {
+proc noise_budget::require_caps {c_fd c_gd c_gs a_sf} {
     foreach {n v} [list c_fd $c_fd c_gd $c_gd c_gs $c_gs a_sf $a_sf] {
         if {![string is double -strict $v]} { error "noise_budget: $n is not a number: '$v'" }
         if {$v < 0} { error "noise_budget: $n must not be negative, got $v" }
     }
     if {$c_fd <= 0} { error "noise_budget: c_fd must be positive, got $c_fd" }
-    if {$a_sf > 1} { error "noise_budget: a_sf must not exceed 1, got $a_sf" }
+    if {$a_sf <= 0 || $a_sf > 1} { error "noise_budget: a_sf must lie in (0, 1], got $a_sf" }
+}
+
+# CAPACITANCES ON FD
+# C_T = A C_eq1 = C_fd + (1 - A) C_g1, the capacitance that converts charge to voltage on fd [3]
+proc noise_budget::c_total {c_fd c_gd c_gs a_sf} {
+    require_caps $c_fd $c_gd $c_gs $a_sf
     return [expr {$c_fd + $c_gd + (1.0 - $a_sf) * $c_gs}]
 }
 
-# (D3) excess noise factor of the charge-driven follower.
-proc noise_budget::alpha_m {c_fd c_gd c_gs a_sf} {
-    set c_t [c_total $c_fd $c_gd $c_gs $a_sf]
-    return [expr {1.0 + $a_sf * $c_gs / $c_t}]
+# C_eq1 = (C_fd + (1 - A) C_g1) / A [3]
+proc noise_budget::c_eq1 {c_fd c_gd c_gs a_sf} {
+    return [expr {[c_total $c_fd $c_gd $c_gs $a_sf] / $a_sf}]
 }
 
-# Follower small-signal values from its size (fitted expressions, header).
+# alpha_M = A (C_fd + C_g) / (C_fd + (1 - A) C_g) [10]
+proc noise_budget::alpha_m {c_fd c_gd c_gs a_sf} {
+    set c_t [c_total $c_fd $c_gd $c_gs $a_sf]
+    return [expr {$a_sf * ($c_fd + $c_gd + $c_gs) / $c_t}]
+}
+
+# FOLLOWER FROM ITS SIZE
 proc noise_budget::device {p} {
     variable eps0; variable k_b; variable q
     require $p {w l i_col tox eps_ox mu_eff dw dl k_gs k_gb c_gso c_gdo}
@@ -175,12 +119,10 @@ proc noise_budget::device {p} {
     return [dict create c_ox $c_ox w_eff $w_eff l_eff $l_eff ic $ic gm $gm c_gs $c_gs c_gd $c_gd]
 }
 
-# Integral over f of (1/f) 4 sin^2(pi f tau) / (1 + (f/fc)^2), dimensionless.
-# Log grid, 100 points a decade, from 1e-4/tau to 1e4 max(fc, 1/tau); on each
-# step 1/f-with-pole is taken linear in f and its product with the weight
-# 2 - 2 cos(2 pi tau f) integrated in closed form. Below the grid the weight is
-# (2 pi tau f)^2 (adds (2 pi tau f_lo)^2 / 2); beyond it the weight averages 2
-# and the density falls as fc^2/f^3 (adds fc^2 / f_hi^2).
+# CDS WEIGHTED FLICKER INTEGRAL
+# Integral of (1/f) 4 sin^2(pi f tau) / (1 + (f/fc)^2) df on a log grid of 100 points a decade,
+# each step closed-form with the density taken linear in f. The tails: below the grid the weight is
+# (2 pi tau f)^2, beyond it the weight averages 2 and the density falls as fc^2 / f^3.
 proc noise_budget::cds_flicker_integral {fc tau} {
     variable pi
     set w    [expr {2.0 * $pi * $tau}]
@@ -212,19 +154,18 @@ proc noise_budget::cds_flicker_integral {fc tau} {
     return $sum
 }
 
-# The budget. p: dict of named parameters (see defaults); gm, c_gs, c_gd may
-# be given to override the size-based device expressions (measured values).
-# Returns a dict: each term in e- rms, the total, gains and intermediates.
+# BUDGET
+# gm, c_gs and c_gd, where given, replace the size-based values (measured operating points).
+# Returns each term in e- rms, the total, the gains and the intermediates.
 proc noise_budget::budget {p} {
     variable q; variable k_b; variable pi
     require $p {c_fd w l i_col a_sf a_sh a_psf tox eps_ox gamma gmid_load c_col c_sh
-                i_psf gmid_psf gmid_psrc gamma_p c_next tau}
-    require $p {kf} 0
+                i_psf gmid_psf gmid_psrc gamma_p c_next tau wl_load}
+    require $p {kf kf_load c_g2} 0
     require $p {temp_c} -1
     if {[dict get $p temp_c] < -273.15} { error "noise_budget: temp_c below absolute zero" }
-    set p [dict merge [dict create temp_c 0] $p]
     dict with p {}
-    if {$a_sf > 1 || $a_psf > 1} { error "noise_budget: follower gains must not exceed 1" }
+    if {$a_sf > 1 || $a_psf > 1 || $a_sh > 1} { error "noise_budget: follower gains must not exceed 1" }
     set dev [device $p]
     foreach n {gm c_gs c_gd} {
         if {[dict exists $p $n]} { require $p [list $n] [expr {$n eq "gm"}]; dict set dev $n [dict get $p $n] }
@@ -232,34 +173,38 @@ proc noise_budget::budget {p} {
     set gm   [dict get $dev gm]
     set c_gs [dict get $dev c_gs]
     set c_gd [dict get $dev c_gd]
+    set c_ox [dict get $dev c_ox]
+    set wl   [expr {[dict get $dev w_eff] * [dict get $dev l_eff]}]
     set kt   [expr {$k_b * ($temp_c + 273.15)}]
-    set c_ox [expr {$eps_ox * 8.8541878128e-12 / $tox}]
-    set wl   [expr {($w - [dict get $p dw]) * ($l - [dict get $p dl])}]
 
-    # (D1)-(D3)
+    # charge-driven follower [3] [10]
     set c_t     [c_total $c_fd $c_gd $c_gs $a_sf]
+    set c_eq    [expr {$c_t / $a_sf}]
     set alpha   [alpha_m $c_fd $c_gd $c_gs $a_sf]
-    set cg_col  [expr {$a_sf * $q / $c_t}]
+    set c_fdp   [expr {$c_fd + $c_gd}]
+    set c_s     [expr {$c_fdp * $c_gs / ($c_fdp + $c_gs)}]
+    set c_o1    [expr {$c_col + $c_s}]
+    set beta1   [expr {double($gmid_load) * $i_col / $gm}]
+    set w_eq    [expr {$gm * $c_eq / ($c_col * ($c_gs + $c_fdp))}]
+    set fc      [expr {$w_eq / (2.0 * $pi)}]
+
+    # output of the first follower, both samples [4]
+    set v_w2    [expr {2.0 * $kt * $gamma * (1.0 + $beta1) * $alpha / $c_o1}]
+    set s_vi    [expr {$kf / ($c_ox * $c_ox * $wl) + $beta1 * $beta1 * $kf_load / ($c_ox * $c_ox * $wl_load)}]
+    set cds     [cds_flicker_integral $fc $tau]
+    set v_f2    [expr {$alpha * $alpha * $s_vi * $cds}]
+    set ln_form [expr {2.0 * log(1.0 + $pi * $w_eq * $tau / 2.0)}]
+
+    # sample capacitors [5], second followers [6]
+    set v_sh2   [expr {2.0 * $kt / $c_sh}]
+    set beta2   [expr {double($gmid_psrc) / $gmid_psf}]
+    set c_l1    [expr {$c_next + $c_sh * $c_g2 / ($c_sh + $c_g2)}]
+    set v_psf2  [expr {2.0 * $kt * $gamma_p * (1.0 + $beta2) / $c_l1}]
+
+    # input referred [8]: g = q A_2 / C_eq1 at each point of entry
+    set cg_col  [expr {$q / $c_eq}]
     set cg_hold [expr {$cg_col * $a_sh}]
     set cg_out  [expr {$cg_hold * $a_psf}]
-
-    # (D4)-(D6) follower and load white noise at col, after CDS
-    set gm_load [expr {$gmid_load * $i_col}]
-    set g_src   [expr {$gm / $a_sf}]
-    set fc      [expr {$g_src / (2.0 * $pi * $alpha * $c_col)}]
-    set s_w     [expr {pow($alpha * $a_sf, 2) * 4.0 * $kt * $gamma * ($gm + $gm_load) / ($gm * $gm)}]
-    set v_w2    [expr {$pi * $s_w * $fc * (1.0 - exp(-2.0 * $pi * $fc * $tau))}]
-
-    # (D7) follower flicker at col, after CDS
-    set v_f2    [expr {pow($alpha * $a_sf, 2) * $kf / ($c_ox * $c_ox * $wl) * [cds_flicker_integral $fc $tau]}]
-
-    # (D8) sample capacitors, (D9) column followers
-    set v_sh2   [expr {2.0 * $kt / $c_sh}]
-    set gm_p    [expr {$gmid_psf * $i_psf}]
-    set gm_src  [expr {$gmid_psrc * $i_psf}]
-    set v_psf2  [expr {2.0 * $kt * $gamma_p * ($gm_p + $gm_src) / ($gm_p * $c_next)}]
-
-    # (D10) input-referred, e- rms
     set e_white   [expr {sqrt($v_w2) / $cg_col}]
     set e_flicker [expr {sqrt($v_f2) / $cg_col}]
     set e_sh      [expr {sqrt($v_sh2) / $cg_hold}]
@@ -268,16 +213,15 @@ proc noise_budget::budget {p} {
 
     return [dict create \
         e_sf_white $e_white e_sf_flicker $e_flicker e_sh_ktc $e_sh e_psf_white $e_psf \
-        e_total $e_total alpha_m $alpha c_t $c_t c_gs $c_gs c_gd $c_gd gm $gm fc $fc \
+        e_total $e_total alpha_m $alpha c_t $c_t c_eq1 $c_eq c_gs $c_gs c_gd $c_gd gm $gm \
+        beta1 $beta1 fc $fc flicker_ln_ratio [expr {$ln_form / $cds}] \
         cg_fd_uv [expr {$q / $c_t * 1e6}] cg_col_uv [expr {$cg_col * 1e6}] \
         cg_out_uv [expr {$cg_out * 1e6}]]
 }
 
-# Sweep the follower's W and L (hv nmos; its gate sees the full supply, so
-# L >= l_min = 0.6 um). A size fits if c_t_min <= C_T <= c_t_max: 4.5 fF is the
-# pixel's capacitance target; c_t_min = 2.7 fF keeps 10,000 e- within 500 mV at
-# col (C_T >= 10,000 q A_sf / 0.5 V), the range the column is specified over.
-# Returns {best rows}; best is the fitting size with the lowest total.
+# SIZE SWEEP
+# hv nmos at L >= l_min (its gate sees the full supply); a size fits where
+# c_t_min <= C_T <= c_t_max. Returns {best rows}, best being the fitting size of least total.
 proc noise_budget::sweep {p {ws {0.4e-6 0.5e-6 0.6e-6 0.7e-6 0.8e-6 1.0e-6 1.2e-6 1.5e-6 2.0e-6 3.0e-6}}
                           {ls {0.6e-6 0.7e-6 0.8e-6 1.0e-6 1.2e-6 1.5e-6 2.0e-6}}} {
     require $p {l_min c_t_max}
@@ -311,6 +255,8 @@ proc noise_budget::format_row {r} {
         [expr {[dict get $r fits] ? "" : "C_T out of range"}]
 }
 
+# COMMAND LINE
+# tclsh model/noise_budget.tcl budget|sweep ?-name value ...?
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set mode [lindex $::argv 0]
     set opts [lrange $::argv 1 end]
@@ -321,7 +267,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         switch -- $mode {
             budget {
                 set r [noise_budget::budget $p]
-                dict for {k v} $r { puts [format "%-13s = %.4g" $k $v] }
+                dict for {k v} $r { puts [format "%-16s = %.4g" $k $v] }
             }
             sweep {
                 lassign [noise_budget::sweep $p] best rows

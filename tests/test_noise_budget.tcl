@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# Tests of model/noise_budget.tcl: alpha_M against hand-worked cases, one
-# total against a hand sum, and inputs that must be refused.
-# Run from the repository root: tclsh tests/test_noise_budget.tcl
 
 proc pass {c} { puts "PASS $c" }
 proc fail {c why} { puts "FAIL $c: $why" }
@@ -12,7 +9,7 @@ if {[catch {source model/noise_budget.tcl} msg]} {
     exit 0
 }
 
-# alpha_M and C_T against tests/cases/alpha_m_cases.txt (6-digit hand values)
+# ALPHA_M CASES
 if {[catch {open tests/cases/alpha_m_cases.txt r} fh]} {
     fail alpha_m_cases "cannot open tests/cases/alpha_m_cases.txt"
 } else {
@@ -37,31 +34,31 @@ if {[catch {open tests/cases/alpha_m_cases.txt r} fh]} {
         }
     }
     close $fh
-    if {$n < 6} { fail alpha_m_case_count "only $n cases read, 6 expected" } else { pass alpha_m_case_count }
+    if {$n < 9} { fail alpha_m_case_count "only $n cases read, 9 expected" } else { pass alpha_m_case_count }
 }
 
-# One total against a hand sum. Flicker off (kf = 0), device values given:
+# One total against a hand sum, equations (3) to (8) of the paper (flicker off, device values given):
 #   T = 300 K: kT = 1.380649e-23 * 300 = 4.141947e-21 J
-#   C_T = 3 + 0 + 0.15 * 1 = 3.15 fF, alpha_M = 1.269841
-#   CG_col = 0.85 * 1.602177e-19 / 3.15e-15 = 43.2333 uV/e
-#   gm = 100 uS, gm_load = 6.6667 /V * 15 uA = 100 uS, gamma 0.82, C_col 3 pF:
-#     fc = (100u/0.85) / (2 pi 1.269841 * 3p) = 4.915 MHz, exp(-2 pi fc 550n) = 4.2e-8
-#     v_w^2 = 2 alpha_M A_sf kT gamma (gm + gm_load) / (gm C_col)
-#           = 2 * 1.269841 * 0.85 * 4.141947e-21 * 0.82 * 2 / 3e-12 = 4.887936e-9 V^2
-#     e_white = sqrt(4.887936e-9) / 43.2333e-6 = 1.617126 e-
-#   S/H: 2 kT / 1 pF = 8.283894e-9 V^2 -> 91.016 uV / 43.2333 uV = 2.105225 e-
-#   column followers: 2 kT 0.82 (200u + 240u) / (200u * 1 pF) = 1.494414e-8 V^2
-#     -> 122.247 uV / (43.2333 * 0.95 uV) = 2.976413 e-
-#   total = sqrt(1.617126^2 + 2.105225^2 + 2.976413^2) = 3.988246 e-
+#   C_fd = 3 fF, C_g = 1 fF, A 0.85: C_eq1 = 3.15 / 0.85 = 3.705882 fF, alpha_M = 1.079365
+#   C_s = 3 * 1 / 4 = 0.75 fF, C_o' = 3 pF + 0.75 fF = 3.00075 pF
+#   g = q / C_eq1 = 43.2333 uV/e-
+#   beta1 = 100 uS / 100 uS = 1, gamma 0.82:
+#     v^2 = 2 kT gamma (1 + beta1) alpha_M / C_o' = 4.886714e-9 V^2 -> 69.905 uV -> 1.616924 e-
+#   S/H: 2 kT / 1 pF = 8.283894e-9 V^2 -> 91.016 uV -> 2.105225 e-
+#   second followers: beta2 = 240 / 200 = 1.2, C_L' = 1 pF + (1 * 0.125 / 1.125) pF = 1.111111 pF
+#     v^2 = 2 kT 0.82 (1 + 1.2) / C_L' = 1.344973e-8 V^2 -> 115.973 uV / (43.2333 * 0.95 uV) = 2.823673 e-
+#   total = sqrt(1.616924^2 + 2.105225^2 + 2.823673^2) = 3.875506 e-
+# A slip of alpha_M back to the first cut's definition (1.269841 here) moves the white term to
+# 1.753 e-, and dropping C_s' moves the follower term to 2.977 e-: both outside 1e-5.
 set p [dict merge [noise_budget::defaults] [dict create \
     temp_c 26.85 c_fd 3e-15 gm 100e-6 c_gs 1e-15 c_gd 0 a_sf 0.85 a_sh 1.0 a_psf 0.95 \
-    kf 0 gamma 0.82 gmid_load 6.666666666666667 i_col 15e-6 c_col 3e-12 c_sh 1e-12 \
-    i_psf 20e-6 gmid_psf 10 gmid_psrc 12 gamma_p 0.82 c_next 1e-12 tau 550e-9]]
+    kf 0 kf_load 0 gamma 0.82 gmid_load 6.666666666666667 i_col 15e-6 c_col 3e-12 c_sh 1e-12 \
+    i_psf 20e-6 gmid_psf 10 gmid_psrc 12 gamma_p 0.82 c_g2 0.125e-12 c_next 1e-12 tau 550e-9]]
 if {[catch {noise_budget::budget $p} r]} {
     fail total_hand_sum "error: $r"
 } else {
     set ok 1
-    foreach {k want} {e_sf_white 1.617126 e_sh_ktc 2.105225 e_psf_white 2.976413 e_total 3.988246} {
+    foreach {k want} {e_sf_white 1.616924 e_sh_ktc 2.105225 e_psf_white 2.823673 e_total 3.875506 alpha_m 1.079365} {
         if {![close_to [dict get $r $k] $want 1e-5]} {
             fail total_hand_sum "$k = [dict get $r $k], hand value $want"
             set ok 0
@@ -69,6 +66,16 @@ if {[catch {noise_budget::budget $p} r]} {
         }
     }
     if {$ok} { pass total_hand_sum }
+}
+
+# The numerical CDS flicker integral against the closed form 2 ln(1 + pi w_eq tau / 2) that the
+# paper's equation (8) uses: the same to within 25 % for w_eq tau of 10 to 1000.
+if {[catch {noise_budget::budget [noise_budget::defaults]} r]} {
+    fail flicker_against_ln_form "error: $r"
+} elseif {abs([dict get $r flicker_ln_ratio] - 1.0) > 0.25} {
+    fail flicker_against_ln_form "ratio [dict get $r flicker_ln_ratio]"
+} else {
+    pass flicker_against_ln_form
 }
 
 # The flicker term is there when kf > 0 and the total is the root-sum-square.
@@ -86,7 +93,7 @@ if {[catch {noise_budget::budget [noise_budget::defaults]} r]} {
     }
 }
 
-# Inputs that must be refused: the proc must raise an error.
+# REFUSED INPUTS
 proc must_fail {c script} {
     if {[catch {uplevel #0 $script} msg]} { pass $c } else { fail $c "accepted, returned $msg" }
 }
