@@ -1,30 +1,198 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Cases found by reading the plan, each with what the simulations showed and what was done.
+Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
+reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
+review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
+the first cut and R-8 to R-14 from the review of the revised plan. Figures are from the schematic
+unless marked extracted; the run named in the last column made them.
 
-1. Charge left on pg depends on earlier rows
---------------------------------------------
-Held. The photogate is a capacitor emptied by the transfer gate in subthreshold, so its empty
-level keeps rising with the time the gate has conducted; a tx held high through calibration
-empties it about 110 mV further than one 130 ns transfer, and the first rows then fall short.
-Done: every row, discarded and dark ones included, carries a bias charge of 10,000 e- (4,000 e-
-left 1.5 mV of lag); the bench subtracts it at the gain measured nearest it (the first 5,000 e-
-above it) before the 3 mV dark check; the row driver pulses tx at the row cadence during
-calibration instead of holding it high; the pixel follower's length went to 0.8 um, which flattened
-the gain and took most of the lag away. Lag after a 10,000 e- row: 0.67-0.86 mV at the five
-corners. The bias charge takes about 290 mV of the output's swing (in the voltage plan of the
-design notes). Still open: at fast_hot the dark check misses (-4.56 mV), listed.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 25 18 18
 
-2. The half cell shifts each search the wrong way
--------------------------------------------------
-Held. With th on in the trials each run returns the ideal code less 0.5 to 1.5 units. Done: the
-logic applies min(63, c1 + c2 + 2) half units; its Icarus test checks every in-range case within
-0.5 unit of the ideal code, on exact half steps too.
-
-3. With tx driven to vdd, a 500 mV signal cannot fully leave pg at the fast corners
---------------------------------------------------------------------------------------
-Held for the plan as written. Done: the row driver's tx high level is vdd - 0.6 V (a bench and
-datasheet item); pg then empties to about 1.65 V at tt, about 1 V below fd's lowest level after a
-full signal. A row of the project's own for pg's empty level at every corner is not built yet
-(listed).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - State now
+   * - DR-1
+     - Row select in triode at the reset level compresses the fd to col gain (0.6 to 0.77), so the
+       conversion gain and the 10k/5k ratio drift.
+     - serious
+     - fd resets to the rail vrd below vdd; row select W/L over 4 times the follower's.
+     - cg bench (gain_fd_col_rst, gain_fd_col_300); column bench ratio.
+     - STATE_DR1
+   * - DR-2
+     - The comparator's offset can exceed the trim range when its pair runs at 2 V overdrive.
+     - serious
+     - Current-limited tail, pair of 48 um\ :sup:`2` each.
+     - cal bench prints both codes and cmp_offset_lsb, 20 samples at five corners.
+     - STATE_DR2
+   * - DR-3
+     - The photogate node has no defined empty level, so the first dark read and the lag depend
+       on history.
+     - serious
+     - Replaced by R-1 and R-8: the bench photogate is its charge alone, tx pulsed at the row
+       cadence in calibration, a discarded row.
+     - column bench (lag, pg_margin_mv).
+     - STATE_DR3
+   * - DR-4
+     - The settling figure read the held sample, not settling.
+     - serious
+     - shs keeps tracking in the settle bench; err is hs at 400 ns against hs at 2 us after tx
+       closes.
+     - settle bench; a copy at half the load current fails it (design notes).
+     - STATE_DR4
+   * - DR-5
+     - The reset pmos leaks at 85 C and the reset lift puts fd above vdd.
+     - serious
+     - Reset to vrd below vdd, reset pmos at L 1 um.
+     - settle bench prints fd_drift_mv_per_us and fd's reset level.
+     - STATE_DR5
+   * - DR-6
+     - The trim step moves with temperature and the averaged codes round badly (up to 1.57 mV).
+     - serious
+     - Half cell th, trials with th on, final trim min(63, c1 + c2 + 2) half units.
+     - tests/test_trim_sar.sh; cal bench step_mv and residual at five corners.
+     - STATE_DR6
+   * - DR-7
+     - The level shifter cannot flip at sf, 3.6 V, vdd_lo 1.08 V, -40 C.
+     - serious
+     - A CI corner cross_cold; long weak pmos in the shifter.
+     - every row at cross_cold; crossings record.
+     - STATE_DR7
+   * - DR-8
+     - Thick-oxide gates see 3.6 V, over the kit's stated 3.3 V.
+     - reliability
+     - None in the circuit: the specification runs to 3.6 V. Full-supply gates at the rated
+       lengths; the datasheet states the item.
+     - column bench max_vgs_v.
+     - STATE_DR8
+   * - DR-9
+     - The followers' current source loses its headroom at the fs crossing (3.6 V, 85 C).
+     - serious
+     - vrd below vdd by the reset lift plus about 0.15 V (R-12); follower source at long L.
+     - make crossings at fs.
+     - STATE_DR9
+   * - DR-10
+     - Transfer-gate injection stays in every dark read, which the trim cannot see.
+     - moderate
+     - column.ok bounds the dark CDS by 3 mV (1.5 mV residual plus 1.5 mV injection).
+     - column bench injection_mv (dark CDS with and without the tx pulse).
+     - STATE_DR10
+   * - DR-11
+     - Bias-line noise reaches the column load unfiltered (about 2 e-).
+     - minor
+     - Filters on vbn, vbc and vbp.
+     - noise bench bias_e.
+     - STATE_DR11
+   * - S-1
+     - Charge left on pg depends on earlier rows.
+     - serious
+     - First answered with a 10,000 e- bias charge in every row; withdrawn by R-1.
+     - column bench lag.
+     - STATE_S1
+   * - S-2
+     - The half cell shifted each search the wrong way.
+     - serious
+     - Final trim min(63, c1 + c2 + 2) half units.
+     - tests/test_trim_sar.sh (every in-range case within 0.5 unit).
+     - closed: 285 offset pairs pass.
+   * - S-3
+     - With tx driven to vdd, a 500 mV signal cannot fully leave pg at the fast corners.
+     - serious
+     - tx high level vdd - 0.6 V.
+     - column bench pg_margin_mv (at least 100 mV at five corners).
+     - STATE_S3
+   * - R-1
+     - A 10,000 e- bias charge carries 28 to 100 e- rms of its own noise, so the read-noise figure
+       cannot hold on a chip.
+     - critical
+     - The bench photogate keeps nothing; no bias charge anywhere; C_fd chosen again.
+     - rows files with the signal charge alone; column bench at five corners.
+     - STATE_R1
+   * - R-2
+     - The comparator's offset differs between the swap states by about 1 mV (kick through the
+       followers), so the residual missed at slow_hot (1.58 mV).
+     - serious
+     - STATE_R2_FIX
+     - comparator bench (offset in each swap state, kick); cal bench residual at five corners.
+     - STATE_R2
+   * - R-3
+     - The trim step rises 0.28 %/K while the code is held from start-up.
+     - serious
+     - STATE_R3_FIX
+     - make drift (calibrate at 27 C, read at -40 C and 85 C), recorded in doc/drift.md.
+     - STATE_R3
+   * - R-4
+     - The noise estimate loaded col with both hold capacitors.
+     - minor
+     - Each sample's noise with the one hold it sees.
+     - noise bench.
+     - STATE_R4
+   * - R-5
+     - The column load's units left saturation at slow_cold.
+     - minor
+     - Load re-centred in the swing freed by R-1.
+     - settle bench load margin.
+     - STATE_R5
+   * - R-6
+     - Thick-oxide gates reach 3.61 V.
+     - reliability
+     - None in the circuit (as DR-8); stated in the datasheet.
+     - column bench max_vgs_v.
+     - STATE_R6
+   * - R-7
+     - Documents outside doc/, review table without severities, files opening with summaries.
+     - minor
+     - Documents in doc/ alone; this table; files restyled.
+     - reading.
+     - STATE_R7
+   * - R-8
+     - A MOS-capacitor photogate keeps diffusion on pg, so the lag returns (ratio 2.04, lag
+       1.3 mV).
+     - critical
+     - No diffusion and no capacitor on pg; the transfer gate's pg-side junction given near zero.
+     - column bench ratio and lag at five corners.
+     - STATE_R8
+   * - R-9
+     - A smaller fd slows settling past 0.5 mV at slow_hot (the gate's share of fd rises).
+     - serious
+     - Keep the gate's share near 0.38.
+     - settle bench at five corners.
+     - STATE_R9
+   * - R-10
+     - The comparator's kick does not cancel while it sits on the followers (9.4 fC a side).
+     - serious
+     - STATE_R10_FIX
+     - comparator bench at codes 2, 16 and 30.
+     - STATE_R10
+   * - R-11
+     - C_T near 3 fF cannot be built from a kit MIM with the first-cut follower.
+     - moderate
+     - Target the budget's best buildable point, 34 to 40 uV/e-.
+     - cg and noise benches.
+     - STATE_R11
+   * - R-12
+     - vrd's margin shrinks hot (rhigh at -2300 ppm/K) while the reset lift grows.
+     - moderate
+     - Margin of the measured lift plus about 0.15 V through rppd.
+     - settle bench reset level; crossings at fs.
+     - STATE_R12
+   * - R-13
+     - The noise bench's operating point fell back to a transient one; the linearity bench
+       stopped early at two corners.
+     - minor
+     - Both converge at every corner.
+     - noise and linearity benches at five corners.
+     - STATE_R13
+   * - R-14
+     - The budget's alpha_M was not equation (10) of the charge-driven follower model (1.739
+       against 1.478 at C_g/C_fd = 1, A = 0.85).
+     - moderate
+     - alpha_M as equation (10); the budget's terms follow equations (3) to (8).
+     - tests/test_noise_budget.tcl (nine cases worked from equation (10), a total worked from
+       equations (3) to (8)).
+     - closed: the tests pass (1.478261 at that case).

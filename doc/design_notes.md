@@ -144,3 +144,29 @@ catches a slow column. The settle bench first tracked nothing: gen_rows.tcl's tr
 shs down across each row when there were two rows or more, and every row ended in the next row's
 reset; fixed in the generator (in track mode shs stays closed to the end; rst_b stays high after
 the last row).
+
+## Trim search: sequence and rounding
+The search (rtl/trim_sar.sv) counts the clock edges since reset release. E0 is the first rising
+edge that samples rst_n high, and the edge En is taken with step = n.
+
+| edges | what happens | clocks |
+|---|---|---|
+| E0 to E4 | settle at trim 32 (code 16, th off), as in reset | 4 |
+| E4 to E14 | run 1, swap = 0, bits 4 to 0: an even edge applies a trial code, the odd edge after it raises cmp_clk, the next even edge drops cmp_clk and reads dec | 10 |
+| E14 to E24 | run 2, swap = 1, the same with dec inverted | 10 |
+| E24 to E26 | the last decision applies the final trim and returns swap to 0 | 2 |
+| E26 | cal_done rises and stays; the code holds until the next reset | |
+
+That is 26 clocks, 2.6 us at 10 MHz. Only step[0] changes at E0, so a release of rst_n close to E0
+moves the sequence by one clock at most and never splits the state.
+
+dec = 1 means out_r is above out_s with swap = 0, so the trial bit is kept (more sink current is
+needed on out_r). With swap = 1 the comparator sees the inputs the other way round and the bit is
+kept when dec = 0. A run that saturates at 0 or 31 is left as it is.
+
+Every trial has th on, so a trial tests the code c + 0.5 and a run returns c = floor(x - 0.5) for
+the ideal code x that it sees (its comparator offset included), 0.5 to 1.5 units low. Adding one
+unit back to each run and taking the mean gives trim = min(63, c1 + c2 + 2) in half units, which
+lies within 0.5 unit of x because the two comparator offsets cancel in the mean. With no offset and
+an ideal code of 16, the trials 16.5 (cleared), 8.5, 12.5, 14.5 and 15.5 (kept) give c = 15 in each
+run, and 15 + 15 + 2 = 32 half units is code 16 with th off.
