@@ -1,12 +1,9 @@
-# Alertcolumn. `make` runs the whole column at typical (calibration, then rows) and prints its
-# figures; `make test` is what CI runs: build from source, the unit tests, `signoff run` whole on
-# each configuration in signoff/, then the list of what is still open (signoff/pending).
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-ROWS := cg column settle power linearity noise cal
+CROSSING_BENCHES := cg settle
 
-.PHONY: all build generated test unit signoff pending column clean
+.PHONY: all build generated test unit signoff pending column crossings clean
 all: column
 
 build: build/rtl/trim_sar_cosim.vvp generated
@@ -44,6 +41,10 @@ test: build
 	@rc=0; bash tests/run || rc=1; \
 	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+
+# Once, outside CI: each block's shortest bench at the crossings of the operating range.
+crossings: build
+	tclsh benches/crossings.tcl doc/crossings.md $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build spec
