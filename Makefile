@@ -19,11 +19,11 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 # Generated sources are committed with their generators; rebuild them and stop if they differ.
 generated:
 	tclsh cells/gen_trim_dac.tcl
-	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 8500 10500
-	tclsh benches/gen_rows.tcl column 3 row 0 0 5000 10000 0
-	tclsh benches/gen_rows.tcl settle 2 track 11500
+	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 6500 8500
+	tclsh benches/gen_rows.tcl column 3 row 0 0 5000 10000 0 notx
+	tclsh benches/gen_rows.tcl settle 2 track 16000
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
-	tclsh benches/gen_rows.tcl linearity 2 row 0 0 3700 7400 11100 14800 18500
+	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
 	@for f in benches/*.rows.inc; do n=$$(basename $$f .rows.inc); grep -q "gen_rows.tcl ($$n " $$f || { echo "$$f: not made by a rule here"; exit 1; }; done
 	git diff --exit-code -- cells/trim_dac.sp benches/*.rows.inc
 

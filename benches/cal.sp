@@ -1,6 +1,6 @@
 * cal: the column's start-up calibration on transistors, with the trim search in d_cosim.
 * The row lines hold the calibration state of benches/gen_rows.tcl (pixel in reset, rs high, both
-* sample-and-holds tracking, tx pulsed with the bias charge in each 1.2 us slot) for three slots,
+* sample-and-holds tracking, tx pulsed in each 1.2 us slot) for three slots,
 * with no rows after them. rst_n rises at 300 ns (benches/logic.inc); cal_done rises about 2.65 us
 * later. Then:
 *   3.400 us  shr and shs open together (1 ns edges, 500 ohm): both hold one reset level of col
@@ -21,13 +21,12 @@
 .include logic.inc
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 * Row lines: the calibration state of gen_rows.tcl for three slots (rst_b low throughout, tx high
-* 520-650 ns of each slot and from the start in the first, the bias charge at 523 ns of each slot),
-* then the pixel stays in reset with tx low. shr and shs track from the start and open at 3.4 us.
+* 520-650 ns of each slot and from the start in the first, no charge on pg), then the pixel stays
+* in reset with tx low. shr and shs track from the start and open at 3.4 us.
 vrst rst_s 0 0
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0 2922n {vtx} 3050n {vtx} 3052n 0 )
 vshr shr_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 vshs shs_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
-ipg pg 0 pwl( 0n 0 523n 0 524n {nbias*1.602e-19/10e-9} 533n {nbias*1.602e-19/10e-9} 534n 0 1723n 0 1724n {nbias*1.602e-19/10e-9} 1733n {nbias*1.602e-19/10e-9} 1734n 0 2923n 0 2924n {nbias*1.602e-19/10e-9} 2933n {nbias*1.602e-19/10e-9} 2934n 0 )
 .csparam vlo={vdd_lo}
 .tran 1n 4.56u
 .control

@@ -1,26 +1,27 @@
-* column: the whole Alertcolumn on transistors with the trim search in d_cosim. Calibration from
-* rst_n rising (300 ns) while the row lines hold the pixel in its calibration state (3 slots), then
-* a discarded row and rows of 0 (dark), 5,000, 10,000 and 0 (dark) signal electrons, each with the
-* bias charge nbias. The deck prints the parts; benches/column_ok.tcl (post) derives the gain, the
-* ratio, the dark residual and the lag, and prints ok = 1 only if every part is within its bound.
+* column: the whole Alertcolumn with the trim search in d_cosim
 .include ../cells/readout_core.sp
 .include ../cells/column.sp
 .include common.inc
 .include logic.inc
 .include column.rows.inc
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
-.csparam nbias_e={nbias}
 .csparam vlo_half={vdd_lo/2}
-.tran 1n 9.6u
+.tran 1n 10.8u
 .control
-save out_r out_s cal_done th t0 t1 t2 t3 t4 c1_0 c1_1 c1_2 c1_3 c1_4 shr shs tx rst_b pg xcol.col xcol.clk xcol.vrd vdd
+save out_r out_s cal_done th t0 t1 t2 t3 t4 c1_0 c1_1 c1_2 c1_3 c1_4 shr shs tx rst_b pg xcol.col xcol.clk xcol.vrd xcol.xpix.fd vdd
 run
 let cds = v(out_r) - v(out_s)
-* rows start at 3.6 us; row k's signal sample is held from 3.6 + 1.2 k + 1.05 us; read at + 1.15 us
+
+* ROWS
+* Rows start at 3.6 us: a discarded row, dark, 5,000 e-, 10,000 e-, dark, and a dark row whose tx
+* stays low. Each is read 1.15 us into its row, 100 ns after shs opens.
 meas tran cds_dark1 find cds at=5.95u
 meas tran cds_5k find cds at=7.15u
 meas tran cds_10k find cds at=8.35u
 meas tran cds_dark2 find cds at=9.55u
+meas tran cds_notx find cds at=10.75u
+
+* CALIBRATION
 meas tran t_done when v(cal_done)=0.5 rise=1
 let cal_done_us = (t_done - 301n) * 1e6
 let hl = vlo_half
@@ -37,19 +38,36 @@ meas tran k2 find v(c1_2) at=3.5u
 meas tran k3 find v(c1_3) at=3.5u
 meas tran k4 find v(c1_4) at=3.5u
 let c1_code = (k0 gt hl) + 2 * (k1 gt hl) + 4 * (k2 gt hl) + 8 * (k3 gt hl) + 16 * (k4 gt hl)
-* largest gate voltage over the hv devices whose gates swing rail to rail: the sample switches
-* (shr, shs against col), the comparator clock (clk against vss), the transfer gate (tx against
-* pg) and the reset pmos (vrd against rst_b)
+
+* GATE STRESS
+* The sample switches, the comparator clock, the transfer gate and the reset pmos take the
+* largest gate voltages.
 meas tran g1 max v(shr)
 meas tran g2 max v(xcol.clk)
 meas tran g3 max v(tx)
 meas tran g4 max v(xcol.vrd)
 let max_vgs_v = max(g1, max(g2, max(g3, g4)))
 
+
+* PHOTOGATE EMPTY LEVEL
+* fd above pg 2 ns before each row's tx starts to fall: after the 10,000 e- row fd is at its lowest
+* while pg is emptied. The transfer gate must stay in its linear region to the end.
+let fdpg = v(xcol.xpix.fd) - v(pg)
+meas tran m0 find fdpg at=4.248u
+meas tran m1 find fdpg at=5.448u
+meas tran m2 find fdpg at=6.648u
+meas tran m3 find fdpg at=7.848u
+meas tran m4 find fdpg at=9.048u
+let pg_margin_mv = min(m0, min(m1, min(m2, min(m3, m4)))) * 1e3
+
+* INJECTION
+let injection_mv = (cds_dark1 - cds_notx) * 1e3
+
 let cds_dark1_mv = cds_dark1 * 1e3
 let cds_5k_mv = cds_5k * 1e3
 let cds_10k_mv = cds_10k * 1e3
 let cds_dark2_mv = cds_dark2 * 1e3
-print cal_done_us trim_code c1_code cds_dark1_mv cds_5k_mv cds_10k_mv cds_dark2_mv nbias_e max_vgs_v
+print cal_done_us trim_code c1_code cds_dark1_mv cds_5k_mv cds_10k_mv cds_dark2_mv max_vgs_v
+print pg_margin_mv injection_mv
 .endc
 .end

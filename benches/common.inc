@@ -1,10 +1,4 @@
-* Bench conventions shared by the row benches (not part of the IP): supplies, the 5 uA
-* reference, the row lines' source impedance (1 kohm, 0.5 pF of cap_cmim), shr and shs through
-* 500 ohm, the photogate (5 fF of cap_cmim on pg), the 1 pF next stages on out_r and out_s
-* (cap_cmim). The 2 pF line load sits in cells/column.sp, since col is inside the column.
-* Parameters: vtx, the row driver's tx high level (vdd - 0.6 V); nbias, the bias charge that
-* every row carries (10,000 e-).
-.param vtx='vdd-0.6' nbias=10000
+.param vtx='vdd-0.6'
 vdd vdd 0 {vdd}
 vlo vdd_lo 0 {vdd_lo}
 iref vdd iref 5u
@@ -20,6 +14,5 @@ rrs rs_s rs 1k
 xcrs rs 0 cap_cmim w=18.26u l=18.26u
 rshr shr_s shr 500
 rshs shs_s shs 500
-xcpg pg 0 cap_cmim w=1.826u l=1.826u
 xcor out_r 0 cap_cmim w=25.82u l=25.82u
 xcos out_s 0 cap_cmim w=25.82u l=25.82u

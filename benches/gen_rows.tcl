@@ -1,54 +1,49 @@
 #!/usr/bin/env tclsh
-# Writes the row-line sources of a bench (benches/NAME.rows.inc): the calibration state, then
-# 1.2 us row reads, as piecewise-linear sources with real edges (row lines 2 ns, sample lines
-# 1 ns). The deck adds the source impedances (row lines 1 kohm and 0.5 pF, shr and shs 500 ohm).
-#   tclsh benches/gen_rows.tcl NAME N_CAL SHS_MODE N_E [N_E ...]
-# N_CAL: 1.2 us slots of the calibration state before the rows: the pixel held in reset (rst_b
-# low, rs high), both sample-and-holds tracking, and tx pulsed as in a row read, each pulse with
-# the bias charge: pg is emptied, and its empty level set by the same 130 ns transfer as a row's
-# (a tx held high for microseconds empties pg further, and the next rows then fall short).
-# SHS_MODE: "row" (shs opens at 1050 ns) or
-# "track" (shs closes at 520 ns of the first row and never opens: the settling bench); after
-# the last row rst_b stays high. N_E: signal electrons of each row, on top of
-# the bias charge nbias that every row carries (a .param of the deck).
-# Row timing (the architecture's Signal path): rst_b low 0-100 ns; shr tracks 150-500 ns;
-# tx high 520-650 ns; the charge arrives as a 10 ns current pulse at 523 ns, as soon as tx is
-# high, so the transfer has the whole window (a photogate holds its charge when tx opens); shs tracks
-# 520-1050 ns; 150 ns to the next row.
-if {$argc < 4} { puts stderr "usage: gen_rows.tcl NAME N_CAL row|track N_E ..."; exit 2 }
+if {$argc < 4} { puts stderr "usage: gen_rows.tcl NAME N_CAL row|track N_E|notx ..."; exit 2 }
 lassign $argv name ncal mode
 set charges [lrange $argv 3 end]
 if {![string is integer -strict $ncal] || $ncal < 1} { puts stderr "bad N_CAL: $ncal"; exit 2 }
 if {$mode ni {row track}} { puts stderr "SHS_MODE is row or track, not $mode"; exit 2 }
-foreach n $charges { if {![string is double -strict $n] || $n < 0} { puts stderr "bad N_E: $n"; exit 2 } }
+foreach n $charges {
+    if {$n ne "notx" && (![string is double -strict $n] || $n < 0)} { puts stderr "bad N_E: $n"; exit 2 }
+}
+
+# TIMING
+# Calibration slots hold the pixel in reset with both holds tracking and tx pulsed as in a row,
+# so pg's empty level is set by the same 130 ns transfer as a row's. A "notx" row is a dark read
+# whose tx stays low.
 set row 1.2e-6
 set T0 [expr {$ncal * $row}]
-set t_rows [expr {$T0 * 1e6}]
+set t_rows [format %.4g [expr {$T0 * 1e6}]]
 set rows [llength $charges]
 set tend [expr {$T0 + $rows * $row}]
-proc ns {t} { format %.4gn [expr {$t * 1e9}] }
-# points: list of {time value}; values are expressions in braces
+proc ns {t} { format %.7gn [expr {$t * 1e9}] }
 proc pwl {pts} { set s ""; foreach p $pts { append s " [ns [lindex $p 0]] [lindex $p 1]" }; return "pwl($s )" }
 set hi {{vdd}} ; set lo 0 ; set txh {{vtx}}
-# rst_b: low in calibration and 0-100 ns of each row
+
+# RESET
+# After the last row rst_b stays high, so fd keeps its last level.
 set p [list [list 0 $lo]]
 for {set r 0} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
     lappend p [list [expr {$t + 100e-9}] $lo] [list [expr {$t + 102e-9}] $hi]
-    # the next row's reset; after the last row rst_b stays high (fd keeps its last level)
     if {$r < $rows - 1} { lappend p [list [expr {$t + $row - 2e-9}] $hi] [list [expr {$t + $row}] $lo] }
 }
 set rst [pwl $p]
-# tx: high 520-650 ns of every slot, calibration slots and rows alike; in the first slot it is
-# high from the start, which gives pg a path at the operating point
+
+# TRANSFER GATE
+# In the first slot tx is high from the start, which gives pg a path at the operating point.
 set p [list [list 0 $txh]]
+set slots [concat [lrepeat $ncal 0] $charges]
 for {set r [expr {-$ncal}]} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
-    if {$r > -$ncal} { lappend p [list [expr {$t + 520e-9}] $lo] [list [expr {$t + 522e-9}] $txh] }
-    lappend p [list [expr {$t + 650e-9}] $txh] [list [expr {$t + 652e-9}] $lo]
+    set pulsed [expr {[lindex $slots [expr {$r + $ncal}]] ne "notx"}]
+    if {$r > -$ncal && $pulsed} { lappend p [list [expr {$t + 520e-9}] $lo] [list [expr {$t + 522e-9}] $txh] }
+    if {$r == -$ncal || $pulsed} { lappend p [list [expr {$t + 650e-9}] $txh] [list [expr {$t + 652e-9}] $lo] }
 }
 set tx [pwl $p]
-# shr: tracks in calibration and on to 500 ns of the first row; then 150-500 ns
+
+# SAMPLE LINES
 set p [list [list 0 $hi] [list [expr {$T0 + 500e-9}] $hi] [list [expr {$T0 + 501e-9}] $lo]]
 for {set r 1} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
@@ -56,7 +51,6 @@ for {set r 1} {$r < $rows} {incr r} {
     lappend p [list [expr {$t + 500e-9}] $hi] [list [expr {$t + 501e-9}] $lo]
 }
 set shr [pwl $p]
-# shs: tracks in calibration; opens at the first row; then 520-1050 ns (or tracks to the end)
 set p [list [list 0 $hi] [list $T0 $hi] [list [expr {$T0 + 1e-9}] $lo]]
 if {$mode eq "row"} {
     for {set r 0} {$r < $rows} {incr r} {
@@ -65,24 +59,27 @@ if {$mode eq "row"} {
         lappend p [list [expr {$t + 1050e-9}] $hi] [list [expr {$t + 1051e-9}] $lo]
     }
 } else {
-    # track: shs closes at 520 ns of the first row and stays closed to the end
     lappend p [list [expr {$T0 + 520e-9}] $lo] [list [expr {$T0 + 521e-9}] $hi]
 }
 set shs [pwl $p]
-# photogate charge: electrons into pg = current out of pg, 10 ns pulse at 523 ns
+
+# PHOTOGATE CHARGE
+# Electrons into pg are current out of pg: a 10 ns pulse from 523 ns, as soon as tx is high, so
+# the transfer has the whole window. Calibration slots carry none.
 set p [list [list 0 0]]
-set r [expr {-$ncal}]
-foreach n [concat [lrepeat $ncal 0] $charges] {
+for {set r 0} {$r < $rows} {incr r} {
+    set n [lindex $charges $r]
+    if {$n eq "notx" || $n == 0} continue
     set t [expr {$T0 + $r * $row}]
-    set i "{(nbias+$n)*1.602e-19/10e-9}"
+    set i [format %.6g [expr {$n * 1.602176634e-19 / 10e-9}]]
     lappend p [list [expr {$t + 523e-9}] 0] [list [expr {$t + 524e-9}] $i]
     lappend p [list [expr {$t + 533e-9}] $i] [list [expr {$t + 534e-9}] 0]
-    incr r
 }
 set ipg [pwl $p]
+
 set f [open [file join [file dirname [info script]] $name.rows.inc] w]
 puts $f "* Row lines of bench $name: generated by benches/gen_rows.tcl ($argv); do not edit.
-* rows start at $t_rows us; [llength $charges] rows; signal electrons: $charges (plus nbias each)
+* rows start at $t_rows us; [llength $charges] rows; signal electrons: $charges
 * ends at [format %.4g [expr {$tend * 1e6}]] us
 vrst rst_s 0 $rst
 vtx tx_s 0 $tx

@@ -1,46 +1,15 @@
 #!/usr/bin/env tclsh
-# noise_post.tcl -- read noise of the column, input-referred, from the noise bench (benches/noise.sp).
-#
-# read_e is an ESTIMATE: ngspice has no periodic noise analysis, so the CDS weighting
-# 4 sin^2(pi f tau) is applied to the stationary .noise spectrum of the tracking state.
-#
-# Inputs, in the run folder (default $SIGNOFF_DIR, or the one argument DIR):
-#   run.log: the deck's printed values (name = number), the gains by charge injection into fd
-#     uv_per_e_col, uv_per_e_hs, uv_per_e_out (uV per electron at col, hs, out_s), c_t_ff (the
-#     effective capacitance on fd, q / CG_fd), a_sf, a_sh, a_psf, and the operating point
-#     i_sf_ua, gm_sf_us, c_gs_ff, c_gd_ff, gm_load_us, i_psf_ua, gm_psf_us, gm_psrc_us;
-#   noise_col.txt, noise_col_held.txt: density at col, tracking state, bias lines free / held;
-#   noise_out.txt, noise_out_held.txt: density at out_s, switches open, bias lines free / held.
-#   The temperature: SIGNOFF_TEMP (deg C) from the environment.
-# Contributions (e- rms; each divided by the gain from fd to where it is read):
-#   pixel_e     = sqrt(int S_col^2 4 sin^2(pi f tau) df) / CG_col, tau = 550 ns: the pixel
-#                 follower, the column load, the bias lines into col (benches/cds_noise.tcl);
-#   sh_ktc_e    = sqrt(2 k T / C_sh) / CG_hs: kT/C of the two sample capacitors, C_sh the nominal
-#                 1 pF (the wcs/bcs capacitor corners are not followed);
-#   followers_e = sqrt(2 int S_out,held^2 df) / CG_out: each column follower's own noise, sampled
-#                 once by the next stage, unweighted, two followers. With vbp, vbn and vbc held:
-#                 the bias lines' noise at out_s is the same on out_r and out_s (one vbp, one vbn
-#                 for both followers and the DAC's two equal halves at code 16), so it cancels in
-#                 the comparator's difference; it is printed as bias_out_e, outside read_e;
-#   read_e      = sqrt(pixel_e^2 + sh_ktc_e^2 + followers_e^2);
-#   bias_e      = sqrt(pixel_e^2 - pixel_held_e^2): the bias lines' share of pixel_e (DR-11);
-#   budget_e    = model/noise_budget.tcl's total at the same corner, fed with the measured gm,
-#                 C_gs, C_gd, gains, currents and gm/Id, and with C_fd = C_T - C_gd - (1 - A_sf) C_gs
-#                 (its (D1) solved for C_fd), C_col = 4.01 pF as in the deck's tracking state
-#                 (2 pF line, 10 fF wire, both 1 pF holds).
-# A missing file or value, or a garbled one, is an error: a message on stderr, exit 1.
-#   tclsh benches/noise_post.tcl [DIR]
-
 namespace eval noise_post {
     variable here [file dirname [file normalize [info script]]]
     variable q    1.602176634e-19
     variable k_b  1.380649e-23
     variable tau  550e-9
     variable c_sh 1.0e-12
-    variable c_col 4.01e-12
+    variable c_col 3.01e-12   ;# 2 pF line, 10 fF wire, the one 1 pF hold that tracks
     variable names {uv_per_e_col uv_per_e_hs uv_per_e_out c_t_ff a_sf a_sh a_psf
                     i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us i_psf_ua gm_psf_us gm_psrc_us}
-    variable files {noise_col.txt noise_col_held.txt noise_out.txt noise_out_held.txt}
+    variable files {noise_col_r.txt noise_col_r_held.txt noise_col_s.txt noise_col_s_held.txt
+                    noise_out.txt noise_out_held.txt iref_col.txt}
 }
 source [file join $noise_post::here cds_noise.tcl]
 source [file join $noise_post::here .. model noise_budget.tcl]
@@ -113,9 +82,13 @@ proc noise_post::evaluate {dir temp_c} {
     set cg_out [expr {[dict get $v uv_per_e_out] * 1e-6}]
     set kt     [expr {$k_b * ($temp_c + 273.15)}]
 
-    # pixel chain, CDS-weighted; with the bias lines held
-    set v_pix  [cds_noise::rms [file join $dir noise_col.txt] $tau]
-    set v_pixh [cds_noise::rms [file join $dir noise_col_held.txt] $tau]
+    # PIXEL CHAIN
+    # Each sample sees one hold on col. The CDS weight goes on the mean of the two samples' spectra,
+    # which is exact when they are equal, as the two holds are.
+    set v_pix  [expr {sqrt(([cds_noise::rms [file join $dir noise_col_r.txt] $tau]**2
+                            + [cds_noise::rms [file join $dir noise_col_s.txt] $tau]**2) / 2.0)}]
+    set v_pixh [expr {sqrt(([cds_noise::rms [file join $dir noise_col_r_held.txt] $tau]**2
+                            + [cds_noise::rms [file join $dir noise_col_s_held.txt] $tau]**2) / 2.0)}]
     set pixel_e      [expr {$v_pix / $cg_col}]
     set pixel_held_e [expr {$v_pixh / $cg_col}]
     set bias_e       [expr {sqrt(max(0.0, $pixel_e**2 - $pixel_held_e**2))}]
@@ -129,6 +102,10 @@ proc noise_post::evaluate {dir temp_c} {
     set followers_e [expr {sqrt(2.0 * $p_own) / $cg_out}]
     set bias_out_e  [expr {sqrt(2.0 * max(0.0, $p_free - $p_own)) / $cg_out}]
     set read_e [expr {sqrt($pixel_e**2 + $sh_ktc_e**2 + $followers_e**2)}]
+
+    # REFERENCE
+    # The file holds col per ampere on the reference: a white 1 pA/sqrt(Hz) on it, CDS-weighted.
+    set iref_e_per_pa [expr {[cds_noise::rms [file join $dir iref_col.txt] $tau] * 1e-12 / $cg_col}]
 
     # the model at the same corner, fed with the measured figures
     set c_t  [expr {[dict get $v c_t_ff] * 1e-15}]
@@ -150,7 +127,7 @@ proc noise_post::evaluate {dir temp_c} {
 
     return [dict create read_e $read_e pixel_e $pixel_e sh_ktc_e $sh_ktc_e followers_e $followers_e \
                 bias_e $bias_e bias_out_e $bias_out_e budget_e [dict get $b e_total] \
-                pixel_held_e $pixel_held_e c_fd_ff [expr {$c_fd * 1e15}]]
+                pixel_held_e $pixel_held_e c_fd_ff [expr {$c_fd * 1e15}] iref_e_per_pa $iref_e_per_pa]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
@@ -169,7 +146,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     puts "noise_post: read_e is an ESTIMATE: ngspice has no periodic noise analysis; the CDS weight\
           4 sin^2(pi f tau), tau 550 ns, is applied to a tracking-state .noise"
-    foreach n {read_e pixel_e sh_ktc_e followers_e bias_e bias_out_e budget_e pixel_held_e c_fd_ff} {
+    foreach n {read_e pixel_e sh_ktc_e followers_e bias_e bias_out_e budget_e pixel_held_e c_fd_ff iref_e_per_pa} {
         puts [format "%s = %.4g" $n [dict get $r $n]]
     }
     exit 0

@@ -1,11 +1,4 @@
-* power: mean readout power of the column over one row read, on transistors (the whole column,
-* code 16, cmp_clk held low by code16.inc: the comparator's clock is stopped in readout). After
-* two calibration-state slots: a discarded dark row, then the measured row of 5,000 signal
-* electrons (plus the bias charge), 3.6-4.8 us.
-* readout_uw = mean of vdd x I(vdd) over the row. The 5 uA reference (iref in common.inc) is a
-* current source from node vdd, so it is drawn from the vdd source and already inside I(vdd): its
-* 16.5 uW at 3.3 V is counted once. idd_ua: the mean vdd current over the row. lo_uw: vdd_lo's
-* power (the logic's static buffers), printed apart: it is not the column's.
+* power: mean readout power of the column over one row read
 .include ../cells/readout_core.sp
 .include ../cells/column.sp
 .include common.inc
@@ -16,6 +9,11 @@ xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out
 .control
 save i(vdd) i(vlo) vdd vdd_lo
 run
+
+* POWER
+* A discarded row, then the measured row of 5,000 e- from 3.6 to 4.8 us. The comparator's clock
+* is stopped, as in readout. The reference is drawn from vdd, so it is inside I(vdd). vdd_lo
+* feeds the logic's buffers and is printed apart.
 let pdd = -v(vdd) * i(vdd)
 let plo = -v(vdd_lo) * i(vlo)
 meas tran idd avg i(vdd) from=3.6u to=4.8u

@@ -1,13 +1,4 @@
-* settle: signal settling at the signal sample, on transistors (the whole column, code 16). After
-* two calibration-state slots (they set pg's empty level with the bias charge), one row of 11,500
-* signal electrons plus the bias charge nbias, with shs tracking from 520 ns on (gen_rows.tcl
-* "track" mode; rst_b stays high after the row, so fd keeps its level to the end), so
-* hs follows col: err_mv = |hs(tx closes + 400 ns) - hs(tx closes + 2 us)|, tx closing at 650 ns.
-* step_mv: the step at hs, from col's reset level (col at 510 ns, just before shs and tx open; hs
-* then follows col) to hs's final value; 21,500 e- in all keep it >= 500 mV at every corner.
-* fd_drift_mv_per_us (DR-5): fd's drift while it floats with its charge, 1 to 2 us after tx closes
-* (the reset pmos off, its gate at vdd; no charge arriving; col settled): the reset pmos's and the
-* junctions' leakage, hottest at 85 C. Positive = fd rising.
+* settle: signal settling at the signal sample, with shs tracking after tx closes
 .include ../cells/readout_core.sp
 .include ../cells/column.sp
 .include common.inc
@@ -16,19 +7,44 @@
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 5.1u
 .control
-save xcol.xcore.hs xcol.xcore.hr xcol.xpix.fd xcol.col out_s rst_b
+save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd rst_b
 run
-* the row starts at 2.4 us; tx closes at 2.4 + 0.65 = 3.05 us
+
+* SETTLING
+* The row starts at 2.4 us and tx closes at 3.05 us. hs follows col from 520 ns on and rst_b stays
+* high after the row, so fd keeps its charge to the end.
 meas tran h400 find v(xcol.xcore.hs) at=3.45u
 meas tran hfin find v(xcol.xcore.hs) at=5.05u
 meas tran crst find v(xcol.col) at=2.91u
-meas tran fd1 find v(xcol.xpix.fd) at=4.05u
-meas tran fd2 find v(xcol.xpix.fd) at=5.05u
-meas tran col_min min v(xcol.col) from=3.05u to=5.05u
-meas tran rstb_min min v(rst_b) from=3.05u to=5.05u
 let err_mv = abs(h400 - hfin) * 1e3
 let step_mv = (crst - hfin) * 1e3
-let fd_drift_mv_per_us = (fd2 - fd1) * 1e3 / 1.0
-print err_mv step_mv fd_drift_mv_per_us col_min rstb_min
+
+* RESET LEVEL
+* fd just before tx opens: the rail plus the lift at the reset pmos's turn-off.
+meas tran fdrst find v(xcol.xpix.fd) at=2.91u
+meas tran vrd find v(xcol.vrd) at=2.91u
+meas tran vdd_v find v(vdd) at=2.91u
+let lift_mv = (fdrst - vrd) * 1e3
+let vrd_margin_mv = (vdd_v - vrd) * 1e3
+let fd_below_vdd_mv = (vdd_v - fdrst) * 1e3
+
+* FD DRIFT
+* fd floats with its charge 1 to 2 us after tx closes: the reset pmos's and the junctions' leakage.
+meas tran fd1 find v(xcol.xpix.fd) at=4.05u
+meas tran fd2 find v(xcol.xpix.fd) at=5.05u
+let fd_drift_mv_per_us = (fd2 - fd1) * 1e3
+
+* LOAD AT COL'S LOWEST
+meas tran col_low find v(xcol.col) at=5.05u
+meas tran nl_low find v(xcol.xload.nl) at=5.05u
+print err_mv step_mv lift_mv vrd_margin_mv fd_below_vdd_mv fd_drift_mv_per_us col_low
+
+* The saturation voltages come from an operating point at the same bias: they follow vbn and vbc,
+* which hold through the row.
+op
+let unit_margin_mv = (tran1.nl_low - @n.xcol.xload.xml1.nsg13_hv_nmos[vdss]) * 1e3
+let cascode_margin_mv = (tran1.col_low - tran1.nl_low - @n.xcol.xload.xmlc.nsg13_hv_nmos[vdss]) * 1e3
+let vbc_v = v(xcol.vbc)
+print unit_margin_mv cascode_margin_mv vbc_v
 .endc
 .end

@@ -21,12 +21,12 @@ foreach line $lines {
     check $name [expr {[llength $bad] == 0}] [join $bad ", "]
 }
 check cases_read [expr {$n >= 10}] "only $n cases read"
-set good "cal_done_us = 2.65\ntrim_code = 32\nc1_code = 15\ncds_dark1_mv = 180\ncds_5k_mv = 330\ncds_10k_mv = 480\ncds_dark2_mv = 180.5\nnbias_e = 6000\nmax_vgs_v = 3.3\n"
-check missing_part [catch {column_ok::read_parts [string map {"cds_5k_mv = 330\n" ""} $good]}] "a missing part was accepted"
-set prefixed [string map {"cal_done_us" "tran1.cal_done_us" "nbias_e" "const.nbias_e"} $good]
-check plot_prefix [expr {![catch {column_ok::read_parts $prefixed} got] && [dict get $got nbias_e] == 6000 && [dict get $got cal_done_us] == 2.65}] "tran1./const. prefixed lines not read: $got"
-check garbled_text [catch {column_ok::read_parts [string map {"= 330" "= abc"} $good]}] "a non-numeric part was accepted"
-check garbled_nan [catch {column_ok::read_parts [string map {"= 330" "= nan"} $good]}] "nan was accepted"
+set good "cal_done_us = 2.65\ntrim_code = 32\nc1_code = 15\ncds_dark1_mv = 0.5\ncds_5k_mv = 150\ncds_10k_mv = 300\ncds_dark2_mv = 0.9\nmax_vgs_v = 3.3\n"
+check missing_part [catch {column_ok::read_parts [string map {"cds_5k_mv = 150\n" ""} $good]}] "a missing part was accepted"
+set prefixed [string map {"cal_done_us" "tran1.cal_done_us" "max_vgs_v" "const.max_vgs_v"} $good]
+check plot_prefix [expr {![catch {column_ok::read_parts $prefixed} got] && [dict get $got max_vgs_v] == 3.3 && [dict get $got cal_done_us] == 2.65}] "tran1./const. prefixed lines not read: $got"
+check garbled_text [catch {column_ok::read_parts [string map {"= 150" "= abc"} $good]}] "a non-numeric part was accepted"
+check garbled_nan [catch {column_ok::read_parts [string map {"= 150" "= nan"} $good]}] "nan was accepted"
 set tmp [file join $root build test_column_ok]; file mkdir $tmp
 set fh [open [file join $tmp run.log] w]; puts -nonewline $fh [string map {"c1_code = 15\n" ""} $good]; close $fh
 check cli_fails_on_missing [catch {exec tclsh [file join $root benches column_ok.tcl] [file join $tmp run.log]}] "the command line passed a log with a missing part"

@@ -22,10 +22,13 @@ set vals [dict create uv_per_e_col 25.0 uv_per_e_hs 24.0 uv_per_e_out 20.0 c_t_f
     gm_load_us 111.0 i_psf_ua 17.0 gm_psf_us 170.0 gm_psrc_us 140.0]
 # white densities (V/sqrt(Hz)) and ranges of the four files
 set spectra [dict create \
-    noise_col.txt      {1e-9   1 1e9} \
-    noise_col_held.txt {0.6e-9 1 1e9} \
-    noise_out.txt      {2.5e-9 1 1e8} \
-    noise_out_held.txt {2e-9   1 1e8}]
+    noise_col_r.txt      {0.8e-9 1 1e9} \
+    noise_col_s.txt      {1.2e-9 1 1e9} \
+    noise_col_r_held.txt {0.5e-9 1 1e9} \
+    noise_col_s_held.txt {0.7e-9 1 1e9} \
+    noise_out.txt        {2.5e-9 1 1e8} \
+    noise_out_held.txt   {2e-9   1 1e8} \
+    iref_col.txt         {2e4    1 1e9}]
 
 proc write_case {dir vals spectra} {
     file mkdir $dir
@@ -70,8 +73,10 @@ proc cds_white {s f1 f2 tau} {
     expr {$s * $s * (2.0 * ($f2 - $f1) - (sin(2 * $pi * $tau * $f2) - sin(2 * $pi * $tau * $f1)) / ($pi * $tau))}
 }
 set T [expr {26.85 + 273.15}]
-set pixel_e     [expr {sqrt([cds_white 1e-9 1 1e9 $tau]) / 25e-6}]
-set pixel_h_e   [expr {sqrt([cds_white 0.6e-9 1 1e9 $tau]) / 25e-6}]
+# the two samples' spectra are averaged before the CDS weight
+set pixel_e     [expr {sqrt(([cds_white 0.8e-9 1 1e9 $tau] + [cds_white 1.2e-9 1 1e9 $tau]) / 2) / 25e-6}]
+set pixel_h_e   [expr {sqrt(([cds_white 0.5e-9 1 1e9 $tau] + [cds_white 0.7e-9 1 1e9 $tau]) / 2) / 25e-6}]
+set iref_e      [expr {sqrt([cds_white 2e4 1 1e9 $tau]) * 1e-12 / 25e-6}]
 set bias_e      [expr {sqrt($pixel_e**2 - $pixel_h_e**2)}]
 set sh_ktc_e    [expr {sqrt(2 * $k_b * $T / 1e-12) / 24e-6}]
 set followers_e [expr {sqrt(2 * 4e-18 * (1e8 - 1)) / 20e-6}]
@@ -83,7 +88,7 @@ source [file join $root model noise_budget.tcl]
 set bp [dict merge [noise_budget::defaults] [dict create c_fd 3.66e-15 gm 80e-6 c_gs 1.8e-15 \
     c_gd 0.48e-15 a_sf 0.8 a_sh 0.96 a_psf 0.8333333333 i_col 14.6e-6 \
     gmid_load [expr {111.0 / 14.6}] i_psf 17e-6 gmid_psf [expr {170.0 / 17}] \
-    gmid_psrc [expr {140.0 / 17}] temp_c 26.85 c_col 4.01e-12 c_sh 1e-12 tau $tau]]
+    gmid_psrc [expr {140.0 / 17}] temp_c 26.85 c_col 3.01e-12 c_sh 1e-12 tau $tau]]
 if {[catch {dict get [noise_budget::budget $bp] e_total} budget_e]} { set budget_e "" }
 
 # --- white spectra, known figures
@@ -95,7 +100,7 @@ if {$rc != 0} {
 } else {
     set bad {}
     foreach {n v} [list read_e $read_e pixel_e $pixel_e sh_ktc_e $sh_ktc_e followers_e $followers_e \
-                       bias_e $bias_e bias_out_e $bias_out_e] {
+                       bias_e $bias_e bias_out_e $bias_out_e iref_e_per_pa $iref_e] {
         set got [figure $out $n]
         if {![close_to $got $v 2e-3]} { lappend bad "$n $got, expected [format %.4g $v]" }
     }
@@ -146,7 +151,7 @@ expect_fail nan_value $dir
 
 set dir [file join $base garbled_spectrum]
 write_case $dir $vals $spectra
-set fh [open [file join $dir noise_col.txt] a]; puts $fh "2e9 xyz"; close $fh
+set fh [open [file join $dir noise_col_s.txt] a]; puts $fh "2e9 xyz"; close $fh
 expect_fail garbled_spectrum $dir
 
 set dir [file join $base no_temperature]
