@@ -19,9 +19,18 @@ meas tran crst find v(xcol.col) at=2.91u
 let err_mv = abs(h400 - hfin) * 1e3
 let step_mv = (crst - hfin) * 1e3
 
+* COLUMN ALONE
+* fd still moves after tx closes (charge left on pg drains through the transfer gate). Taking
+* that motion out at the chain's own gain, fd to hs over the row, leaves the column's settling.
+meas tran fd400 find v(xcol.xpix.fd) at=3.45u
+meas tran fdfin find v(xcol.xpix.fd) at=5.05u
+meas tran fdpre find v(xcol.xpix.fd) at=2.91u
+let gain_fd_hs = (crst - hfin) / (fdpre - fdfin)
+let column_err_mv = abs((h400 - hfin) - gain_fd_hs * (fd400 - fdfin)) * 1e3
+
 * RESET LEVEL
 * fd just before tx opens: the rail plus the lift at the reset pmos's turn-off.
-meas tran fdrst find v(xcol.xpix.fd) at=2.91u
+let fdrst = fdpre
 meas tran vrd find v(xcol.vrd) at=2.91u
 meas tran vdd_v find v(vdd) at=2.91u
 let lift_mv = (fdrst - vrd) * 1e3
@@ -37,7 +46,7 @@ let fd_drift_mv_per_us = (fd2 - fd1) * 1e3
 * LOAD AT COL'S LOWEST
 meas tran col_low find v(xcol.col) at=5.05u
 meas tran nl_low find v(xcol.xload.nl) at=5.05u
-print err_mv step_mv lift_mv vrd_margin_mv fd_below_vdd_mv fd_drift_mv_per_us col_low
+print err_mv column_err_mv step_mv lift_mv vrd_margin_mv fd_below_vdd_mv fd_drift_mv_per_us col_low
 
 * The saturation voltages come from an operating point at the same bias: they follow vbn and vbc,
 * which hold through the row.

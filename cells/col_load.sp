@@ -20,11 +20,11 @@ XCfp vbp vdd cap_cmim w=18.26u l=18.26u
 
 * CASCODE BIAS
 * A replica of the load's cascode at its current density (a fifth of its width at a fifth of its
-* current), its source lifted by 5 uA in 90 kohm of rppd, so the units under every cascode keep
-* about 0.45 V at every corner: their saturation voltage (0.2 to 0.22 V) and 0.2 V to spare.
+* current), its source lifted by 5 uA in 80 kohm of rppd, so the units under every cascode keep
+* about 0.4 V at every corner: their saturation voltage (0.2 to 0.22 V) and 0.18 V to spare.
 XMcp nc np vdd vdd sg13_hv_pmos w=10u l=2u
-XMcd nc nc ncs vss sg13_hv_nmos w=1.6u l=1u
-XRcs ncs vss vss rppd w=0.5u l=173u
+XMcd nc nc ncs vss sg13_hv_nmos w=3.2u l=1u
+XRcs ncs vss vss rppd w=0.5u l=154u
 XRfc nc vbc vss rhigh w=0.5u l=338u
 XCfc vbc vss cap_cmim w=18.26u l=18.26u
 
@@ -41,7 +41,7 @@ XMd4 nd vbn vss vss sg13_hv_nmos w=2u l=4u
 XCrd vrd vss cap_cmim w=25.82u l=25.82u                  $ 1 pF holds vrd while a reset recharges fd
 
 * COLUMN LOAD
-XMlc col vbc nl vss sg13_hv_nmos w=8u l=1u
+XMlc col vbc nl vss sg13_hv_nmos w=16u l=1u               $ wide, so it keeps saturation with col at 0.7 V (slow_hot)
 XMl1 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl2 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl3 nl vbn vss vss sg13_hv_nmos w=2u l=4u
