@@ -48,10 +48,9 @@ meas tran g3 max v(tx)
 meas tran g4 max v(xcol.vrd)
 let max_vgs_v = max(g1, max(g2, max(g3, g4)))
 
-
 * PHOTOGATE EMPTY LEVEL
-* fd above pg 2 ns before each row's tx starts to fall: after the 10,000 e- row fd is at its lowest
-* while pg is emptied. The transfer gate must stay in its linear region to the end.
+* fd above pg 2 ns before each row's tx starts to fall. After the 10,000 e- row fd is at its lowest
+* while pg has emptied, and fd must stay well above pg or the transfer stops short.
 let fdpg = v(xcol.xpix.fd) - v(pg)
 meas tran m0 find fdpg at=4.248u
 meas tran m1 find fdpg at=5.448u

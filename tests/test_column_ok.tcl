@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Tests of benches/column_ok.tcl: hand-worked cases (tests/cases/column_ok_cases.txt), a missing
-# part and garbled parts, which must fail. Prints PASS/FAIL lines.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches column_ok.tcl]
 proc check {name cond msg} { puts [expr {$cond ? "PASS $name" : "FAIL $name: $msg"}] }
