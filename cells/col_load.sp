@@ -21,7 +21,7 @@ XCfp vbp vdd cap_cmim w=18.26u l=18.26u
 * CASCODE BIAS
 * A replica of the load's cascode at its current density (a fifth of its width at a fifth of its
 * current), its source lifted by 5 uA in 80 kohm of rppd, so the units under every cascode keep
-* about 0.4 V at every corner: their saturation voltage (0.2 to 0.22 V) and 0.18 V to spare.
+* about 0.4 V: their saturation voltage (0.2 V at slow_cold) and about 0.2 V to spare.
 XMcp nc np vdd vdd sg13_hv_pmos w=10u l=2u
 XMcd nc nc ncs vss sg13_hv_nmos w=3.2u l=1u
 XRcs ncs vss vss rppd w=0.5u l=154u
@@ -29,19 +29,30 @@ XRfc nc vbc vss rhigh w=0.5u l=338u
 XCfc vbc vss cap_cmim w=18.26u l=18.26u
 
 * RESET RAIL
-* vrd sits 5 uA x 70 kohm (0.35 V) below vdd: the reset lift of fd (about 0.2 V) plus 0.15 V, so
-* the reset pmos stays back-biased when off. rppd keeps the margin within 2 % from -40 to 85 C,
-* where rhigh lost a quarter of it hot.
-XRrd vdd vrd vss rppd w=0.5u l=135u
+* The reset lift of fd grows with the supply, because rst_b swings to vdd: 155 to 183 mV at 3.0 V,
+* 196 mV at 3.3 V, 243 mV at 3.6 V. vrd's margin below vdd follows it: a current (vdd - Vgs) / R1 of
+* rppd, mirrored at half into R2 of rppd, so margin = (R2 / 2 R1) (vdd - Vgs), about 0.15 V above
+* the lift at every supply. Both resistors are rppd, so the margin holds hot and across the sheet
+* resistance corners.
+XRt1 vdd nt vss rppd w=0.5u l=470u                       $ R1, 245 kohm: 10 uA at 3.3 V
+XMt1 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt2 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt3 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt4 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt5 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt6 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt7 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XMt8 nt nt vss vss sg13_hv_nmos w=2u l=4u
+XRrd vdd vrd vss rppd w=0.5u l=144u                      $ R2, 75 kohm
 XMdc vrd vbc nd vss sg13_hv_nmos w=4u l=1u
-XMd1 nd vbn vss vss sg13_hv_nmos w=2u l=4u
-XMd2 nd vbn vss vss sg13_hv_nmos w=2u l=4u
-XMd3 nd vbn vss vss sg13_hv_nmos w=2u l=4u
-XMd4 nd vbn vss vss sg13_hv_nmos w=2u l=4u
+XMd1 nd nt vss vss sg13_hv_nmos w=2u l=4u
+XMd2 nd nt vss vss sg13_hv_nmos w=2u l=4u
+XMd3 nd nt vss vss sg13_hv_nmos w=2u l=4u
+XMd4 nd nt vss vss sg13_hv_nmos w=2u l=4u
 XCrd vrd vss cap_cmim w=25.82u l=25.82u                  $ 1 pF holds vrd while a reset recharges fd
 
 * COLUMN LOAD
-XMlc col vbc nl vss sg13_hv_nmos w=16u l=1u               $ wide, so it keeps saturation with col at 0.7 V (slow_hot)
+XMlc col vbc nl vss sg13_hv_nmos w=16u l=1u               $ wide, so it keeps saturation with col at 0.75 V (slow_hot)
 XMl1 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl2 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl3 nl vbn vss vss sg13_hv_nmos w=2u l=4u
