@@ -23,28 +23,34 @@ about 300 mV below it (tt).
 ### Floating diffusion
 The fd MIM is the kit's least, 1.14 um square. The cg bench reads 33.8 uV/e- at tt, and the noise
 bench reads 41.8 uV/e- at fd (C_T 3.83 fF) with a follower Cgs of 2.48 fF. The gate's share of
-fd is 0.42, a little above the first cut's 0.38. The linearity bench spans 503 mV of CDS over
-14,300 e- at tt with 0.35 % nonlinearity, and col falls to 1.15 V at its brightest row.
+fd is 0.42, a little above the first cut's 0.38.
 
-### Reset rail and reset lift
-vrd is now vdd less 5 uA in 70 kohm of rppd. rhigh lost about a quarter of the margin at 85 C and
-rppd keeps it within 2 %. The settle bench reads a lift of 196 mV at tt, 155 mV at slow_cold and
-183 mV at slow_hot, so the margin is the lift plus about 0.15 V. fd resets 123 mV below vdd at tt
-and 194 mV below at slow_hot (wcs, margin 377 mV).
+### Reset rail
+vrd first took a fixed margin, 5 uA in rppd. The settle bench reads a reset lift of 155 mV at
+slow_cold, 183 mV at slow_hot, 196 mV at tt and 243 mV at fast_hot, because rst_b swings to vdd.
+Failure: with 70 kohm, fd reset only 67 mV below vdd at fast_hot (margin 310 mV at the low sheet
+resistance). With 87 kohm it was 194 mV below at fast_hot, but the margin was 467 mV at slow_hot
+(high sheet resistance), and col then fell to 0.65 V at the end of the settle bench's 517 mV step.
+Fix: the margin follows the supply as the lift does. A current (vdd - Vgs) / R1 through 245 kohm
+of rppd is mirrored at half into 75 kohm of rppd. The two resistors' ratio sets the margin, so the
+sheet resistance corners drop out and the temperature coefficient is rppd's. The settle bench then
+reads a margin of 332 mV at slow_hot (fd 148 mV below vdd) and 427 mV at fast_hot (183 mV below).
 
-### Column load headroom at slow_cold
+### Column load headroom
 The first cut's units kept Vds 0.19 V against Vdsat 0.20 V at slow_cold. The cascode bias is now
 a replica of the load's cascode at its current density, with its source lifted by 5 uA in
-80 kohm of rppd, so the units keep about 0.4 V at every corner. With a 90 kohm lift the units had
-252 mV beyond Vdsat at slow_cold, but at slow_hot, where col falls to 0.72 V after a 517 mV step,
-the 8 um cascode was 7 mV into triode. We widened the cascode to 16 um (replica 3.2 um) and went
-back to 80 kohm. The settle bench at slow_hot now reads 188 mV of unit margin and 80 mV of cascode
-margin.
+80 kohm of rppd, so the units keep about 0.4 V.
+
+Failure: with a 90 kohm lift the units had 252 mV beyond Vdsat at slow_cold, but at slow_hot,
+where col fell to 0.72 V after a 517 mV step, the 8 um cascode was 7 mV into triode. Fix: the
+cascode widened to 16 um (replica 3.2 um) and the lift back to 80 kohm. A 24 um cascode was tried
+too; the column's own settling at slow_hot rose from 0.485 to 0.517 mV with it (column_err_mv,
+settle bench), so 16 um was kept.
 
 ### The signal sample keeps moving after tx closes
-Failure: the settle bench reads 2.59 mV at tt and 3.04 mV at slow_hot against 0.5 mV, while the
-column alone settles to 0.46 mV at slow_hot (column_err_mv, fd's own motion taken out at the chain's
-gain). fd falls 1.2 to 1.3 mV/us long after tx has closed.
+Failure: the settle bench reads 2.6 to 3.5 mV against 0.5 mV at every corner, while the column
+alone settles within 0.49 mV at slow_hot (column_err_mv, fd's own motion taken out at the chain's
+gain). fd falls 0.9 to 1.5 mV/us long after tx has closed.
 
 Cause: with no junction on pg, the only capacitance left there is the transfer gate's own overlap
 and fringe, about 0.24 fF. When tx falls, pg follows it down to about -0.28 V (slow_hot), so the
@@ -67,3 +73,58 @@ Attempts (settle bench at tt unless noted; the column bench at tt for the lag an
 
 The committed pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero, and the
 settling row stays open.
+
+### Lag
+The same drain sets the lag. After the 10,000 e- row pg starts the next window lower, ends it
+holding more charge, and the dark row after it reads less. Before the reset rail followed the
+supply, the column bench read -0.98 mV at fast_hot, within 0.02 mV of its bound, because fd sat
+only 67 mV below vdd there and the reset pmos leaked. With the present rail it reads -0.76 mV.
+
+### A column run stopped at cross_cold
+The column bench at cross_cold once stopped with "timestep too small" at 1.2535 us, just after a
+clock edge in calibration, with no node moving fast. The same deck with the kit's pg junction ran
+past that point, and so did the bench after the column load changes above. The pg node, near
+floating at -0.3 V and -40 C, is suspected but not shown.
+
+### Noise bench
+Each sample's noise is now taken with the one hold that tracks at its instant, so col carries
+3.01 pF (2 pF line, 10 fF wire, one 1 pF hold), not both holds. The CDS weight goes on the mean of
+the reset-sample and signal-sample spectra, which are equal by symmetry. The operating point
+converges by dynamic gmin stepping at every corner, with no transient fallback (run logs). The
+5 uA reference is noiseless in the bench. The post script prints iref_e_per_pa, the read noise that
+1 pA/sqrt(Hz) of white noise on the reference would add, so the datasheet can bound it.
+
+### Results of the committed cells
+Schematic, one run a corner. The settle figures are from the settle bench and the others from the
+bench named in each row.
+
+| figure | bench | tt | slow_cold | slow_hot | fast_hot | cross_cold |
+|---|---|---|---|---|---|---|
+| column.ok | column | 1 | 1 | 1 | 1 | 1 |
+| gain, uV/e- (10k row) | column | 35.3 | 33.1 | 32.3 | 37.7 | 36.1 |
+| 10k/5k ratio | column | 2.023 | 2.019 | 2.031 | 2.032 | 2.015 |
+| dark level, mV | column | 1.35 | 1.24 | 1.20 | 1.20 | 1.36 |
+| lag, mV | column | -0.78 | -0.56 | -0.64 | -0.76 | -0.78 |
+| injection_mv | column | 0.84 | 0.66 | 0.67 | 0.76 | 0.83 |
+| pg_margin_mv | column | 773 | 902 | 705 | 660 | 882 |
+| err_mv | settle | 2.64 | 1.87 | 3.06 | 3.43 | 2.06 |
+| column_err_mv | settle | 0.26 | 0.17 | 0.48 | 0.35 | 0.17 |
+| step_mv | settle | 564 | 530 | 517 | 603 | 575 |
+| lift_mv | settle | 197 | 155 | 184 | 244 | 190 |
+| vrd_margin_mv | settle | 375 | 320 | 333 | 428 | 409 |
+| unit_margin_mv | settle | 178 | 224 | 189 | 131 | 199 |
+| cascode_margin_mv | settle | 481 | 271 | 116 | 718 | 756 |
+| read_e | noise | 6.37 | 5.62 | 7.37 | 7.00 | 5.42 |
+| bias_e | noise | 2.02 | 1.40 | 2.30 | 2.67 | 1.50 |
+| iref_e_per_pa | noise | 0.40 | 0.24 | 0.45 | 0.64 | 0.29 |
+| nl_pct | linearity | 0.35 | 0.28 | 0.46 | 0.39 | 0.21 |
+| span_mv | linearity | 503 | 473 | 461 | 538 | 514 |
+
+At tt the cg bench reads 33.9 uV/e- and the power bench 317 uW, of which the reset rail's supply
+reference takes about 33 uW. A settle run at fs, 3.6 V and 85 C (outside the configured corners)
+reads a lift of 227 mV, fd 201 mV below vdd, and 949 mV of room beyond saturation for the column
+follower's pmos source at the reset level.
+
+These runs were made with the solver option klu in the spice options. The column bench at
+cross_cold without it, on the same cells, runs to its end and gives the same parts within 0.01 mV
+(ok = 1).
