@@ -74,6 +74,13 @@ Attempts (settle bench at tt unless noted; the column bench at tt for the lag an
 The committed pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero, and the
 settling row stays open.
 
+The column's own settling at slow_hot (0.48 mV) leaves little room once the drift is gone. Two
+ways to more room were measured and not taken (settle bench at slow_hot, column bench at tt and
+fast_hot):
+- 24 load units (30 uA): column_err_mv 0.40, but the cascode keeps only 69 mV at col's lowest.
+- Follower at 1/0.6 um: column_err_mv 0.29, 37.6 uV/e- at tt, lag -0.60 mV, but the 10k/5k ratio
+  reads 2.036 at fast_hot, 4 thousandths from its bound.
+
 ### Lag
 The same drain sets the lag. After the 10,000 e- row pg starts the next window lower, ends it
 holding more charge, and the dark row after it reads less. Before the reset rail followed the
