@@ -242,6 +242,30 @@ Attempts (settle bench at tt unless noted; the column bench at tt for the lag an
    36.9 uV/e-, every part of column.ok within its bound. This puts a diffusion on pg, which a
    photogate does not have. Not taken. It is kept here as the measured alternative.
 
+Three more attempts changed the bench's photogate or the gate's junction (schematic; settle bench
+at tt and slow_hot, column bench at tt and slow_cold unless noted):
+4. The kit's own pg junction at 0.3/1.6 um, at every corner: the settle bench reads 0.14 to
+   0.37 mV, but the column bench fails at slow_cold with a 10k/5k ratio of 2.093 (ok at the four
+   other corners, ratio up to 2.036). The junction gives pg about 0.4 fF, and its empty level
+   depends on how it is reached: after dark rows the window ends with pg at 1.70 V, after the
+   first lit row at 1.52 V. The 0.18 V between them holds about 450 e-, which the first lit row
+   loses.
+5. A floor under pg (a junction-free bench diode to 0.9 V) standing for the photogate's empty
+   well after the transfer: 0.19 mV at tt, but it takes the charge that the gate's channel returns
+   to pg at turn-off, which a lit row must then make up, so the 5k row lost about 2,000 e- (ratio
+   2.69 at tt).
+6. The photogate's gate clocked opposite to tx and coupled to pg as strongly as the transfer gate's
+   overlap, so pg no longer follows tx down: 0.21 mV at tt and 0.40 mV at slow_hot, but pg then
+   holds charge between rows, and the ratio reads 2.07 at tt and 2.22 at slow_cold, the lag
+   +0.7 mV.
+
+The figure and the function row pull the bench's pg node two ways. A node with any capacitance
+keeps an empty level that depends on history (ratio, lag), and a node with none lets the transfer
+gate conduct after tx falls, because pg follows its gate down and the gate never reaches cut-off.
+A real photogate holds its well with its own gate and has no node at all, which a compact model
+cannot show. The column alone settles within 0.17 to 0.48 mV (column_err_mv). The settling row
+stays listed as unmet with the figures below.
+
 The committed pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero, and the
 settling row stays open.
 
