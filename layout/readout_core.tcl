@@ -1,0 +1,440 @@
+# Run from the repository root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/readout_core.tcl
+drc off
+set out build/layout
+file mkdir $out/cells
+addpath $out/cells
+load readout_core
+
+# DEVICE UNITS
+# A change of device in a cell's netlist is an edit of one line here.
+array set kind {
+    sw_n   {sg13_hv_nmos 1    0.6  1 0}
+    sw_p   {sg13_hv_pmos 2    0.5  1 1}
+    inv_n  {sg13_hv_nmos 0.5  0.6  1 0}
+    inv_p  {sg13_hv_pmos 1    0.5  1 1}
+    fol    {sg13_hv_pmos 10   1    4 1}
+    src    {sg13_hv_pmos 10   2    1 1}
+    dac_c  {sg13_hv_nmos 0.5  1    1 0}
+    dac_u  {sg13_hv_nmos 0.5  5.6  1 0}
+    dac_h  {sg13_hv_nmos 0.5  11.2 1 0}
+    dac_s  {sg13_hv_nmos 2    0.45 1 0}
+}
+set cap_side 12.91
+
+# ROUTING GRID
+set track_pitch 0.8
+set track_w 0.3
+set stub_w 0.2
+set via_w 0.26
+set spine_w 0.3
+
+proc q {v} { expr {round($v / 0.005) * 0.005} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
+        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y {w 0}} {
+    if {$w == 0} { set w $::via_w }
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $w / 2}] [expr {$x + $w / 2}] [expr {$y + $w / 2}]
+}
+
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+
+# GENERATED CELLS
+# Each device kind is generated once and read back from its .mag for its terminals (um, about
+# its origin): the diffusion contacts in x order, the gate contacts, and the guard ring's bottom.
+proc mag_rects {file} {
+    set rects {}
+    set layer ""
+    foreach line [split [read [set f [open $file]]] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c d]} {
+            dict lappend rects $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $f
+    return $rects
+}
+
+proc generate {key device args} {
+    global out
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sg13g2::$device gen_$key {*}$args
+    set name [instance list celldef gen_$key]
+    load $name
+    save $out/cells/$name
+    load readout_core
+    return $name
+}
+
+proc rects_of {rects layer} { expr {[dict exists $rects $layer] ? [dict get $rects $layer] : {}} }
+
+proc cell_of {k} {
+    global kind cells out
+    if {[info exists cells($k)]} { return $cells($k) }
+    lassign $kind($k) dev w l nf guard
+    set name [generate $k $dev w $w l $l nf $nf topc 1 botc $guard guard $guard]
+    set rects [mag_rects $out/cells/$name.mag]
+    set sd {}
+    foreach r [concat [rects_of $rects hvndiffc] [rects_of $rects hvpdiffc]] {
+        lassign $r x1 y1 x2 y2
+        lappend sd [list [expr {($x1 + $x2) / 2}] $y1]
+    }
+    set gates {}
+    set pads {}
+    foreach r [rects_of $rects polycont] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 < 0} { lappend pads [list [expr {($x1 + $x2) / 2}] $y1 $y2]; continue }
+        lappend gates [list [expr {($x1 + $x2) / 2}] $y2]
+    }
+    set ring {}
+    set ring_rects [rects_of $rects hvnsubdiffcont]
+    if {$ring_rects ne ""} {
+        lassign [lindex [lsort -real -index 0 $ring_rects] 0] x1 y1 x2 y2
+        set ring [list [expr {($x1 + $x2) / 2}] [tcl::mathfunc::min {*}[lmap r $ring_rects {lindex $r 1}]]]
+    }
+    set all {}
+    foreach {layer rs} $rects { foreach r $rs { lappend all $r } }
+    set bx1 [tcl::mathfunc::min {*}[lmap r $all {lindex $r 0}]]
+    set by1 [tcl::mathfunc::min {*}[lmap r $all {lindex $r 1}]]
+    set bx2 [tcl::mathfunc::max {*}[lmap r $all {lindex $r 2}]]
+    set by2 [tcl::mathfunc::max {*}[lmap r $all {lindex $r 3}]]
+    set cells($k) [dict create name $name sd [lsort -real -index 0 $sd] \
+        gates [lsort -real -index 0 $gates] pads $pads ring $ring bbox [list $bx1 $by1 $bx2 $by2]]
+    return $cells($k)
+}
+
+# PLACEMENT
+# A device: kind, then the nets of its diffusion contacts from the left, its gate and its
+# well (pmos). Its terminals are recorded as stubs: S/D down to the channel below its row,
+# gates up to the channel above, the well from the guard ring's lower left corner down.
+proc place {inst k nets gate well x y} {
+    global stubs
+    set c [cell_of $k]
+    box values [q $x] [q $y] [q $x] [q $y]
+    getcell [dict get $c name] child 0 0
+    identify $inst
+    set i 0
+    set exit [expr {$y + [lindex [dict get $c bbox] 1] - 0.35}]
+    foreach t [dict get $c sd] {
+        lassign $t tx ty
+        set net [lindex $nets [expr {$i % [llength $nets]}]]
+        set sx [expr {$x + $tx}]
+        if {[dict get $c pads] ne ""} {
+            via via2 $sx [expr {$y + $ty + 0.3}]
+            vwire metal3 $sx [expr {$y + $ty + 0.5}] [expr {$exit - 0.2}] $::stub_w
+            via via2 $sx $exit
+            lappend stubs(down) [list $net $sx [expr {$exit + 0.2}]]
+        } else {
+            lappend stubs(down) [list $net $sx [expr {$y + $ty}]]
+        }
+        incr i
+    }
+    foreach t [dict get $c gates] {
+        lassign $t tx ty
+        lappend stubs(up) [list $gate [expr {$x + $tx}] [expr {$y + $ty + 0.025}]]
+    }
+    # A pmos has gate contacts at both ends, since the generator keeps pSD far enough around
+    # its gates only on a contacted end. Its lower pads get more Metal2 area, and its S/D
+    # leave on Metal3 over them, back to Metal2 under the guard ring.
+    foreach t [dict get $c pads] {
+        lassign $t tx y1 y2
+        rect metal2 [expr {$x + $tx - 0.115}] [expr {$y + $y1 - 0.5}] [expr {$x + $tx + 0.115}] [expr {$y + $y2}]
+    }
+    if {$well ne ""} {
+        lassign [dict get $c ring] rx ry
+        set bx [expr {$x + $rx}]
+        set by [expr {$y + $ry}]
+        vwire metal1 $bx [expr {$by + 0.03}] [expr {$by - 0.7}] 0.26
+        via via1 $bx [expr {$by - 0.42}]
+        lappend stubs(down) [list $well $bx [expr {$by - 0.22}]]
+    }
+}
+
+proc width_of {k} { lassign [dict get [cell_of $k] bbox] x1 y1 x2 y2; expr {$x2 - $x1} }
+proc bottom_of {k} { lindex [dict get [cell_of $k] bbox] 1 }
+proc top_of {k} { lindex [dict get [cell_of $k] bbox] 3 }
+
+# ROWS
+# A row places its devices left to right with their bottoms aligned, then routes: every stub
+# runs on metal2 to its net's metal3 track in the channel below (S/D) or above (gates), and the
+# tracks run to their net's metal4 spine. Nets named with a leading '.' are local: they join
+# neighbouring contacts on a metal2 jumper just under the devices and get no track.
+set row_left 0
+set spine_order {vss vdd t4 t3 t2 t1 t0 th vbc vbn vbp out_s out_r shs shr col shb_s shb_r hr}
+set right_spines {hs}
+set spines {}
+proc spine_x {net} {
+    global spine_order spine_x_right track_pitch row_left
+    if {$net in $::right_spines} { return $spine_x_right }
+    expr {$row_left - 2.0 - ([llength $spine_order] - 1 - [lsearch $spine_order $net]) * $track_pitch}
+}
+
+proc route_row {y_bottom y_top ptap} {
+    global stubs track_pitch track_w stub_w spines row_right
+    set y_jumper [expr {$y_bottom - 0.6}]
+    set y_first_down [expr {$y_bottom - 1.7}]
+    set y_first_up [expr {$y_top + 1.0}]
+
+    # local jumpers and the down channel's nets
+    set down_nets {}
+    foreach s $stubs(down) {
+        lassign $s net x y
+        if {[string index $net 0] eq "."} {
+            dict lappend jumpers $net $x
+            vwire metal2 $x $y [expr {$y_jumper - $stub_w / 2}] $stub_w
+        } elseif {$net ni $down_nets} { lappend down_nets $net }
+    }
+    if {[info exists jumpers]} {
+        dict for {net xs} $jumpers {
+            hwire metal2 $y_jumper [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $stub_w
+        }
+    }
+    set up_nets {}
+    foreach s $stubs(up) { if {[lindex $s 0] ni $up_nets} { lappend up_nets [lindex $s 0] } }
+
+    # tracks
+    foreach {dir nets y0 sign} [list down $down_nets $y_first_down -1 up $up_nets $y_first_up 1] {
+        set i 0
+        foreach net $nets {
+            set ty [expr {$y0 + $sign * $i * $track_pitch}]
+            set xs [list [spine_x $net]]
+            foreach s $stubs($dir) {
+                lassign $s n x y
+                if {$n ne $net} continue
+                vwire metal2 $x $y [expr {$ty + $sign * 0.2}] $stub_w
+                via via2 $x $ty
+                lappend xs $x
+            }
+            hwire metal3 $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_w
+            via via3 [spine_x $net] $ty
+            dict lappend spines $net $ty
+            incr i
+        }
+    }
+
+    # substrate ties under an nmos row, joined to vss at its spine
+    if {$ptap} {
+        set yp [expr {$y_bottom - 1.0}]
+        rect hvpsd $::row_left [expr {$yp - 0.32}] $row_right [expr {$yp + 0.32}]
+        rect hvpsc [expr {$::row_left + 0.2}] [expr {$yp - 0.17}] [expr {$row_right - 0.2}] [expr {$yp + 0.17}]
+        hwire metal1 $yp [expr {[spine_x vss] - 0.3}] [expr {$::row_left + 0.6}] 0.34
+        foreach layer {via1 via2 via3} { via $layer [spine_x vss] $yp 0.4 }
+        dict lappend spines vss $yp
+    }
+    set stubs(down) {}
+    set stubs(up) {}
+    return [list [expr {$y_first_down - ([llength $down_nets] - 1) * $track_pitch}] \
+        [expr {$y_first_up + ([llength $up_nets] - 1) * $track_pitch}]]
+}
+
+# A row of devices given as {instance kind nets gate well} from the left, spaced by gap.
+proc row {y devices gap ptap} {
+    global row_right
+    set x $::row_left
+    set bottom 0
+    set top 0
+    foreach d $devices {
+        if {[lindex $d 0] eq "-"} continue
+        set k [lindex $d 1]
+        set bottom [expr {min($bottom, [bottom_of $k])}]
+        set top [expr {max($top, [top_of $k])}]
+    }
+    foreach d $devices {
+        lassign $d inst k nets gate well
+        if {$inst eq "-"} { set x [expr {$x + $k}]; continue }
+        lassign [dict get [cell_of $k] bbox] x1 y1 x2 y2
+        place $inst $k $nets $gate $well [expr {$x - $x1}] [expr {$y - $bottom}]
+        set x [expr {$x + $x2 - $x1 + $gap}]
+    }
+    return [list [expr {$y}] [expr {$y - $bottom + $top}] $x]
+}
+
+# Lays a row at the bottom of the free space and routes it; returns the next free y.
+proc build_row {y_free devices gap ptap n_down} {
+    global row_right
+    set y [expr {$y_free + 2.2 + $n_down * $::track_pitch}]
+    lassign [row $y $devices $gap $ptap] yb yt xr
+    set row_right [expr {max($row_right, $xr)}]
+    lassign [route_row $yb $yt $ptap] lo hi
+    return [expr {$hi + 1.5}]
+}
+
+# TRIM DAC
+# 48 units in four rows of twelve. The lower two rows interleave the bits, and the upper two
+# are their point reflection about the array's centre, so every bit, the fixed out_s units and
+# the half cell with t0 share one centroid.
+set lower {
+    {b0 f b4 b3 f b4 b2 f b4 b3 f b4}
+    {b4 f b3 b4 f b1 b2 f b4 b3 b4 f}
+}
+set grid [list [lindex $lower 0] [lindex $lower 1]]
+foreach r {1 0} {
+    set line {}
+    foreach u [lreverse [lindex $lower $r]] { lappend line [expr {$u eq "b0" ? "h" : $u}] }
+    lappend grid $line
+}
+array set count {}
+foreach line $grid { foreach u $line { incr count($u) } }
+foreach {u n} {b0 1 h 1 b1 2 b2 4 b3 8 b4 16 f 16} {
+    if {$count($u) != $n} { error "trim array: $count($u) units of $u, $n wanted" }
+}
+
+proc dac_unit {u index} {
+    switch -glob $u {
+        h  { set out out_r; set gate th; set sink dac_h }
+        f  { set out out_s; set gate vbc; set sink dac_u }
+        default { set out out_r; set gate t[string index $u 1]; set sink dac_u }
+    }
+    set n $u$index
+    list [list Ms$n dac_s [list vss .s$n] $gate ""] [list Mu$n $sink [list .s$n .c$n] vbn ""] \
+        [list Mc$n dac_c [list .c$n $out] vbc ""] [list - 1.0]
+}
+
+set stubs(down) {}
+set stubs(up) {}
+set row_right 0
+set y_free 0
+array set serial {}
+foreach line $grid {
+    set devices {}
+    foreach u $line {
+        set index [expr {[info exists serial($u)] ? $serial($u) : 0}]
+        set serial($u) [expr {$index + 1}]
+        set devices [concat $devices [dac_unit $u _$index]]
+    }
+    set y_free [build_row $y_free $devices 0.5 1 3]
+}
+
+set spine_x_right [expr {$row_right + 2.0}]
+
+# SAMPLE SWITCHES
+set y_free [build_row $y_free {
+    {XMn_r sw_n {col hr} shr ""} {- 1.0} {XMin_r inv_n {shb_r vss} shr ""} {- 3.0}
+    {XMn_s sw_n {col hs} shs ""} {- 1.0} {XMin_s inv_n {shb_s vss} shs ""}
+} 0.5 1 6]
+
+# PMOS ROW: switch halves, inverters and the followers' source units (r s s r r s s r)
+set y_free [build_row $y_free {
+    {XMp_r sw_p {col hr} shb_r vdd} {XMip_r inv_p {shb_r vdd} shr vdd}
+    {XMp_s sw_p {col hs} shb_s vdd} {XMip_s inv_p {shb_s vdd} shs vdd}
+    {XMs1_r src {out_r vdd} vbp vdd} {XMs1_s src {out_s vdd} vbp vdd}
+    {XMs2_s src {out_s vdd} vbp vdd} {XMs2_r src {out_r vdd} vbp vdd}
+    {XMs3_r src {out_r vdd} vbp vdd} {XMs3_s src {out_s vdd} vbp vdd}
+    {XMs4_s src {out_s vdd} vbp vdd} {XMs4_r src {out_r vdd} vbp vdd}
+} 0 0 8]
+
+# FOLLOWERS
+# Each in its own well, tied to its output, so the wells stay apart.
+set y_free [build_row $y_free {
+    {XMf_r fol {vss out_r} hr out_r} {- 6.0} {XMf_s fol {vss out_s} hs out_s}
+} 0 0 3]
+
+# SAMPLE CAPACITORS
+# Four rows of six units, 4 + 4 in the middle two rows (A B B A over B A A B) and a ring of
+# dummies. Top plates rise to TopMetal2 strips, A to the left and B to the right; the dummies'
+# plates go to vss on strips of their own and the bottom plates join on Metal5 bridges.
+set pitch [expr {$cap_side + 1.2 + 1.0}]
+set unit_half [expr {$cap_side / 2 + 0.6}]
+set ox [expr {[spine_x hr] + 4.0}]
+set oy [expr {$y_free + 6.0}]
+set hr_x [spine_x hr]
+set hs_x [spine_x hs]
+set vss_left [spine_x vss]
+set cap_right [expr {$ox + 6 * $pitch - 1.0}]
+set vss_right [expr {$cap_right + 4.0}]
+if {$hs_x < $vss_right + 4.0} { error "hs spine under the capacitor array" }
+set plan {
+    {D D D D D D}
+    {D A B B A D}
+    {D B A A B D}
+    {D D D D D D}
+}
+set cap_cell [generate cap cap_cmim w $cap_side l $cap_side]
+set index 0
+for {set r 0} {$r < 4} {incr r} {
+    set cy [expr {$oy + $r * $pitch + $unit_half}]
+    for {set c 0} {$c < 6} {incr c} {
+        set cx [expr {$ox + $c * $pitch + $unit_half}]
+        box values [q $cx] [q $cy] [q $cx] [q $cy]
+        getcell $cap_cell child 0 0
+        identify XC$index
+        incr index
+        set u [lindex $plan $r $c]
+        set ty [expr {$cy + ($u eq "B" || ($u eq "D" && $c == 0) ? 3.5 : -3.5)}]
+        if {$r == 0 || $r == 3} { set ty $cy }
+        via via6 $cx $ty 2.0
+        if {$c < 5} {
+            hwire metal5 $cy [expr {$cx + $unit_half - 0.1}] [expr {$cx + $pitch - $unit_half + 0.1}] 1.0
+        }
+        if {$r < 3} {
+            vwire metal5 $cx [expr {$cy + $unit_half - 0.1}] [expr {$cy + $pitch - $unit_half + 0.1}] 1.0
+        }
+    }
+}
+foreach r {0 1 2 3} {
+    set cy [expr {$oy + $r * $pitch + $unit_half}]
+    set first_b [expr {$ox + 2 * $pitch + $unit_half}]
+    set last_a [expr {$ox + 4 * $pitch + $unit_half}]
+    if {$r == 0 || $r == 3} {
+        hwire metal7 $cy [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}] 2.0
+        via via6 $vss_left $cy 2.0
+        via via6 $vss_right $cy 2.0
+        continue
+    }
+    if {$r == 2} { set first_b [expr {$ox + $pitch + $unit_half}]; set last_a [expr {$ox + 3 * $pitch + $unit_half}] }
+    hwire metal7 [expr {$cy - 3.5}] [expr {$hr_x - 1.0}] [expr {$last_a + 1.0}] 2.0
+    via via6 $hr_x [expr {$cy - 3.5}] 2.0
+    hwire metal7 [expr {$cy + 3.5}] [expr {$first_b - 1.0}] [expr {$hs_x + 1.0}] 2.0
+    via via6 $hs_x [expr {$cy + 3.5}] 2.0
+    hwire metal7 [expr {$cy + 3.5}] [expr {$vss_left - 1.0}] [expr {$ox + $unit_half + 1.0}] 2.0
+    via via6 $vss_left [expr {$cy + 3.5}] 2.0
+    hwire metal7 [expr {$cy - 3.5}] [expr {$ox + 5 * $pitch + $unit_half - 1.0}] [expr {$vss_right + 1.0}] 2.0
+    via via6 $vss_right [expr {$cy - 3.5}] 2.0
+}
+set cy0 [expr {$oy + $unit_half}]
+hwire metal5 $cy0 [expr {$vss_left - 0.6}] [expr {$ox + 0.1}] 1.0
+via via5 $vss_left $cy0 1.0
+
+# TopMetal1 verticals down to the spines
+set y_stack [expr {$y_free + 1.0}]
+set top_row [expr {$oy + 3 * $pitch + $unit_half}]
+vwire metal6 $vss_left [expr {$y_stack - 1.0}] [expr {$top_row + 1.0}] 2.0
+vwire metal6 $vss_right [expr {$cy0 - 1.0}] [expr {$top_row + 1.0}] 2.0
+vwire metal6 $hr_x [expr {$y_stack - 1.0}] [expr {$oy + 2 * $pitch + $unit_half - 2.5}] 2.0
+vwire metal6 $hs_x [expr {$y_stack - 1.0}] [expr {$oy + 2 * $pitch + $unit_half + 4.5}] 2.0
+foreach net {vss hr hs} {
+    set x [expr {$net eq "vss" ? $vss_left : ($net eq "hr" ? $hr_x : $hs_x)}]
+    via via4 $x $y_stack 0.8
+    via via5 $x $y_stack 0.8
+    dict lappend spines $net $y_stack
+}
+
+# SPINES AND PORTS
+set ports {col shr shs out_r out_s th t0 t1 t2 t3 t4 vbn vbc vbp vdd vss}
+dict for {net ys} $spines {
+    set x [spine_x $net]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    vwire metal4 $x $y1 $y2 $spine_w
+    set n [lsearch $ports $net]
+    if {$n >= 0} {
+        box values [q [expr {$x - $spine_w / 2}]] [q $y1] [q [expr {$x + $spine_w / 2}]] [q [expr {$y1 + 0.3}]]
+        label $net c metal4
+        port make [expr {$n + 1}]
+    }
+}
+foreach net $ports { if {![dict exists $spines $net]} { error "port $net has no spine" } }
+
+select top cell
+gds write $out/readout_core.gds
+puts "readout_core: [llength [cellname list allcells]] cells, box [box values]"
+quit -noprompt
