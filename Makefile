@@ -47,3 +47,18 @@ test: build
 
 clean:
 	rm -rf build spec
+
+# The drawn readout core: Magic with the kit's device generators, then its picture for doc/.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-png
+build: build/layout/readout_core.gds
+layout: build/layout/readout_core.gds
+
+# Magic returns 0 after an error in its script, so the GDS is removed first and must reappear.
+build/layout/readout_core.gds: layout/readout_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout_core.tcl </dev/null >build/layout.log 2>&1 || true
+	@test -s $@ || { tail -20 build/layout.log; exit 1; }
+
+layout-png: build/layout/readout_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png

@@ -168,13 +168,22 @@ proc top_of {k} { lindex [dict get [cell_of $k] bbox] 3 }
 # tracks run to their net's metal4 spine. Nets named with a leading '.' are local: they join
 # neighbouring contacts on a metal2 jumper just under the devices and get no track.
 set row_left 0
-set spine_order {vss vdd t4 t3 t2 t1 t0 th vbc vbn vbp out_s out_r shs shr col shb_s shb_r hr}
-set right_spines {hs}
+# The switch lines' spines are kept 4.8 um or more from both hold spines, whose neighbours are
+# static. The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um apart, so
+# vss shields the two holds from each other.
+set spine_order {shs shr shb_s shb_r col t4 t3 t2 t1 hs t0 th vbn vbc vss vbp out_s out_r vdd hr}
 set spines {}
 proc spine_x {net} {
-    global spine_order spine_x_right track_pitch row_left
-    if {$net in $::right_spines} { return $spine_x_right }
+    global spine_order track_pitch row_left
     expr {$row_left - 2.0 - ([llength $spine_order] - 1 - [lsearch $spine_order $net]) * $track_pitch}
+}
+
+proc hold_last {nets} {
+    set slots {}
+    foreach net {shr shs shb_r shb_s col} { if {$net in $nets} { lappend slots $net } }
+    foreach net $nets { if {$net ni [concat $slots hr hs]} { lappend slots $net } }
+    foreach net {hr hs} { if {$net in $nets} { lappend slots "" $net "" } }
+    return $slots
 }
 
 proc route_row {y_bottom y_top ptap} {
@@ -201,9 +210,15 @@ proc route_row {y_bottom y_top ptap} {
     foreach s $stubs(up) { if {[lindex $s 0] ni $up_nets} { lappend up_nets [lindex $s 0] } }
 
     # tracks
+    # The switch lines' tracks come first and the hold nets' last, each hold with a free track
+    # on each side: their coupling would add to the charge that the switches inject.
+    set down_nets [hold_last $down_nets]
+    set up_nets [hold_last $up_nets]
     foreach {dir nets y0 sign} [list down $down_nets $y_first_down -1 up $up_nets $y_first_up 1] {
-        set i 0
+        set i -1
         foreach net $nets {
+            incr i
+            if {$net eq ""} continue
             set ty [expr {$y0 + $sign * $i * $track_pitch}]
             set xs [list [spine_x $net]]
             foreach s $stubs($dir) {
@@ -217,7 +232,6 @@ proc route_row {y_bottom y_top ptap} {
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_w
             via via3 [spine_x $net] $ty
             dict lappend spines $net $ty
-            incr i
         }
     }
 
@@ -259,9 +273,17 @@ proc row {y devices gap ptap} {
 }
 
 # Lays a row at the bottom of the free space and routes it; returns the next free y.
-proc build_row {y_free devices gap ptap n_down} {
+proc build_row {y_free devices gap ptap} {
     global row_right
-    set y [expr {$y_free + 2.2 + $n_down * $::track_pitch}]
+    set down {}
+    foreach d $devices {
+        lassign $d inst k nets gate well
+        if {$inst eq "-"} continue
+        foreach net [concat $nets $well] {
+            if {[string index $net 0] ne "." && $net ni $down} { lappend down $net }
+        }
+    }
+    set y [expr {$y_free + 2.2 + [llength [hold_last $down]] * $::track_pitch}]
     lassign [row $y $devices $gap $ptap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
     lassign [route_row $yb $yt $ptap] lo hi
@@ -311,16 +333,14 @@ foreach line $grid {
         set serial($u) [expr {$index + 1}]
         set devices [concat $devices [dac_unit $u _$index]]
     }
-    set y_free [build_row $y_free $devices 0.5 1 3]
+    set y_free [build_row $y_free $devices 0.5 1]
 }
-
-set spine_x_right [expr {$row_right + 2.0}]
 
 # SAMPLE SWITCHES
 set y_free [build_row $y_free {
     {XMn_r sw_n {col hr} shr ""} {- 1.0} {XMin_r inv_n {shb_r vss} shr ""} {- 3.0}
     {XMn_s sw_n {col hs} shs ""} {- 1.0} {XMin_s inv_n {shb_s vss} shs ""}
-} 0.5 1 6]
+} 0.5 1]
 
 # PMOS ROW: switch halves, inverters and the followers' source units (r s s r r s s r)
 set y_free [build_row $y_free {
@@ -330,91 +350,95 @@ set y_free [build_row $y_free {
     {XMs2_s src {out_s vdd} vbp vdd} {XMs2_r src {out_r vdd} vbp vdd}
     {XMs3_r src {out_r vdd} vbp vdd} {XMs3_s src {out_s vdd} vbp vdd}
     {XMs4_s src {out_s vdd} vbp vdd} {XMs4_r src {out_r vdd} vbp vdd}
-} 0 0 8]
+} 0 0]
 
 # FOLLOWERS
 # Each in its own well, tied to its output, so the wells stay apart.
 set y_free [build_row $y_free {
     {XMf_r fol {vss out_r} hr out_r} {- 6.0} {XMf_s fol {vss out_s} hs out_s}
-} 0 0 3]
+} 0 0]
 
 # SAMPLE CAPACITORS
 # Four rows of six units, 4 + 4 in the middle two rows (A B B A over B A A B) and a ring of
-# dummies. Top plates rise to TopMetal2 strips, A to the left and B to the right; the dummies'
-# plates go to vss on strips of their own and the bottom plates join on Metal5 bridges.
-set pitch [expr {$cap_side + 1.2 + 1.0}]
+# dummies. Each top plate rises to TopMetal2 and runs over its own plate only, into the gap
+# above or below its row: A units to the gaps under row 1 and over row 2, B units to the gap
+# between them. The dummies' plates go to vss and the bottom plates join on Metal5 bridges.
+set pitch_x [expr {$cap_side + 1.2 + 3.0}]
+set pitch_y [expr {$cap_side + 1.2 + 3.0}]
 set unit_half [expr {$cap_side / 2 + 0.6}]
-set ox [expr {[spine_x hr] + 4.0}]
-set oy [expr {$y_free + 6.0}]
 set hr_x [spine_x hr]
 set hs_x [spine_x hs]
 set vss_left [spine_x vss]
-set cap_right [expr {$ox + 6 * $pitch - 1.0}]
+set ox [expr {$hr_x + 4.0}]
+set oy [expr {$y_free + 6.0}]
+set cap_right [expr {$ox + 6 * $pitch_x - 3.0}]
 set vss_right [expr {$cap_right + 4.0}]
-if {$hs_x < $vss_right + 4.0} { error "hs spine under the capacitor array" }
 set plan {
     {D D D D D D}
     {D A B B A D}
     {D B A A B D}
     {D D D D D D}
 }
+proc cap_x {c} { expr {$::ox + $c * $::pitch_x + $::unit_half} }
+proc cap_y {r} { expr {$::oy + $r * $::pitch_y + $::unit_half} }
+proc gap_y {r} { expr {$::oy + $r * $::pitch_y - 1.5} }
+
 set cap_cell [generate cap cap_cmim w $cap_side l $cap_side]
 set index 0
 for {set r 0} {$r < 4} {incr r} {
-    set cy [expr {$oy + $r * $pitch + $unit_half}]
+    set cy [cap_y $r]
     for {set c 0} {$c < 6} {incr c} {
-        set cx [expr {$ox + $c * $pitch + $unit_half}]
+        set cx [cap_x $c]
         box values [q $cx] [q $cy] [q $cx] [q $cy]
         getcell $cap_cell child 0 0
         identify XC$index
         incr index
+        via via6 $cx $cy 2.0
         set u [lindex $plan $r $c]
-        set ty [expr {$cy + ($u eq "B" || ($u eq "D" && $c == 0) ? 3.5 : -3.5)}]
-        if {$r == 0 || $r == 3} { set ty $cy }
-        via via6 $cx $ty 2.0
+        if {$u eq "D" && $r > 0 && $r < 3} {
+            hwire metal7 $cy [expr {$c == 0 ? $vss_left - 1.0 : $cx}] [expr {$c == 0 ? $cx : $vss_right + 1.0}] 2.0
+            via via6 [expr {$c == 0 ? $vss_left : $vss_right}] $cy 2.0
+        } elseif {$u ne "D"} {
+            set gap [expr {($r == 1) == ($u eq "A") ? [gap_y $r] : [gap_y [expr {$r + 1}]]}]
+            vwire metal7 $cx $cy [expr {$gap + ($gap < $cy ? -1.0 : 1.0)}] 2.0
+            dict lappend gaps [expr {$u eq "A" ? "hr" : "hs"}],[format %.3f $gap] $cx
+        }
         if {$c < 5} {
-            hwire metal5 $cy [expr {$cx + $unit_half - 0.1}] [expr {$cx + $pitch - $unit_half + 0.1}] 1.0
+            hwire metal5 $cy [expr {$cx + $unit_half - 0.1}] [expr {$cx + $pitch_x - $unit_half + 0.1}] 1.0
         }
         if {$r < 3} {
-            vwire metal5 $cx [expr {$cy + $unit_half - 0.1}] [expr {$cy + $pitch - $unit_half + 0.1}] 1.0
+            vwire metal5 $cx [expr {$cy + $unit_half - 0.1}] [expr {$cy + $pitch_y - $unit_half + 0.1}] 1.0
         }
     }
 }
-foreach r {0 1 2 3} {
-    set cy [expr {$oy + $r * $pitch + $unit_half}]
-    set first_b [expr {$ox + 2 * $pitch + $unit_half}]
-    set last_a [expr {$ox + 4 * $pitch + $unit_half}]
-    if {$r == 0 || $r == 3} {
-        hwire metal7 $cy [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}] 2.0
-        via via6 $vss_left $cy 2.0
-        via via6 $vss_right $cy 2.0
-        continue
-    }
-    if {$r == 2} { set first_b [expr {$ox + $pitch + $unit_half}]; set last_a [expr {$ox + 3 * $pitch + $unit_half}] }
-    hwire metal7 [expr {$cy - 3.5}] [expr {$hr_x - 1.0}] [expr {$last_a + 1.0}] 2.0
-    via via6 $hr_x [expr {$cy - 3.5}] 2.0
-    hwire metal7 [expr {$cy + 3.5}] [expr {$first_b - 1.0}] [expr {$hs_x + 1.0}] 2.0
-    via via6 $hs_x [expr {$cy + 3.5}] 2.0
-    hwire metal7 [expr {$cy + 3.5}] [expr {$vss_left - 1.0}] [expr {$ox + $unit_half + 1.0}] 2.0
-    via via6 $vss_left [expr {$cy + 3.5}] 2.0
-    hwire metal7 [expr {$cy - 3.5}] [expr {$ox + 5 * $pitch + $unit_half - 1.0}] [expr {$vss_right + 1.0}] 2.0
-    via via6 $vss_right [expr {$cy - 3.5}] 2.0
+foreach r {0 3} {
+    hwire metal7 [cap_y $r] [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}] 2.0
+    via via6 $vss_left [cap_y $r] 2.0
+    via via6 $vss_right [cap_y $r] 2.0
 }
-set cy0 [expr {$oy + $unit_half}]
+set hold_top(hr) 0
+set hold_top(hs) 0
+dict for {key xs} $gaps {
+    lassign [split $key ,] net gy
+    set x [expr {$net eq "hr" ? $hr_x : $hs_x}]
+    hwire metal7 $gy [expr {$x - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] 2.0
+    via via6 $x $gy 2.0
+    set hold_top($net) [expr {max($hold_top($net), $gy)}]
+}
+set cy0 [cap_y 0]
 hwire metal5 $cy0 [expr {$vss_left - 0.6}] [expr {$ox + 0.1}] 1.0
 via via5 $vss_left $cy0 1.0
 
 # TopMetal1 verticals down to the spines
 set y_stack [expr {$y_free + 1.0}]
-set top_row [expr {$oy + 3 * $pitch + $unit_half}]
-vwire metal6 $vss_left [expr {$y_stack - 1.0}] [expr {$top_row + 1.0}] 2.0
-vwire metal6 $vss_right [expr {$cy0 - 1.0}] [expr {$top_row + 1.0}] 2.0
-vwire metal6 $hr_x [expr {$y_stack - 1.0}] [expr {$oy + 2 * $pitch + $unit_half - 2.5}] 2.0
-vwire metal6 $hs_x [expr {$y_stack - 1.0}] [expr {$oy + 2 * $pitch + $unit_half + 4.5}] 2.0
+vwire metal6 $vss_left [expr {$y_stack - 1.0}] [expr {[cap_y 3] + 1.0}] 2.0
+vwire metal6 $vss_right [expr {$cy0 - 1.0}] [expr {[cap_y 3] + 1.0}] 2.0
+foreach net {hr hs} {
+    vwire metal6 [spine_x $net] [expr {$y_stack - 1.0}] [expr {$hold_top($net) + 1.0}] 2.0
+}
 foreach net {vss hr hs} {
-    set x [expr {$net eq "vss" ? $vss_left : ($net eq "hr" ? $hr_x : $hs_x)}]
-    via via4 $x $y_stack 0.8
-    via via5 $x $y_stack 0.8
+    via via4 [spine_x $net] $y_stack 0.8
+    via via5 [spine_x $net] $y_stack 0.8
     dict lappend spines $net $y_stack
 }
 

@@ -1,0 +1,58 @@
+core_offset: the drawn readout core alone, two samples of one col level at code 16, then a 500 mV step
+* offset_mv: out_r - out_s with both sample-and-holds on the same col level (reset level vdd - 1.4 V),
+* the trim DAC at code 16, so both branches sink 16 units. gain: (out_r - out_s) per volt of col
+* between the two samples of the second pair (col 500 mV lower for shs).
+.param vcr='vdd-1.4' vstep=0.5
+.include ../cells/readout_core.sp
+.include ../cells/col_load.sp
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vlo vdd_lo 0 {vdd_lo}
+iref vdd iref 5u
+xload col iref vrd vbn vbc vbp vdd 0 col_load
+
+* COLUMN LINE
+* The pixel follower is replaced by a source of 4 kohm (its 1/gm at 25 uA) with 10 ns edges.
+vcol col_s 0 pwl(0 {vcr} 2.3u {vcr} 2.31u {vcr-vstep})
+rcol col_s col 4k
+xcline col 0 cap_cmim w=36.51u l=36.51u
+
+* SAMPLE CLOCKS
+* Both track from the start; shr then shs hold the same level, shs tracks again across the step.
+vshr shr_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vshs shs_s 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd} 3u {vdd} 3.001u 0)
+rshr shr_s shr 500
+rshs shs_s shs 500
+
+* TRIM CODE 16
+vlhi lhi 0 {vdd_lo}
+vllo llo 0 0
+xbt4 t4 lhi vdd_lo 0 sg13g2_buf_2
+xbt3 t3 llo vdd_lo 0 sg13g2_buf_2
+xbt2 t2 llo vdd_lo 0 sg13g2_buf_2
+xbt1 t1 llo vdd_lo 0 sg13g2_buf_2
+xbt0 t0 llo vdd_lo 0 sg13g2_buf_2
+xbth th llo vdd_lo 0 sg13g2_buf_2
+
+* CORE AND NEXT STAGES
+xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbn vbc vbp vdd 0 readout_core
+xcor out_r 0 cap_cmim w=25.82u l=25.82u
+xcos out_s 0 cap_cmim w=25.82u l=25.82u
+
+.tran 1n 3.8u
+.control
+set num_threads=1
+save out_r out_s col
+run
+let vdiff = v(out_r) - v(out_s)
+meas tran d1 find vdiff at=2.1u
+meas tran d2 find vdiff at=3.7u
+meas tran col1 find v(col) at=2.1u
+meas tran col2 find v(col) at=2.9u
+meas tran outs find v(out_s) at=2.1u
+let offset_mv = d1 * 1e3
+let gain = (d2 - d1) / (col1 - col2)
+print offset_mv gain outs col1 col2
+.endc
+.end
