@@ -56,6 +56,7 @@ layout: build/layout/readout_core.gds
 
 # Magic returns 0 after an error in its script, so the GDS is removed first and must reappear.
 build/layout/readout_core.gds: layout/readout_core.tcl
+	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout_core.tcl </dev/null >build/layout.log 2>&1 || true
 	@test -s $@ || { tail -20 build/layout.log; exit 1; }
