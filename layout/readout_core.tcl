@@ -186,8 +186,8 @@ proc hold_last {nets} {
     return $slots
 }
 
-proc route_row {y_bottom y_top ptap} {
-    global stubs track_pitch track_w stub_w spines row_right
+proc route_row {y_bottom y_top ptap x_right} {
+    global stubs track_pitch track_w stub_w spines
     set y_jumper [expr {$y_bottom - 0.6}]
     set y_first_down [expr {$y_bottom - 1.7}]
     set y_first_up [expr {$y_top + 1.0}]
@@ -238,8 +238,8 @@ proc route_row {y_bottom y_top ptap} {
     # substrate ties under an nmos row, joined to vss at its spine
     if {$ptap} {
         set yp [expr {$y_bottom - 1.0}]
-        rect hvpsd $::row_left [expr {$yp - 0.32}] $row_right [expr {$yp + 0.32}]
-        rect hvpsc [expr {$::row_left + 0.2}] [expr {$yp - 0.17}] [expr {$row_right - 0.2}] [expr {$yp + 0.17}]
+        rect hvpsd $::row_left [expr {$yp - 0.32}] $x_right [expr {$yp + 0.32}]
+        rect hvpsc [expr {$::row_left + 0.2}] [expr {$yp - 0.17}] [expr {$x_right - 0.2}] [expr {$yp + 0.17}]
         hwire metal1 $yp [expr {[spine_x vss] - 0.3}] [expr {$::row_left + 0.6}] 0.34
         foreach layer {via1 via2 via3} { via $layer [spine_x vss] $yp 0.4 }
         dict lappend spines vss $yp
@@ -286,7 +286,7 @@ proc build_row {y_free devices gap ptap} {
     set y [expr {$y_free + 2.2 + [llength [hold_last $down]] * $::track_pitch}]
     lassign [row $y $devices $gap $ptap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
-    lassign [route_row $yb $yt $ptap] lo hi
+    lassign [route_row $yb $yt $ptap $xr] lo hi
     return [expr {$hi + 1.5}]
 }
 
