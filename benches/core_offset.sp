@@ -1,7 +1,4 @@
-core_offset: the drawn readout core alone, two samples of one col level at code 16, then a 500 mV step
-* offset_mv: out_r - out_s with both sample-and-holds on the same col level (reset level vdd - 1.4 V),
-* the trim DAC at code 16, so both branches sink 16 units. gain: (out_r - out_s) per volt of col
-* between the two samples of the second pair (col 500 mV lower for shs).
+core_offset: the readout core alone, both samples of one col level at code 16, then a 500 mV step
 .param vcr='vdd-1.4' vstep=0.5
 .include ../cells/readout_core.sp
 .include ../cells/col_load.sp
@@ -19,7 +16,7 @@ rcol col_s col 4k
 xcline col 0 cap_cmim w=36.51u l=36.51u
 
 * SAMPLE CLOCKS
-* Both track from the start; shr then shs hold the same level, shs tracks again across the step.
+* Both hold one level first (offset_mv); shs then tracks col down the step (gain).
 vshr shr_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vshs shs_s 0 pwl(0 {vdd} 1.2u {vdd} 1.201u 0 2.2u 0 2.201u {vdd} 3u {vdd} 3.001u 0)
 rshr shr_s shr 500

@@ -1,5 +1,3 @@
-# Run from the repository root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/readout_core.tcl
 drc off
 set out build/layout
 file mkdir $out/cells
@@ -29,11 +27,11 @@ set stub_w 0.2
 set via_w 0.26
 set spine_w 0.3
 
-proc q {v} { expr {round($v / 0.005) * 0.005} }
+proc snap {v} { expr {round($v / 0.005) * 0.005} }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1, $x2)}]] [q [expr {min($y1, $y2)}]] \
-        [q [expr {max($x1, $x2)}]] [q [expr {max($y1, $y2)}]]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -46,8 +44,9 @@ proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + 
 proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
 
 # GENERATED CELLS
-# Each device kind is generated once and read back from its .mag for its terminals (um, about
-# its origin): the diffusion contacts in x order, the gate contacts, and the guard ring's bottom.
+# Each device kind is generated once and read back from its .mag (in Magic's 5 nm units) for its
+# terminals about its origin: the diffusion contacts in x order, the gate contacts, and the
+# guard ring's lower left corner.
 proc mag_rects {file} {
     set rects {}
     set layer ""
@@ -118,9 +117,12 @@ proc cell_of {k} {
 proc place {inst k nets gate well x y} {
     global stubs
     set c [cell_of $k]
-    box values [q $x] [q $y] [q $x] [q $y]
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
     getcell [dict get $c name] child 0 0
     identify $inst
+    # A pmos has gate contacts at both ends, since the generator keeps pSD far enough around
+    # its gates only on a contacted end. Its S/D leave on Metal3 over the lower gate pads, back
+    # to Metal2 under the guard ring, and the pads get more Metal2 area.
     set i 0
     set exit [expr {$y + [lindex [dict get $c bbox] 1] - 0.35}]
     foreach t [dict get $c sd] {
@@ -141,9 +143,6 @@ proc place {inst k nets gate well x y} {
         lassign $t tx ty
         lappend stubs(up) [list $gate [expr {$x + $tx}] [expr {$y + $ty + 0.025}]]
     }
-    # A pmos has gate contacts at both ends, since the generator keeps pSD far enough around
-    # its gates only on a contacted end. Its lower pads get more Metal2 area, and its S/D
-    # leave on Metal3 over them, back to Metal2 under the guard ring.
     foreach t [dict get $c pads] {
         lassign $t tx y1 y2
         rect metal2 [expr {$x + $tx - 0.115}] [expr {$y + $y1 - 0.5}] [expr {$x + $tx + 0.115}] [expr {$y + $y2}]
@@ -158,15 +157,14 @@ proc place {inst k nets gate well x y} {
     }
 }
 
-proc width_of {k} { lassign [dict get [cell_of $k] bbox] x1 y1 x2 y2; expr {$x2 - $x1} }
 proc bottom_of {k} { lindex [dict get [cell_of $k] bbox] 1 }
 proc top_of {k} { lindex [dict get [cell_of $k] bbox] 3 }
 
 # ROWS
-# A row places its devices left to right with their bottoms aligned, then routes: every stub
-# runs on metal2 to its net's metal3 track in the channel below (S/D) or above (gates), and the
-# tracks run to their net's metal4 spine. Nets named with a leading '.' are local: they join
-# neighbouring contacts on a metal2 jumper just under the devices and get no track.
+# A row places its devices left to right, centred on one line, then routes: every stub runs on
+# Metal2 to its net's Metal3 track in the channel below (S/D) or above (gates), and the tracks
+# run to their net's Metal4 spine. Nets named with a leading '.' are local: they join
+# neighbouring contacts on a Metal2 jumper just under the devices and get no track.
 set row_left 0
 # The switch lines' spines are kept 4.8 um or more from both hold spines, whose neighbours are
 # static. The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um apart, so
@@ -178,7 +176,7 @@ proc spine_x {net} {
     expr {$row_left - 2.0 - ([llength $spine_order] - 1 - [lsearch $spine_order $net]) * $track_pitch}
 }
 
-proc hold_last {nets} {
+proc track_order {nets} {
     set slots {}
     foreach net {shr shs shb_r shb_s col} { if {$net in $nets} { lappend slots $net } }
     foreach net $nets { if {$net ni [concat $slots hr hs]} { lappend slots $net } }
@@ -212,8 +210,8 @@ proc route_row {y_bottom y_top ptap x_right} {
     # tracks
     # The switch lines' tracks come first and the hold nets' last, each hold with a free track
     # on each side: their coupling would add to the charge that the switches inject.
-    set down_nets [hold_last $down_nets]
-    set up_nets [hold_last $up_nets]
+    set down_nets [track_order $down_nets]
+    set up_nets [track_order $up_nets]
     foreach {dir nets y0 sign} [list down $down_nets $y_first_down -1 up $up_nets $y_first_up 1] {
         set i -1
         foreach net $nets {
@@ -251,8 +249,7 @@ proc route_row {y_bottom y_top ptap x_right} {
 }
 
 # A row of devices given as {instance kind nets gate well} from the left, spaced by gap.
-proc row {y devices gap ptap} {
-    global row_right
+proc row {y devices gap} {
     set x $::row_left
     set bottom 0
     set top 0
@@ -269,7 +266,7 @@ proc row {y devices gap ptap} {
         place $inst $k $nets $gate $well [expr {$x - $x1}] [expr {$y - $bottom}]
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
-    return [list [expr {$y}] [expr {$y - $bottom + $top}] $x]
+    return [list $y [expr {$y - $bottom + $top}] $x]
 }
 
 # Lays a row at the bottom of the free space and routes it; returns the next free y.
@@ -283,17 +280,17 @@ proc build_row {y_free devices gap ptap} {
             if {[string index $net 0] ne "." && $net ni $down} { lappend down $net }
         }
     }
-    set y [expr {$y_free + 2.2 + [llength [hold_last $down]] * $::track_pitch}]
-    lassign [row $y $devices $gap $ptap] yb yt xr
+    set y [expr {$y_free + 2.2 + [llength [track_order $down]] * $::track_pitch}]
+    lassign [row $y $devices $gap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
     lassign [route_row $yb $yt $ptap $xr] lo hi
     return [expr {$hi + 1.5}]
 }
 
 # TRIM DAC
-# 48 units in four rows of twelve. The lower two rows interleave the bits, and the upper two
-# are their point reflection about the array's centre, so every bit, the fixed out_s units and
-# the half cell with t0 share one centroid.
+# 48 units in four rows of twelve, with a dummy unit (every terminal on vss) at each end. The
+# lower two rows interleave the bits, and the upper two are their point reflection about the
+# array's centre, so every bit, the fixed out_s units and the half cell with t0 share one centroid.
 set lower {
     {b0 f b4 b3 f b4 b2 f b4 b3 f b4}
     {b4 f b3 b4 f b1 b2 f b4 b3 b4 f}
@@ -311,12 +308,16 @@ foreach {u n} {b0 1 h 1 b1 2 b2 4 b3 8 b4 16 f 16} {
 }
 
 proc dac_unit {u index} {
+    set n $u$index
+    if {$u eq "d"} {
+        return [list [list Ms$n dac_s {vss vss} vss ""] [list Mu$n dac_u {vss vss} vss ""] \
+            [list Mc$n dac_c {vss vss} vss ""] [list - 1.0]]
+    }
     switch -glob $u {
         h  { set out out_r; set gate th; set sink dac_h }
         f  { set out out_s; set gate vbc; set sink dac_u }
         default { set out out_r; set gate t[string index $u 1]; set sink dac_u }
     }
-    set n $u$index
     list [list Ms$n dac_s [list vss .s$n] $gate ""] [list Mu$n $sink [list .s$n .c$n] vbn ""] \
         [list Mc$n dac_c [list .c$n $out] vbc ""] [list - 1.0]
 }
@@ -328,7 +329,7 @@ set y_free 0
 array set serial {}
 foreach line $grid {
     set devices {}
-    foreach u $line {
+    foreach u [concat d $line d] {
         set index [expr {[info exists serial($u)] ? $serial($u) : 0}]
         set serial($u) [expr {$index + 1}]
         set devices [concat $devices [dac_unit $u _$index]]
@@ -389,7 +390,7 @@ for {set r 0} {$r < 4} {incr r} {
     set cy [cap_y $r]
     for {set c 0} {$c < 6} {incr c} {
         set cx [cap_x $c]
-        box values [q $cx] [q $cy] [q $cx] [q $cy]
+        box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
         getcell $cap_cell child 0 0
         identify XC$index
         incr index
@@ -451,7 +452,7 @@ dict for {net ys} $spines {
     vwire metal4 $x $y1 $y2 $spine_w
     set n [lsearch $ports $net]
     if {$n >= 0} {
-        box values [q [expr {$x - $spine_w / 2}]] [q $y1] [q [expr {$x + $spine_w / 2}]] [q [expr {$y1 + 0.3}]]
+        box values [snap [expr {$x - $spine_w / 2}]] [snap $y1] [snap [expr {$x + $spine_w / 2}]] [snap [expr {$y1 + 0.3}]]
         label $net c metal4
         port make [expr {$n + 1}]
     }

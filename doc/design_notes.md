@@ -5,7 +5,8 @@
 The core is drawn by `layout/readout_core.tcl` (`make layout`) from the kit's Magic device
 generators, as one cell with the ports of `cells/readout_core.sp`. The trim DAC's 48 units sit in
 four rows of twelve, the lower two rows interleaving the bits and the upper two their point
-reflection, so every bit, the fixed out_s units and the half cell share one centroid. Above them
+reflection, so every bit, the fixed out_s units and the half cell share one centroid. Each row
+ends in a dummy unit on vss at either side. Above them
 are a row for the nmos switches and inverters, a pmos row with the followers' source units in the
 order r s s r r s s r, and the two followers in wells of their own. The sample capacitors are a
 4 by 6 array of 250 fF units with A B B A over B A A B in the middle and a ring of dummies.
@@ -25,7 +26,7 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 | core.gain | 0.994 | 0.993 | 0.993 | 0.994 | 0.994 |
 
 The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
-layout is 31,517 um² and carries 851 fF of wiring capacitance. DRC is clean in the kit's KLayout
+layout is 36,611 um² and carries 930 fF of wiring capacitance. DRC is clean in the kit's KLayout
 deck and LVS matches. No mismatch was simulated on this bench.
 
 ### Hold node beside the switch complement
