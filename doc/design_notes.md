@@ -27,7 +27,9 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 
 The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
 layout is 36,611 um² and carries 930 fF of wiring capacitance. DRC is clean in the kit's KLayout
-deck and LVS matches. No mismatch was simulated on this bench.
+deck and LVS matches. Twenty mismatch samples of the same bench at tt (`signoff sim
+signoff/readout_core.toml core --corner tt --samples 20`, extracted) spread the offset from
+-0.81 to 2.71 mV, with a sigma of 1.13 mV. The row in the configuration runs without mismatch.
 
 ### Hold node beside the switch complement
 The first extracted run of the core bench read an offset of 8.67 mV at tt. The hr track and spine
