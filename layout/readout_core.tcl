@@ -364,15 +364,17 @@ set y_free [build_row $y_free {
 # dummies. Each top plate rises to TopMetal2 and runs over its own plate only, into the gap
 # above or below its row: A units to the gaps under row 1 and over row 2, B units to the gap
 # between them. The dummies' plates go to vss and the bottom plates join on Metal5 bridges.
-set pitch_x [expr {$cap_side + 1.2 + 3.0}]
-set pitch_y [expr {$cap_side + 1.2 + 3.0}]
+# TopMetal1 shields on vss in the gaps keep the two holds' plates from coupling sideways.
+set cap_gap 3.5
+set pitch_x [expr {$cap_side + 1.2 + $cap_gap}]
+set pitch_y [expr {$cap_side + 1.2 + $cap_gap}]
 set unit_half [expr {$cap_side / 2 + 0.6}]
 set hr_x [spine_x hr]
 set hs_x [spine_x hs]
 set vss_left [spine_x vss]
 set ox [expr {$hr_x + 4.0}]
 set oy [expr {$y_free + 6.0}]
-set cap_right [expr {$ox + 6 * $pitch_x - 3.0}]
+set cap_right [expr {$ox + 6 * $pitch_x - $cap_gap}]
 set vss_right [expr {$cap_right + 4.0}]
 set plan {
     {D D D D D D}
@@ -382,7 +384,8 @@ set plan {
 }
 proc cap_x {c} { expr {$::ox + $c * $::pitch_x + $::unit_half} }
 proc cap_y {r} { expr {$::oy + $r * $::pitch_y + $::unit_half} }
-proc gap_y {r} { expr {$::oy + $r * $::pitch_y - 1.5} }
+proc gap_x {c} { expr {$::ox + $c * $::pitch_x - $::cap_gap / 2} }
+proc gap_y {r} { expr {$::oy + $r * $::pitch_y - $::cap_gap / 2} }
 
 set cap_cell [generate cap cap_cmim w $cap_side l $cap_side]
 set index 0
@@ -426,6 +429,14 @@ dict for {key xs} $gaps {
     via via6 $x $gy 2.0
     set hold_top($net) [expr {max($hold_top($net), $gy)}]
 }
+# vss shields on TopMetal1 in every gap, tied to the bottom plates' bridges
+set array_top [expr {$oy + 4 * $pitch_y - $cap_gap}]
+for {set c 1} {$c < 6} {incr c} {
+    vwire metal6 [gap_x $c] $oy $array_top 1.7
+    for {set r 0} {$r < 4} {incr r} { via via5 [gap_x $c] [cap_y $r] 1.0 }
+}
+for {set r 1} {$r < 4} {incr r} { hwire metal6 [gap_y $r] $ox $cap_right 1.7 }
+
 set cy0 [cap_y 0]
 hwire metal5 $cy0 [expr {$vss_left - 0.6}] [expr {$ox + 0.1}] 1.0
 via via5 $vss_left $cy0 1.0

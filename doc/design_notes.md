@@ -22,14 +22,14 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|
-| core.offset_mv (mV) | 0.82 | 0.72 | 0.76 | 0.95 | 0.90 |
-| core.gain | 0.994 | 0.993 | 0.993 | 0.994 | 0.994 |
+| core.offset_mv (mV) | 0.82 | 0.71 | 0.75 | 0.94 | 0.89 |
+| core.gain | 0.998 | 0.997 | 0.997 | 0.998 | 0.998 |
 
 The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
-layout is 36,611 um² and carries 930 fF of wiring capacitance. DRC is clean in the kit's KLayout
+layout is 36,889 um² and carries 954 fF of wiring capacitance. DRC is clean in the kit's KLayout
 deck and LVS matches. Twenty mismatch samples of the same bench at tt (`signoff sim
 signoff/readout_core.toml core --corner tt --samples 20`, extracted) spread the offset from
--0.81 to 2.71 mV, with a sigma of 1.13 mV. The row in the configuration runs without mismatch.
+-2.30 to 3.10 mV, with a sigma of 1.32 mV. The row in the configuration runs without mismatch.
 
 ### Hold node beside the switch complement
 The first extracted run of the core bench read an offset of 8.67 mV at tt. The hr track and spine
@@ -50,8 +50,9 @@ The first array ran each TopMetal2 strip across a whole row, over the other hold
 two holds' TopMetal1 verticals ran side by side. The extraction gave 13.6 fF from hr to hs, and
 the gain from col to out_r - out_s was 0.987 against 1.002 on the schematic. Each top plate now
 rises over its own unit into the gap above or below its row, the vss vertical lies between the
-two holds' verticals, and the columns are 3 um apart. The coupling is 6.9 fF and the gain 0.994.
-The rest is plate to plate across the interleave, which the common centroid needs.
+two holds' verticals, and the columns are 3 um apart. That left 6.9 fF and a gain of 0.994, most
+of it between neighbouring plates of the interleave. TopMetal1 lines on vss now run in every gap
+of the array (3.5 um wide), and the coupling is 2.8 fF with a gain of 0.998 at tt.
 
 ### Generator devices that fail the kit's deck
 - A pmos with a guard ring and its gate contacted at one end only has 0.22 um of pSD around the
