@@ -284,7 +284,7 @@ proc build_row {y_free devices gap ptap} {
     lassign [row $y $devices $gap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
     lassign [route_row $yb $yt $ptap $xr] lo hi
-    return [expr {$hi + 1.5}]
+    return [expr {$hi + 3.0}]
 }
 
 # TRIM DAC

@@ -22,14 +22,14 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|
-| core.offset_mv (mV) | 0.82 | 0.71 | 0.75 | 0.94 | 0.89 |
+| core.offset_mv (mV) | 0.60 | 0.53 | 0.57 | 0.68 | 0.65 |
 | core.gain | 0.998 | 0.997 | 0.997 | 0.998 | 0.998 |
 
 The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
-layout is 36,889 um² and carries 954 fF of wiring capacitance. DRC is clean in the kit's KLayout
+layout is 38,837 um² and carries 961 fF of wiring capacitance. DRC is clean in the kit's KLayout
 deck and LVS matches. Twenty mismatch samples of the same bench at tt (`signoff sim
 signoff/readout_core.toml core --corner tt --samples 20`, extracted) spread the offset from
--2.30 to 3.10 mV, with a sigma of 1.32 mV. The row in the configuration runs without mismatch.
+-1.26 to 2.12 mV, with a sigma of 0.93 mV. The row in the configuration runs without mismatch.
 
 ### Hold node beside the switch complement
 The first extracted run of the core bench read an offset of 8.67 mV at tt. The hr track and spine
@@ -42,8 +42,10 @@ neighbours. The offset fell to 0.64 mV.
 Moving the hs spine to the left (its tracks had crossed the whole 140 um row to a right-hand
 spine) put it 1.6 um from shs's spine over 30 um. The extraction gave 1.46 fF between hs and shs
 and the offset rose to 3.89 mV at tt. The switch lines' spines now keep 4.8 um or more from both
-hold spines, and the offset is 0.82 mV. What remains comes from each switch's own contacts and
-0.17 fF from shb_s to hr.
+hold spines, and the offset is 0.82 mV. The lowest track of a channel (hs in the pmos row) still
+lay 2.8 um over the top track of the row below (shs), so rows now keep 4.3 um between their
+channels, which brought the offset to 0.60 mV. What remains comes from each switch's own
+contacts, 0.17 fF from shb_s to hr, and 7 fF more from hr to vss than from hs to vss.
 
 ### Coupling between the two holds
 The first array ran each TopMetal2 strip across a whole row, over the other hold's plates, and the
