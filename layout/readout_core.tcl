@@ -166,21 +166,31 @@ proc top_of {k} { lindex [dict get [cell_of $k] bbox] 3 }
 # run to their net's Metal4 spine. Nets named with a leading '.' are local: they join
 # neighbouring contacts on a Metal2 jumper just under the devices and get no track.
 set row_left 0
-# The switch lines' spines are kept 4.8 um or more from both hold spines, whose neighbours are
-# static. The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um apart, so
+# The hold spines have static neighbours, 4 um or more from the switch lines that act while
+# they hold. The bias lines sit among static nets, away from the outputs and the switch lines.
+# The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um or more apart, so
 # vss shields the two holds from each other.
-set spine_order {shs shr shb_s shb_r col t4 t3 t2 t1 hs t0 th vbn vbc vss vbp out_s out_r vdd hr}
+set spine_order {shs shr shb_s shb_r t4 col out_s out_r hs t3 t2 t1 t0 vss vbn vbc vbp th vdd hr}
 set spines {}
 proc spine_x {net} {
     global spine_order track_pitch row_left
     expr {$row_left - 2.0 - ([llength $spine_order] - 1 - [lsearch $spine_order $net]) * $track_pitch}
 }
 
-proc track_order {nets} {
-    set slots {}
-    foreach net {shr shs shb_r shb_s col} { if {$net in $nets} { lappend slots $net } }
-    foreach net $nets { if {$net ni [concat $slots hr hs]} { lappend slots $net } }
+proc track_order {nets dir} {
+    set slots [expr {"col" in $nets ? "col" : ""}]
+    set lines [lmap net {shr shs shb_r shb_s th t0 t1 t2 t3 t4} { expr {$net in $nets ? $net : [continue]} }]
+    if {$slots ne "" && $lines ne ""} { lappend slots "" }
+    lappend slots {*}$lines
+    set supplies [lmap net {vss vdd} { expr {$net in $nets ? $net : [continue]} }]
+    set bias [lmap net {vss vdd vbc vbn vbp} { expr {$net in $nets ? $net : [continue]} }]
+    if {$dir eq "up"} {
+        if {$slots ne "" && $bias ne ""} { lappend slots "" "" }
+        lappend slots {*}$bias
+    }
+    foreach net $nets { if {$net ni [concat $slots $bias hr hs]} { lappend slots $net } }
     foreach net {hr hs} { if {$net in $nets} { lappend slots "" $net "" } }
+    if {$dir eq "down"} { lappend slots {*}$supplies }
     return $slots
 }
 
@@ -208,10 +218,15 @@ proc route_row {y_bottom y_top ptap x_right} {
     foreach s $stubs(up) { if {[lindex $s 0] ni $up_nets} { lappend up_nets [lindex $s 0] } }
 
     # tracks
-    # The switch lines' tracks come first and the hold nets' last, each hold with a free track
-    # on each side: their coupling would add to the charge that the switches inject.
-    set down_nets [track_order $down_nets]
-    set up_nets [track_order $up_nets]
+    # col, a free track, then the switch and code lines take the tracks next to the devices,
+    # since col is sampled while the switch lines move. Above a row, two free
+    # tracks and the supplies shield the bias lines from them: a step coupled onto a bias
+    # line's 1 Mohm filter recovers over microseconds, into the next rows. The hold nets come
+    # after the others with a free track on each side, since their coupling would add to the
+    # charge that the switches inject. Below a row the supplies take the last tracks, which
+    # face the bias lines of the row beneath.
+    set down_nets [track_order $down_nets down]
+    set up_nets [track_order $up_nets up]
     foreach {dir nets y0 sign} [list down $down_nets $y_first_down -1 up $up_nets $y_first_up 1] {
         set i -1
         foreach net $nets {
@@ -280,7 +295,7 @@ proc build_row {y_free devices gap ptap} {
             if {[string index $net 0] ne "." && $net ni $down} { lappend down $net }
         }
     }
-    set y [expr {$y_free + 2.2 + [llength [track_order $down]] * $::track_pitch}]
+    set y [expr {$y_free + 2.2 + [llength [track_order $down down]] * $::track_pitch}]
     lassign [row $y $devices $gap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
     lassign [route_row $yb $yt $ptap $xr] lo hi
@@ -360,32 +375,35 @@ set y_free [build_row $y_free {
 } 0 0]
 
 # SAMPLE CAPACITORS
-# Four rows of six units, 4 + 4 in the middle two rows (A B B A over B A A B) and a ring of
-# dummies. Each top plate rises to TopMetal2 and runs over its own plate only, into the gap
-# above or below its row: A units to the gaps under row 1 and over row 2, B units to the gap
-# between them. The dummies' plates go to vss and the bottom plates join on Metal5 bridges.
-# TopMetal1 shields on vss in the gaps keep the two holds' plates from coupling sideways.
-set cap_gap 3.5
-set pitch_x [expr {$cap_side + 1.2 + $cap_gap}]
-set pitch_y [expr {$cap_side + 1.2 + $cap_gap}]
+# Four rows of six units: A B B A twice in the middle rows, a ring of dummies around them. Each
+# hold collects its units on TopMetal2 in a gap between columns that only its own plates and
+# dummies border: hr left of column 1 and right of column 4, leaving below the array, hs
+# between columns 2 and 3, leaving above it. A strip that passed the other hold's plates
+# carried the second sample's jump onto the first (design notes). The dummies' plates go to
+# vss and the bottom plates join on Metal5 bridges.
+set cap_gap 3.7
+set pitch [expr {$cap_side + 1.2 + $cap_gap}]
 set unit_half [expr {$cap_side / 2 + 0.6}]
 set hr_x [spine_x hr]
 set hs_x [spine_x hs]
 set vss_left [spine_x vss]
 set ox [expr {$hr_x + 4.0}]
-set oy [expr {$y_free + 6.0}]
-set cap_right [expr {$ox + 6 * $pitch_x - $cap_gap}]
+set oy [expr {$y_free + 8.0}]
+set cap_right [expr {$ox + 6 * $pitch - $cap_gap}]
+set cap_top [expr {$oy + 4 * $pitch - $cap_gap}]
 set vss_right [expr {$cap_right + 4.0}]
 set plan {
     {D D D D D D}
     {D A B B A D}
-    {D B A A B D}
+    {D A B B A D}
     {D D D D D D}
 }
-proc cap_x {c} { expr {$::ox + $c * $::pitch_x + $::unit_half} }
-proc cap_y {r} { expr {$::oy + $r * $::pitch_y + $::unit_half} }
-proc gap_x {c} { expr {$::ox + $c * $::pitch_x - $::cap_gap / 2} }
-proc gap_y {r} { expr {$::oy + $r * $::pitch_y - $::cap_gap / 2} }
+set hold_gap {1 1 2 3 3 3 4 5}
+set dummy_gap {1 2 2 2 3 4 4 4}
+proc cap_x {c} { expr {$::ox + $c * $::pitch + $::unit_half} }
+proc cap_y {r} { expr {$::oy + $r * $::pitch + $::unit_half} }
+proc gap_x {c} { expr {$::ox + $c * $::pitch - $::cap_gap / 2} }
+proc gap_y {r} { expr {$::oy + $r * $::pitch - $::cap_gap / 2} }
 
 set cap_cell [generate cap cap_cmim w $cap_side l $cap_side]
 set index 0
@@ -399,55 +417,65 @@ for {set r 0} {$r < 4} {incr r} {
         incr index
         via via6 $cx $cy 2.0
         set u [lindex $plan $r $c]
-        if {$u eq "D" && $r > 0 && $r < 3} {
-            hwire metal7 $cy [expr {$c == 0 ? $vss_left - 1.0 : $cx}] [expr {$c == 0 ? $cx : $vss_right + 1.0}] 2.0
-            via via6 [expr {$c == 0 ? $vss_left : $vss_right}] $cy 2.0
-        } elseif {$u ne "D"} {
-            set gap [expr {($r == 1) == ($u eq "A") ? [gap_y $r] : [gap_y [expr {$r + 1}]]}]
-            vwire metal7 $cx $cy [expr {$gap + ($gap < $cy ? -1.0 : 1.0)}] 2.0
-            dict lappend gaps [expr {$u eq "A" ? "hr" : "hs"}],[format %.3f $gap] $cx
+        if {$u ne "D"} {
+            set gx [gap_x [dict get $hold_gap $c]]
+            hwire metal7 $cy $cx $gx 2.0
+            dict lappend taps [expr {$u eq "A" ? "hr" : "hs"}],[format %.3f $gx] $cy
+        } elseif {$c == 0 || $c == 5} {
+            set vx [expr {$c == 0 ? $vss_left : $vss_right}]
+            hwire metal7 $cy [expr {$vx + ($c == 0 ? -1.0 : 1.0)}] $cx 2.0
+            via via6 $vx $cy 2.0
+        } else {
+            set gx [gap_x [dict get $dummy_gap $c]]
+            hwire metal7 $cy $cx [expr {$gx + ($gx < $cx ? -1.0 : 1.0)}] 2.0
+            via via6 $gx $cy 2.0
         }
         if {$c < 5} {
-            hwire metal5 $cy [expr {$cx + $unit_half - 0.1}] [expr {$cx + $pitch_x - $unit_half + 0.1}] 1.0
+            hwire metal5 $cy [expr {$cx + $unit_half - 0.1}] [expr {$cx + $pitch - $unit_half + 0.1}] 1.0
         }
         if {$r < 3} {
-            vwire metal5 $cx [expr {$cy + $unit_half - 0.1}] [expr {$cy + $pitch_y - $unit_half + 0.1}] 1.0
+            vwire metal5 $cx [expr {$cy + $unit_half - 0.1}] [expr {$cy + $pitch - $unit_half + 0.1}] 1.0
         }
     }
 }
-foreach r {0 3} {
-    hwire metal7 [cap_y $r] [expr {$vss_left - 1.0}] [expr {$vss_right + 1.0}] 2.0
-    via via6 $vss_left [cap_y $r] 2.0
-    via via6 $vss_right [cap_y $r] 2.0
-}
-set hold_top(hr) 0
-set hold_top(hs) 0
-dict for {key xs} $gaps {
-    lassign [split $key ,] net gy
-    set x [expr {$net eq "hr" ? $hr_x : $hs_x}]
-    hwire metal7 $gy [expr {$x - 1.0}] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] 2.0
-    via via6 $x $gy 2.0
-    set hold_top($net) [expr {max($hold_top($net), $gy)}]
-}
+
 # vss shields on TopMetal1 in every gap, tied to the bottom plates' bridges
-set array_top [expr {$oy + 4 * $pitch_y - $cap_gap}]
 for {set c 1} {$c < 6} {incr c} {
-    vwire metal6 [gap_x $c] $oy $array_top 1.7
+    vwire metal6 [gap_x $c] $oy $cap_top 2.0
     for {set r 0} {$r < 4} {incr r} { via via5 [gap_x $c] [cap_y $r] 1.0 }
 }
-for {set r 1} {$r < 4} {incr r} { hwire metal6 [gap_y $r] $ox $cap_right 1.7 }
+for {set r 1} {$r < 4} {incr r} { hwire metal6 [gap_y $r] $ox $cap_right 2.0 }
+
+# hold strips out of the array, hr below it and hs above it
+set hr_exit [expr {$oy - 3.0}]
+set hs_exit [expr {$cap_top + 3.0}]
+dict for {key ys} $taps {
+    lassign [split $key ,] net gx
+    if {$net eq "hr"} {
+        vwire metal7 $gx [expr {$hr_exit - 1.0}] [expr {[tcl::mathfunc::max {*}$ys] + 1.0}] 2.0
+        lappend hr_gaps $gx
+    } else {
+        vwire metal7 $gx [expr {[tcl::mathfunc::min {*}$ys] - 1.0}] [expr {$hs_exit + 1.0}] 2.0
+        lappend hs_gaps $gx
+    }
+}
+hwire metal7 $hr_exit [expr {$hr_x - 1.0}] [expr {[tcl::mathfunc::max {*}$hr_gaps] + 1.0}] 2.0
+via via6 $hr_x $hr_exit 2.0
+hwire metal7 $hs_exit [expr {$hs_x - 1.0}] [expr {[tcl::mathfunc::max {*}$hs_gaps] + 1.0}] 2.0
+via via6 $hs_x $hs_exit 2.0
 
 set cy0 [cap_y 0]
 hwire metal5 $cy0 [expr {$vss_left - 0.6}] [expr {$ox + 0.1}] 1.0
 via via5 $vss_left $cy0 1.0
+hwire metal5 $cy0 [expr {$cap_right - 0.1}] [expr {$vss_right + 0.6}] 1.0
+via via5 $vss_right $cy0 1.0
 
 # TopMetal1 verticals down to the spines
 set y_stack [expr {$y_free + 1.0}]
 vwire metal6 $vss_left [expr {$y_stack - 1.0}] [expr {[cap_y 3] + 1.0}] 2.0
 vwire metal6 $vss_right [expr {$cy0 - 1.0}] [expr {[cap_y 3] + 1.0}] 2.0
-foreach net {hr hs} {
-    vwire metal6 [spine_x $net] [expr {$y_stack - 1.0}] [expr {$hold_top($net) + 1.0}] 2.0
-}
+vwire metal6 $hr_x [expr {$y_stack - 1.0}] [expr {$hr_exit + 1.0}] 2.0
+vwire metal6 $hs_x [expr {$y_stack - 1.0}] [expr {$hs_exit + 1.0}] 2.0
 foreach net {vss hr hs} {
     via via4 [spine_x $net] $y_stack 0.8
     via via5 [spine_x $net] $y_stack 0.8
