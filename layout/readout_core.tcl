@@ -170,7 +170,7 @@ set row_left 0
 # they hold. The bias lines sit among static nets, away from the outputs and the switch lines.
 # The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um or more apart, so
 # vss shields the two holds from each other.
-set spine_order {shs shr shb_s shb_r t4 col out_s out_r hs t3 t2 t1 t0 vss vbn vbc vbp th vdd hr}
+set spine_order {shs shr shb_s shb_r t4 t3 out_s col out_r t2 hs t1 t0 th vbp vss vbn vbc vdd - hr}
 set spines {}
 proc spine_x {net} {
     global spine_order track_pitch row_left
@@ -180,7 +180,7 @@ proc spine_x {net} {
 proc track_order {nets dir} {
     set slots [expr {"col" in $nets ? "col" : ""}]
     set lines [lmap net {shr shs shb_r shb_s th t0 t1 t2 t3 t4} { expr {$net in $nets ? $net : [continue]} }]
-    if {$slots ne "" && $lines ne ""} { lappend slots "" }
+    if {$slots ne "" && $lines ne ""} { lappend slots "" "" }
     lappend slots {*}$lines
     set supplies [lmap net {vss vdd} { expr {$net in $nets ? $net : [continue]} }]
     set bias [lmap net {vss vdd vbc vbn vbp} { expr {$net in $nets ? $net : [continue]} }]

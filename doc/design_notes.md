@@ -23,20 +23,20 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|
-| core.offset_mv (mV) | 0.21 | 0.19 | 0.23 | 0.24 | 0.24 |
+| core.offset_mv (mV) | 0.20 | 0.18 | 0.23 | 0.22 | 0.23 |
 | core.gain | 1.000 | 0.999 | 0.999 | 1.000 | 1.000 |
 
 The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
-layout is 41,843 um² and carries 989 fF of wiring capacitance. DRC is clean in the kit's KLayout
+layout is 42,321 um² and carries 991 fF of wiring capacitance. DRC is clean in the kit's KLayout
 deck and LVS matches. Twenty mismatch samples of the same bench at tt (`signoff sim
 signoff/readout_core.toml core --corner tt --samples 20`, extracted) spread the offset from
--0.62 to 3.51 mV, with a sigma of 1.0 mV. The row in the configuration runs without mismatch.
+-2.15 to 1.74 mV, with a sigma of 1.09 mV. The row in the configuration runs without mismatch.
 
 The whole column was also run at tt with the extracted core in place of the schematic (a
 configuration outside the repository that lists readout_core with its layout, benches cg and
 column). The conversion gain is 29.14 uV/e- against 29.22 on the schematic. The column bench
-still fails its lag bound there: lag 1.14 mV against 1 mV, where the schematic reads 0.69 mV (dark
--1.20 mV, ratio 2.004). This is open. The estimated wire loads of the core in `cells/column.sp`
+still fails its lag bound there: lag 1.12 mV against 1 mV, where the schematic reads 0.69 mV (dark
+-1.11 mV, ratio 2.004). This is open. The estimated wire loads of the core in `cells/column.sp`
 were still in that run.
 
 ### Hold node beside the switch complement
@@ -73,8 +73,10 @@ output swing, moves a bias line that its 1 Mohm filter restores only over micros
 next rows. The code lines now take the tracks next to the devices, two free tracks and vss
 follow, then the bias lines. Below a row the supplies take the last tracks, since they face the
 bias lines of the row beneath (out_s had 3 fF to vbn that way). Col moved one track away from
-the switch lines, whose step it carried into the samples (3.9 fF to shb_s before). Each coupling
-to a bias line is now under 3 fF, and the core's offset is 0.21 mV.
+the switch lines, whose step it carried into the samples (3.9 fF to shb_s before), and its spine
+lies 3.2 um from theirs. Each coupling to a bias line is now under 3 fF, col has 0.77 fF to
+shb_r and 0.20 fF to shb_s, and the core's offset is 0.20 mV. The column's lag moved only from
+1.14 to 1.12 mV with the last two changes, so its remaining cause is not found yet.
 
 ### Generator devices that fail the kit's deck
 - A pmos with a guard ring and its gate contacted at one end only has 0.22 um of pSD around the
