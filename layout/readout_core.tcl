@@ -379,7 +379,7 @@ set y_free [build_row $y_free {
 # hold collects its units on TopMetal2 in a gap between columns that only its own plates and
 # dummies border: hr left of column 1 and right of column 4, leaving below the array, hs
 # between columns 2 and 3, leaving above it. A strip that passed the other hold's plates
-# carried the second sample's jump onto the first (design notes). The dummies' plates go to
+# carried the second sample's jump onto the first. The dummies' plates go to
 # vss and the bottom plates join on Metal5 bridges.
 set cap_gap 3.7
 set pitch [expr {$cap_side + 1.2 + $cap_gap}]
