@@ -7,6 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ROWS := cg column settle power linearity noise cal
 
 .PHONY: all build generated test unit signoff pending column clean
+.PHONY: drift
 all: column
 
 build: build/rtl/trim_sar_cosim.vvp generated
@@ -30,6 +31,10 @@ generated:
 # The whole column at typical: calibration with the logic in d_cosim, then the rows.
 column: build
 	signoff sim signoff/alertcolumn.toml column --corner tt
+
+# Calibrate at 27 C, hold the code, read the residual at -40 and 85 C; writes doc/trim_drift.md
+drift: build
+	tclsh benches/drift.tcl
 
 unit: build
 	bash tests/run

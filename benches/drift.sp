@@ -3,6 +3,8 @@ drift: the column's residual offset with a trim code held from calibration, at t
 * The pixel is held in reset with rs high and tx low, both sample-and-holds track col and open
 * together at 1 us, and the residual is read 50 ns later, as the cal bench reads it. The code
 * comes from the parameter trim in half units (make drift sets it from the cal bench's result).
+* A second run at code 16 gives the offset before trim at the same temperature, so the DAC's own
+* share of the drift (correction_mv) is printed apart from the column's.
 .param trim=32
 .include ../cells/readout_core.sp
 .include ../cells/column.sp
@@ -38,6 +40,7 @@ xbdn cal_done lhi vdd_lo 0 sg13g2_buf_2
 xcdec dec 0 cap_cmim w=2.58u l=2.58u
 
 .csparam trim_code={trim}
+.csparam vlo={vdd_lo}
 .tran 1n 1.05u
 .control
 set num_threads=1
@@ -45,9 +48,24 @@ save out_r out_s
 run
 let d = v(out_r) - v(out_s)
 meas tran dres find d at=1.05u
-let offset_mv = dres * 1e3
+set off_s = $&dres
+
+* CODE 16
+alter @vth[dc] = 0
+alter @vt0[dc] = 0
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = $&vlo
+run
+let d = v(out_r) - v(out_s)
+meas tran dpre find d at=1.05u
+
+let offset_mv = $off_s * 1e3
 let residual_mv = abs(offset_mv)
+let pretrim_mv = dpre * 1e3
+let correction_mv = pretrim_mv - offset_mv
 let trim = trim_code
-print residual_mv offset_mv trim
+print residual_mv offset_mv pretrim_mv correction_mv trim
 .endc
 .end

@@ -1,0 +1,73 @@
+# Design notes
+
+## Comparator: the kick and the two swap states
+
+The first cut's StrongARM took out_r and out_s on its input pair directly. Its tail node sat at
+0 V through precharge, and the pair's drains fell about 1.2 V before the latch fired, so each
+decision put about 9.4 fC a side through Cgd onto the followers' 1 pF outputs. The trim code
+changes out_r's follower current, so the two outputs recovered at different rates, and the
+offset differed by about 1 mV between the swap states. The comparator's 24 tail units also sat
+on the column's vbn line, which rose 5.8 mV during the search.
+
+We now lead with a preamplifier and keep the latch small:
+
+- The preamplifier's nmos pair is 24/2 um (48 um² a side) at 20 uA, with 50 kohm rppd loads
+  (gain about 6). Its tail is steady through the search, and the swap sits ahead of it, so its
+  offset cancels in the two-run mean.
+- The StrongARM's pair is 4/1 um with a 10 uA current-limited tail. Its kick lands on the
+  preamplifier's outputs, and only what crosses the preamplifier's Cgd reaches the followers.
+- The comparator has its own bias branch. A 0.5/2 um device samples vbn and feeds a pmos
+  mirror. Its drain switch opens when cal_done rises, and cal_done also pulls both tail lines
+  to vss, so readout pays nothing for the comparator.
+
+A first version of this shared one tail line between the preamplifier and the latch. The
+latch tail's clocked drain kicked that line, the preamplifier's tail current jumped, and its
+sources pulled both inputs down through Cgs: 10 mV at the swap node and 3 mV on out_s (about
+3 fC) at tt. The fix gives the latch tail a line of its own, puts 200 fF on the preamplifier's
+line and 100 fF on each preamplifier output. The kick on out_s fell to 0.36 mV.
+
+Comparator bench, tt, schematic, nominal devices:
+
+| code | offset, swap low (mV) | offset, swap high (mV) | difference (mV) |
+|---|---|---|---|
+| 2 | -0.005 | 0.005 | -0.010 |
+| 16 | 0.014 | 0.001 | 0.013 |
+| 30 | -0.004 | 0.004 | -0.007 |
+
+The kick is 0.32 mV on the 1 pF outputs (about 0.3 fC), and its difference between out_r and
+out_s is 0.03 mV. vbn moves by less than 1 uV during a decision. The bench resolves a threshold
+to about 0.01 mV, so the differences above are at its resolution. These figures come from
+nominal devices; the effect of mismatch on the two states is judged by the cal bench over its
+samples.
+
+## Trim step over temperature
+
+The step is the unit current over the follower's gm. With the unit fixed by the bench's 5 uA
+reference, the step rose 0.28 %/K as the follower's gm fell with heat: 0.996, 1.209 and
+1.412 mV at -40, 27 and 85 C (DC, code 15 against 17, tt, schematic). A correction of N mV made
+at 27 C is then off by about 0.17 N at 85 C.
+
+The first attempt kept the unit structure (sink, cascode, switch) and changed only its gate
+line. The units now take their gate from an nmos diode carrying a reference current equal to
+the Vgs of a weakly inverted nmos (10/2 um at 0.1 uA) over a 100 kohm rppd resistor (+170 ppm/K).
+In weak inversion that Vgs falls about 1.1 mV/K from 0.51 V, so the current falls about
+0.24 %/K, close to the follower's gm. A second nmos closes the loop and drives the resistor, and
+200 fF on its gate sets the loop's dominant pole. The reference and its mirror draw about
+11 uA, about 35 uW at 3.3 V. The loop starts on its own, because the 0.1 uA bias comes from vbp.
+
+Step in mV, DC, code 15 against 17, schematic, each process corner at its own supply:
+
+| process, supply | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, 3.3 V | 1.123 | 1.149 | 1.113 |
+| ss, wcs, 3.0 V | 1.132 | 1.166 | 1.141 |
+| ff, bcs, 3.6 V | 1.114 | 1.128 | 1.076 |
+| sf, 3.6 V | 1.164 | 1.193 | 1.161 |
+
+The step now stays within 1.076 to 1.193 mV over process, supply and temperature, against
+0.85 to 1.55 mV before. The spread of the resistor and of the nmos threshold partly cancel,
+because ss comes with wcs resistors and ff with bcs. When the code switches 16 units on (ss,
+3.0 V, -40 C), the units' gate line dips 32 mV and is back within 20 uV after 90 ns.
+
+Note that the DAC no longer loads the column's vbn line, which loses about 0.8 pF of gate
+capacitance, so that line's filter corner rises.
