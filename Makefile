@@ -33,8 +33,9 @@ column: build
 	signoff sim signoff/alertcolumn.toml column --corner tt
 
 # Calibrate at 27 C, hold the code, read the residual at -40 and 85 C; writes doc/trim_drift.md
+DRIFT_CONFIG ?= signoff/alertcolumn.toml
 drift: build
-	tclsh benches/drift.tcl
+	tclsh benches/drift.tcl $(DRIFT_CONFIG)
 
 unit: build
 	bash tests/run

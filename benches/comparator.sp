@@ -109,7 +109,7 @@ foreach code 16 2 30
 
     * SEARCH WINDOW
     * The first search spans 12 mV; the others start from its threshold (sign turned over in
-    * the swapped state) and span 3 mV.
+    * the swapped state) and span 2 mV. Each ends within about 0.03 mV.
     if $first = 1
       let lo = $x0_s - 0.006
       let hi = $x0_s + 0.006
@@ -119,9 +119,9 @@ foreach code 16 2 30
       if $state = 1
         let dp = -dp
       end
-      let lo = $x0_s + dp / $g_s - 0.0015
-      let hi = $x0_s + dp / $g_s + 0.0015
-      let nrun = 7
+      let lo = $x0_s + dp / $g_s - 0.001
+      let hi = $x0_s + dp / $g_s + 0.001
+      let nrun = 6
     end
     set lo_s = $&lo
     set hi_s = $&hi

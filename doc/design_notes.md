@@ -71,3 +71,20 @@ because ss comes with wcs resistors and ff with bcs. When the code switches 16 u
 
 Note that the DAC no longer loads the column's vbn line, which loses about 0.8 pF of gate
 capacitance, so that line's filter corner rises.
+
+## Residual offset over mismatch
+
+Cal bench, schematic, 20 mismatch samples of the default seed, with the comparator and trim
+DAC above:
+
+| corner | largest residual (mV) | sample | step from the search (mV) |
+|---|---|---|---|
+| tt | 0.354 | 9 | 1.16 to 1.35 |
+| slow_hot | 0.889 | 16 | 1.13 to 1.31 |
+
+The first cut read 1.09 mV at tt and 1.58 mV at slow_hot (sample 7), which now reads 0.467 mV.
+Sample 16 at slow_hot keeps 0.68 of a step, more than the mean's 0.5: its runs end at codes 12
+and 15, and the final 14.5 lies across the 15 to 16 carry, whose unit mismatch the search never
+sees. The comparator's offset from the two codes, (c2 - c1) / 2 times the step, is 1.7 mV rms at
+both corners, so its 3 sigma is about 5.1 mV against the 6 mV that the range allows. That
+estimate is coarse, since each code carries a step of rounding.
