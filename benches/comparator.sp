@@ -36,9 +36,10 @@ xinv q dec vdd_lo 0 return_inverter
 xcdec dec 0 cap_cmim w=2.58u l=2.58u
 
 * LOGIC LINES
-* Two decisions a run at the search's own pace: the first leaves the kick and the precharge that
-* the second sees in calibration.
-vck cck 0 pwl(0 0 20n 0 22n {vdd_lo} 120n {vdd_lo} 122n 0 220n 0 222n {vdd_lo})
+* One decision a run, 20 ns after the operating point. A decision 100 ns earlier, as in the
+* search, moved no threshold at slow_cold or cross_cold (to 0.001 mV), because the kick recovers
+* within about 30 ns.
+vck cck 0 pwl(0 0 20n 0 22n {vdd_lo})
 vsw csw 0 0
 vdn cdn 0 0
 vth cth 0 0
@@ -138,12 +139,12 @@ foreach code 16 2 30
       let x = ($lo_s + $hi_s) / 2
       set x_s = $&x
       alter @vcr[dc] = $&x
-      tran 2n 250n
-      meas tran qq find v(q) at=245n
-      meas tran r0 find v(out_r) at=219n
-      meas tran s0 find v(out_s) at=219n
-      meas tran rmin min v(out_r) from=220n to=250n
-      meas tran smin min v(out_s) from=220n to=250n
+      tran 1n 50n
+      meas tran qq find v(q) at=48n
+      meas tran r0 find v(out_r) at=19n
+      meas tran s0 find v(out_s) at=19n
+      meas tran rmin min v(out_r) from=20n to=50n
+      meas tran smin min v(out_s) from=20n to=50n
       let dd = r0 - s0
       let kr = (r0 - rmin) * 1e3
       let ks = (s0 - smin) * 1e3
