@@ -26,19 +26,25 @@ sources pulled both inputs down through Cgs: 10 mV at the swap node and 3 mV on 
 3 fC) at tt. The fix gives the latch tail a line of its own, puts 200 fF on the preamplifier's
 line and 100 fF on each preamplifier output. The kick on out_s fell to 0.36 mV.
 
-Comparator bench, tt, schematic, nominal devices:
+Comparator bench, schematic, nominal devices. The offsets are the comparator's own, at code 16
+in each swap state; the difference is the largest of codes 2, 16 and 30; the kick is the largest
+dip of out_r or out_s within 30 ns of the clock's rise.
 
-| code | offset, swap low (mV) | offset, swap high (mV) | difference (mV) |
-|---|---|---|---|
-| 2 | -0.005 | 0.005 | -0.010 |
-| 16 | 0.014 | 0.001 | 0.013 |
-| 30 | -0.004 | 0.004 | -0.007 |
+| corner | offset, swap low (mV) | offset, swap high (mV) | largest difference (mV) | kick (mV) | kick difference (mV) |
+|---|---|---|---|---|---|
+| tt | 0.014 | 0.001 | 0.013 | 0.32 | 0.03 |
+| slow_cold | -0.009 | 0.004 | 0.012 | 0.34 | 0.03 |
+| cross_cold | -0.010 | 0.000 | 0.010 | 0.37 | 0.04 |
 
-The kick is 0.32 mV on the 1 pF outputs (about 0.3 fC), and its difference between out_r and
-out_s is 0.03 mV. vbn moves by less than 1 uV during a decision. The bench resolves a threshold
-to about 0.01 mV, so the differences above are at its resolution. These figures come from
-nominal devices; the effect of mismatch on the two states is judged by the cal bench over its
-samples.
+A kick of 0.3 to 0.4 mV on 1 pF is about 0.3 to 0.4 fC a side, against the 3.5 fC that keeps the
+two states within 0.2 mV at the range's end. vbn moves by less than 1 uV during a decision. The
+bench resolves a threshold to about 0.03 mV, so the differences above are at its resolution. The
+tt row was taken before the trim DAC's reference changed (below) and with two decisions a run;
+the cold rows were run both ways and agree to 0.001 mV. These are nominal devices; the effect of
+mismatch on the two states is judged by the cal bench over its samples.
+
+The bench takes about 5.5 minutes at slow_cold and cross_cold. It searches each threshold by
+bisection, one 50 ns transient a step, and most of each step is the operating point.
 
 ## Trim step over temperature
 
