@@ -94,3 +94,12 @@ and 15, and the final 14.5 lies across the 15 to 16 carry, whose unit mismatch t
 sees. The comparator's offset from the two codes, (c2 - c1) / 2 times the step, is 1.7 mV rms at
 both corners, so its 3 sigma is about 5.1 mV against the 6 mV that the range allows. That
 estimate is coarse, since each code carries a step of rounding.
+
+## Held code over temperature (make drift)
+
+`make drift` calibrates with the cal bench at tt and 27 C, then holds each sample's final code in
+the drift bench at -40, 27 and 85 C and writes doc/trim_drift.md. A first drift bench had its own
+netlist. With the same seed it drew other devices than the cal bench, so at 27 C it read 2.6 mV
+at the held code of a sample that the cal bench had left at 0.17 mV. The drift bench now follows
+the cal bench line by line, with the logic's outputs held by sources, and make drift stops unless
+the held code gives back the cal bench's residual within 0.05 mV at 27 C.
