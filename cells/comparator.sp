@@ -12,10 +12,10 @@ XS4 pos sw_b inn vdd sg13_hv_pmos w=4u l=0.5u
 * cal_done moves little charge on vbn.
 XIP cal_b cal_done vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u
 XIN cal_b cal_done vss    vss    sg13_lv_nmos w=0.5u l=0.13u
-XR  nr  vbn   vss vss sg13_hv_nmos w=0.5u l=2u    $ 1 um^2 of gate on vbn, about 0.6 uA
+XR  nr  vbn   vss vss sg13_hv_nmos w=0.5u l=2u    $ 1 um^2 of gate on vbn, 0.8 uA at tt
 XRS pd  cal_b nr  vss sg13_hv_nmos w=2u l=0.6u
 XPD pd  pd    vdd vdd sg13_hv_pmos w=2u l=2u
-XPM nb  pd    vdd vdd sg13_hv_pmos w=8u l=2u      $ x4, about 2.5 uA
+XPM nb  pd    vdd vdd sg13_hv_pmos w=8u l=2u      $ x4, 3.2 uA
 XND nb  nb    vss vss sg13_hv_nmos w=2u l=2u
 XNO nb  cal_done vss vss sg13_hv_nmos w=1u l=0.6u $ holds the tail off in readout
 XCN nb  vss cap_cmim w=11.6u l=11.6u
@@ -30,8 +30,8 @@ XNK nl  cal_done vss vss sg13_hv_nmos w=1u l=0.6u
 * the followers see only what crosses its own Cgd.
 XA1 pa pos ps vss sg13_hv_nmos w=24u l=2u          $ 48 um^2 a side
 XA2 pb neg ps vss sg13_hv_nmos w=24u l=2u
-XAT ps nb  vss vss sg13_hv_nmos w=16u l=2u         $ 20 uA, steady through the search
-XRA vdd pa vss rppd w=0.5u l=96u                   $ 50 kohm, gain about 6
+XAT ps nb  vss vss sg13_hv_nmos w=16u l=2u         $ 25 uA, steady through the search
+XRA vdd pa vss rppd w=0.5u l=96u                   $ 50 kohm, gain 6.7 at tt
 XRB vdd pb vss rppd w=0.5u l=96u
 XCA pa vss cap_cmim w=8.2u l=8.2u                  $ 100 fF soaks the latch tail's kick
 XCB pb vss cap_cmim w=8.2u l=8.2u
@@ -41,7 +41,7 @@ XCB pb vss cap_cmim w=8.2u l=8.2u
 XM1 xa pb cs vss sg13_hv_nmos w=4u l=1u
 XM2 xb pa cs vss sg13_hv_nmos w=4u l=1u
 XMT cs clk tl vss sg13_hv_nmos w=2u l=0.6u
-XST tl nl  vss vss sg13_hv_nmos w=8u l=2u          $ 10 uA limit
+XST tl nl  vss vss sg13_hv_nmos w=8u l=2u          $ 12 uA limit
 XM3 oa ob xa vss sg13_hv_nmos w=4u l=0.6u
 XM4 ob oa xb vss sg13_hv_nmos w=4u l=0.6u
 XM5 oa ob vdd vdd sg13_hv_pmos w=2u l=0.5u
