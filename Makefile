@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSING_BENCHES := cg settle
 
-.PHONY: all build generated test unit signoff pending column crossings clean
+.PHONY: all build generated test unit signoff pending column crossings drift clean
 all: column
 
 build: build/rtl/trim_sar_cosim.vvp generated
@@ -27,6 +27,11 @@ generated:
 # The whole column at typical: calibration with the logic in d_cosim, then the rows.
 column: build
 	signoff sim signoff/alertcolumn.toml column --corner tt
+
+# Calibrate at 27 C, hold the code, read the residual at -40 and 85 C; writes doc/trim_drift.md
+DRIFT_CONFIG ?= signoff/alertcolumn.toml
+drift: build
+	tclsh benches/drift.tcl $(DRIFT_CONFIG)
 
 unit: build
 	bash tests/run
