@@ -56,13 +56,10 @@ let gm_sf_us = @n.xcol.xpix.xmsf.nsg13_hv_nmos[gm] * 1e6
 let c_gs_ff = (@n.xcol.xpix.xmsf.nsg13_hv_nmos[cgs] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgsol]) * 1e15
 let c_gd_ff = (@n.xcol.xpix.xmsf.nsg13_hv_nmos[cgd] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgdol] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgb]) * 1e15
 let gm_load_us = 20 * @n.xcol.xload.xml1.nsg13_hv_nmos[gm] * 1e6
-let i_psf_ua = abs(@n.xcol.xcore.xfs.xmf.nsg13_hv_pmos[ids]) * 1e6
-let gm_psf_us = @n.xcol.xcore.xfs.xmf.nsg13_hv_pmos[gm] * 1e6
-let gm_psrc_us = 4 * @n.xcol.xcore.xfs.xms1.nsg13_hv_pmos[gm] * 1e6
 let fd_v = v(xcol.xpix.fd)
 let col_v = v(xcol.col)
 let out_s_v = v(out_s)
-print i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us i_psf_ua gm_psf_us gm_psrc_us fd_v col_v out_s_v
+print i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us fd_v col_v out_s_v
 
 * GAINS
 ac lin 1 30k 30k

@@ -7,7 +7,7 @@ namespace eval noise_post {
     variable c_sh 1.0e-12
     variable c_col 3.01e-12   ;# 2 pF line, 10 fF wire, the one 1 pF hold that tracks
     variable names {uv_per_e_col uv_per_e_hs uv_per_e_out c_t_ff a_sf a_sh a_psf
-                    i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us i_psf_ua gm_psf_us gm_psrc_us}
+                    i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us}
     variable files {noise_col_r.txt noise_col_r_held.txt noise_col_s.txt noise_col_s_held.txt
                     noise_out.txt noise_out_held.txt iref_col.txt}
 }
@@ -36,7 +36,7 @@ proc noise_post::read_values {text} {
         if {![dict exists $found $name]} { error "noise_post: value $name is missing from run.log" }
     }
     foreach name {uv_per_e_col uv_per_e_hs uv_per_e_out c_t_ff a_sf a_sh a_psf i_sf_ua gm_sf_us
-                  gm_load_us i_psf_ua gm_psf_us gm_psrc_us} {
+                  gm_load_us} {
         if {[dict get $found $name] <= 0} { error "noise_post: value $name must be positive" }
     }
     return $found
@@ -107,7 +107,10 @@ proc noise_post::evaluate {dir temp_c} {
     # The file holds col per ampere on the reference: a white 1 pA/sqrt(Hz) on it, CDS-weighted.
     set iref_e_per_pa [expr {[cds_noise::rms [file join $dir iref_col.txt] $tau] * 1e-12 / $cg_col}]
 
-    # the model at the same corner, fed with the measured figures
+    # BUDGET
+    # The model at the same corner, fed with the pixel's and the load's measured figures. The column
+    # followers lie inside the drawn core, whose extracted devices carry no names to probe, so the
+    # budget takes their design values (20 uA, gm/Id 10 and 12).
     set c_t  [expr {[dict get $v c_t_ff] * 1e-15}]
     set c_gs [expr {[dict get $v c_gs_ff] * 1e-15}]
     set c_gd [expr {[dict get $v c_gd_ff] * 1e-15}]
@@ -115,13 +118,10 @@ proc noise_post::evaluate {dir temp_c} {
     set c_fd [expr {$c_t - $c_gd - (1.0 - $a_sf) * $c_gs}]
     if {$c_fd <= 0} { error "noise_post: C_fd from C_T, C_gs, C_gd is not positive ($c_fd)" }
     set i_col [expr {[dict get $v i_sf_ua] * 1e-6}]
-    set i_psf [expr {[dict get $v i_psf_ua] * 1e-6}]
     set p [dict merge [noise_budget::defaults] [dict create \
         c_fd $c_fd gm [expr {[dict get $v gm_sf_us] * 1e-6}] c_gs $c_gs c_gd $c_gd \
         a_sf $a_sf a_sh [expr {min(1.0, [dict get $v a_sh])}] a_psf [dict get $v a_psf] \
         i_col $i_col gmid_load [expr {[dict get $v gm_load_us] * 1e-6 / $i_col}] \
-        i_psf $i_psf gmid_psf [expr {[dict get $v gm_psf_us] * 1e-6 / $i_psf}] \
-        gmid_psrc [expr {[dict get $v gm_psrc_us] * 1e-6 / $i_psf}] \
         temp_c $temp_c c_col $c_col c_sh $c_sh tau $tau]]
     set b [noise_budget::budget $p]
 

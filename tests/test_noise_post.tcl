@@ -19,7 +19,7 @@ set tau 550e-9
 # Made-up deck values. Gains differ at col, hs and out so that a swap shows.
 set vals [dict create uv_per_e_col 25.0 uv_per_e_hs 24.0 uv_per_e_out 20.0 c_t_ff 4.5 \
     a_sf 0.8 a_sh 0.96 a_psf 0.8333333333 i_sf_ua 14.6 gm_sf_us 80.0 c_gs_ff 1.8 c_gd_ff 0.48 \
-    gm_load_us 111.0 i_psf_ua 17.0 gm_psf_us 170.0 gm_psrc_us 140.0]
+    gm_load_us 111.0]
 # white densities (V/sqrt(Hz)) and ranges of the four files
 set spectra [dict create \
     noise_col_r.txt      {0.8e-9 1 1e9} \
@@ -87,8 +87,7 @@ set read_e      [expr {sqrt($pixel_e**2 + $sh_ktc_e**2 + $followers_e**2)}]
 source [file join $root model noise_budget.tcl]
 set bp [dict merge [noise_budget::defaults] [dict create c_fd 3.66e-15 gm 80e-6 c_gs 1.8e-15 \
     c_gd 0.48e-15 a_sf 0.8 a_sh 0.96 a_psf 0.8333333333 i_col 14.6e-6 \
-    gmid_load [expr {111.0 / 14.6}] i_psf 17e-6 gmid_psf [expr {170.0 / 17}] \
-    gmid_psrc [expr {140.0 / 17}] temp_c 26.85 c_col 3.01e-12 c_sh 1e-12 tau $tau]]
+    gmid_load [expr {111.0 / 14.6}] temp_c 26.85 c_col 3.01e-12 c_sh 1e-12 tau $tau]]
 if {[catch {dict get [noise_budget::budget $bp] e_total} budget_e]} { set budget_e "" }
 
 # --- white spectra, known figures
