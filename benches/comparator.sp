@@ -1,4 +1,7 @@
 comparator: offset in both swap states and the kick, on the column followers and the trim DAC
+.include ../cells/sample_hold.sp
+.include ../cells/col_follower.sp
+.include ../cells/trim_dac.sp
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
