@@ -33,7 +33,7 @@ xbt0 t0 llo vdd_lo 0 sg13g2_buf_2
 xbth th llo vdd_lo 0 sg13g2_buf_2
 
 * CORE AND NEXT STAGES
-xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbn vbc vbp vdd 0 readout_core
+xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd 0 readout_core
 xcor out_r 0 cap_cmim w=25.82u l=25.82u
 xcos out_s 0 cap_cmim w=25.82u l=25.82u
 

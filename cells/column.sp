@@ -6,7 +6,7 @@
 .subckt column pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo vss
 Xpix pg col tx rst_b rs vrd vdd vss pixel
 Xload col iref vrd vbn vbc vbp vdd vss col_load
-Xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbn vbc vbp vdd vss readout_core
+Xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd vss readout_core
 Xlsc cmp_clk clk clk_b vdd_lo vdd vss level_shifter
 Xlss swap sw sw_b vdd_lo vdd vss level_shifter
 * The comparator's q is 1 when its first input is the higher; the return inverter inverts it, so

@@ -17,6 +17,10 @@ array set kind {
     dac_u  {sg13_hv_nmos 0.5  5.6  1 0}
     dac_h  {sg13_hv_nmos 0.5  11.2 1 0}
     dac_s  {sg13_hv_nmos 2    0.45 1 0}
+    ref_g1 {sg13_hv_nmos 10   2    1 0}
+    ref_g2 {sg13_hv_nmos 4    1    1 0}
+    ref_gn {sg13_hv_nmos 11.5 5.6  1 0}
+    ref_gb {sg13_hv_pmos 0.5  5    1 1}
 }
 set cap_side 12.91
 
@@ -84,7 +88,7 @@ proc cell_of {k} {
     set sd {}
     foreach r [concat [rects_of $rects hvndiffc] [rects_of $rects hvpdiffc]] {
         lassign $r x1 y1 x2 y2
-        lappend sd [list [expr {($x1 + $x2) / 2}] $y1]
+        lappend sd [list [expr {($x1 + $x2) / 2}] $y1 $y2]
     }
     set gates {}
     set pads {}
@@ -125,13 +129,21 @@ proc place {inst k nets gate well x y} {
     # to Metal2 under the guard ring, and the pads get more Metal2 area.
     set i 0
     set exit [expr {$y + [lindex [dict get $c bbox] 1] - 0.35}]
+    # A contact shorter than 1 um lands its via at its middle, with a Metal2 tab outwards for
+    # Metal2's least area, clear of the gate contacts' Metal2.
     foreach t [dict get $c sd] {
-        lassign $t tx ty
+        lassign $t tx ty ty2
         set net [lindex $nets [expr {$i % [llength $nets]}]]
         set sx [expr {$x + $tx}]
         if {[dict get $c pads] ne ""} {
-            via via2 $sx [expr {$y + $ty + 0.3}]
-            vwire metal3 $sx [expr {$y + $ty + 0.5}] [expr {$exit - 0.2}] $::stub_w
+            set vy [expr {$y + $ty + 0.3}]
+            if {$ty2 - $ty < 1.0} {
+                set vy [expr {$y + ($ty + $ty2) / 2}]
+                set out [expr {$tx < 0 ? -0.45 : 0.45}]
+                rect metal2 [expr {$sx - $out / 0.45 * 0.13}] [expr {$vy - 0.15}] [expr {$sx + $out}] [expr {$vy + 0.15}]
+            }
+            via via2 $sx $vy
+            vwire metal3 $sx [expr {$vy + 0.2}] [expr {$exit - 0.2}] $::stub_w
             via via2 $sx $exit
             lappend stubs(down) [list $net $sx [expr {$exit + 0.2}]]
         } else {
@@ -170,7 +182,7 @@ set row_left 0
 # they hold. The bias lines sit among static nets, away from the outputs and the switch lines.
 # The TopMetal1 verticals of hs, vss and hr come down on their spines, 4 um or more apart, so
 # vss shields the two holds from each other.
-set spine_order {shs shr shb_s shb_r t4 t3 out_s col out_r t2 hs t1 t0 th vbp vss vbn vbc vdd - hr}
+set spine_order {gr gp gd shs shr shb_s shb_r t4 t3 out_s col out_r t2 hs t1 t0 th vbp vss nu vbc vdd - hr}
 set spines {}
 proc spine_x {net} {
     global spine_order track_pitch row_left
@@ -183,14 +195,16 @@ proc track_order {nets dir} {
     if {$slots ne "" && $lines ne ""} { lappend slots "" "" }
     lappend slots {*}$lines
     set supplies [lmap net {vss vdd} { expr {$net in $nets ? $net : [continue]} }]
-    set bias [lmap net {vss vdd vbc vbn vbp} { expr {$net in $nets ? $net : [continue]} }]
+    set bias [lmap net {vss vdd vbc nu vbp} { expr {$net in $nets ? $net : [continue]} }]
     if {$dir eq "up"} {
         if {$slots ne "" && $bias ne ""} { lappend slots "" "" }
         lappend slots {*}$bias
     }
     foreach net $nets { if {$net ni [concat $slots $bias hr hs]} { lappend slots $net } }
     foreach net {hr hs} { if {$net in $nets} { lappend slots "" $net "" } }
-    if {$dir eq "down"} { lappend slots {*}$supplies }
+    if {$dir eq "down"} {
+        lappend slots {*}[lmap net $bias { expr {$net in $supplies ? [continue] : $net} }] {*}$supplies
+    }
     return $slots
 }
 
@@ -256,6 +270,8 @@ proc route_row {y_bottom y_top ptap x_right} {
         hwire metal1 $yp [expr {[spine_x vss] - 0.3}] [expr {$::row_left + 0.6}] 0.34
         foreach layer {via1 via2 via3} { via $layer [spine_x vss] $yp 0.4 }
         dict lappend spines vss $yp
+        lappend ::ptap_ys $yp
+        lappend ::ptap_ends $x_right
     }
     set stubs(down) {}
     set stubs(up) {}
@@ -284,8 +300,10 @@ proc row {y devices gap} {
     return [list $y [expr {$y - $bottom + $top}] $x]
 }
 
-# Lays a row at the bottom of the free space and routes it; returns the next free y.
-proc build_row {y_free devices gap ptap} {
+# Lays a row at the bottom of the free space and routes it; returns the next free y. The hook,
+# if any, gets the row's bottom, top and right end before routing, to add devices of its own
+# and their stubs.
+proc build_row {y_free devices gap ptap {hook ""}} {
     global row_right
     set down {}
     foreach d $devices {
@@ -298,6 +316,7 @@ proc build_row {y_free devices gap ptap} {
     set y [expr {$y_free + 2.2 + [llength [track_order $down down]] * $::track_pitch}]
     lassign [row $y $devices $gap] yb yt xr
     set row_right [expr {max($row_right, $xr)}]
+    if {$hook ne ""} { {*}$hook $yb $yt $xr }
     lassign [route_row $yb $yt $ptap $xr] lo hi
     return [expr {$hi + 3.0}]
 }
@@ -333,7 +352,7 @@ proc dac_unit {u index} {
         f  { set out out_s; set gate vbc; set sink dac_u }
         default { set out out_r; set gate t[string index $u 1]; set sink dac_u }
     }
-    list [list Ms$n dac_s [list vss .s$n] $gate ""] [list Mu$n $sink [list .s$n .c$n] vbn ""] \
+    list [list Ms$n dac_s [list vss .s$n] $gate ""] [list Mu$n $sink [list .s$n .c$n] nu ""] \
         [list Mc$n dac_c [list .c$n $out] vbc ""] [list - 1.0]
 }
 
@@ -351,6 +370,58 @@ foreach line $grid {
     }
     set y_free [build_row $y_free $devices 0.5 1]
 }
+
+# UNIT CURRENT REFERENCE
+# The nmos row sits on the units it feeds. The 100 kohm rppd is one straight bar of the
+# schematic's length, upright to the right of the DAC, its lower end on the first DAC row's
+# substrate tie strip (vss) and its upper end brought down to gr's track on Metal2. The
+# 200 fF MIM (gd) sits at the right end of the row, with its plates' stacks beside it.
+set res_l 192
+set res_cell [generate res rppd w 0.5 l $res_l bar 0 guard 0]
+set res_rects [mag_rects $out/cells/$res_cell.mag]
+set res_end [tcl::mathfunc::max {*}[lmap r [rects_of $res_rects polycont] {lindex $r 3}]]
+set ref_cap_side 11.5
+set ref_cap_cell [generate ref_cap cap_cmim w $ref_cap_side l $ref_cap_side]
+
+proc stack {x y layers} { foreach layer $layers { via $layer $x $y 0.8 } }
+
+proc reference_parts {yb yt xr} {
+    global stubs res_cell res_end ref_cap_cell ref_cap_side row_right ptap_ys
+    set rx [expr {$row_right + 4.0}]
+    set y_low [lindex $ptap_ys 0]
+    set ry [expr {$y_low + $res_end - 0.08}]
+    box values [snap $rx] [snap $ry] [snap $rx] [snap $ry]
+    getcell $res_cell child 0 0
+    identify XGR
+    set y_low_end [expr {$ry - $res_end + 0.08}]
+    set y_high_end [expr {$ry + $res_end - 0.08}]
+    hwire metal1 $y_low_end [expr {[lindex $::ptap_ends 0] - 0.6}] [expr {$rx + 0.2}] 0.34
+    vwire metal2 $rx [expr {$y_low_end - 0.25}] [expr {$y_low_end + 0.25}] 0.36
+    vwire metal2 $rx $yb [expr {$y_high_end + 0.15}] 0.3
+    lappend stubs(down) [list gr $rx $yb]
+
+    set plate_half [expr {$ref_cap_side / 2 + 0.6}]
+    set sx [expr {$xr + 1.5}]
+    set cx [expr {$sx + 2.0 + $plate_half}]
+    set cy [expr {($yb + $yt) / 2}]
+    box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+    getcell $ref_cap_cell child 0 0
+    identify XGC
+    hwire metal6 [expr {$cy + 3.0}] [expr {$sx - 1.0}] $cx 2.0
+    stack $sx [expr {$cy + 3.0}] {via2 via3 via4}
+    via via5 $sx [expr {$cy + 3.0}] 1.0
+    lappend stubs(up) [list gd $sx [expr {$cy + 3.0}]]
+    hwire metal5 [expr {$cy - 3.0}] [expr {$sx - 0.4}] [expr {$cx - $plate_half + 0.2}] 1.0
+    stack $sx [expr {$cy - 3.0}] {via2 via3 via4}
+    lappend stubs(down) [list vss $sx [expr {$cy - 3.0}]]
+}
+
+set y_free [build_row $y_free {
+    {XGN ref_gn {vss nu} nu ""} {XG1 ref_g1 {vss gd} gr ""} {XG2 ref_g2 {gr gp} gd ""}
+} 1.0 1 reference_parts]
+set y_free [build_row $y_free {
+    {XGM src {nu vdd} gp vdd} {XGD src {gp vdd} gp vdd} {XGB ref_gb {gd vdd} vbp vdd}
+} 0 0]
 
 # SAMPLE SWITCHES
 set y_free [build_row $y_free {
@@ -483,7 +554,7 @@ foreach net {vss hr hs} {
 }
 
 # SPINES AND PORTS
-set ports {col shr shs out_r out_s th t0 t1 t2 t3 t4 vbn vbc vbp vdd vss}
+set ports {col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd vss}
 dict for {net ys} $spines {
     set x [spine_x $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
@@ -498,7 +569,10 @@ dict for {net ys} $spines {
 }
 foreach net $ports { if {![dict exists $spines $net]} { error "port $net has no spine" } }
 
+# Magic writes rppd without EXTBlock, which the kit's deck needs to find the resistor; it is
+# added to the GDS afterwards.
 select top cell
-gds write $out/readout_core.gds
+gds write $out/readout_core_magic.gds
+exec klayout -zz -r layout/extblock.py -rd source=$out/readout_core_magic.gds -rd target=$out/readout_core.gds
 puts "readout_core: [llength [cellname list allcells]] cells, box [box values]"
 quit -noprompt
