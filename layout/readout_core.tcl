@@ -424,9 +424,12 @@ set y_free [build_row $y_free {
 } 0 0]
 
 # SAMPLE SWITCHES
+# The signal pair comes first. With the reset pair first, hs took 0.48 fC more than hr from
+# its own switch lines as they opened (about 0.45 mV on the dark level); this way round the
+# difference is 0.17 fC the other way.
 set y_free [build_row $y_free {
-    {XMn_r sw_n {col hr} shr ""} {- 1.0} {XMin_r inv_n {shb_r vss} shr ""} {- 3.0}
-    {XMn_s sw_n {col hs} shs ""} {- 1.0} {XMin_s inv_n {shb_s vss} shs ""}
+    {XMn_s sw_n {col hs} shs ""} {- 1.0} {XMin_s inv_n {shb_s vss} shs ""} {- 3.0}
+    {XMn_r sw_n {col hr} shr ""} {- 1.0} {XMin_r inv_n {shb_r vss} shr ""}
 } 0.5 1]
 
 # PMOS ROW: switch halves, inverters and the followers' source units (r s s r r s s r)
