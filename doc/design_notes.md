@@ -337,10 +337,15 @@ The core is drawn by `layout/readout_core.tcl` (`make layout`) from the kit's Ma
 generators, as one cell with the ports of `cells/readout_core.sp`. The trim DAC's 48 units sit in
 four rows of twelve, the lower two rows interleaving the bits and the upper two their point
 reflection, so every bit, the fixed out_s units and the half cell share one centroid. Each row
-ends in a dummy unit on vss at either side. Above them are a row for the nmos switches and
-inverters, a pmos row with the followers' source units in the order r s s r r s s r, and the two
-followers in wells of their own. The sample capacitors are a 4 by 6 array of 250 fF units, two
-rows of A B B A inside a ring of dummies.
+ends in a dummy unit on vss at either side. The DAC's unit reference sits directly above the
+units it feeds: an nmos row (the nu diode, the 10/2 um sensing device and the 4/1 um loop
+device) with the 200 fF MIM at its right end, then a pmos row (the 10/2 um mirror pair and the
+0.1 uA bias device on vbp). The 100 kohm rppd is one straight bar of the schematic's 192 um,
+upright to the right of the DAC, its lower end on the first DAC row's substrate tie strip and its
+upper end brought down to gr's track on Metal2. Above the reference are a row for the nmos
+switches and inverters, a pmos row with the followers' source units in the order r s s r r s s r,
+and the two followers in wells of their own. The sample capacitors are a 4 by 6 array of 250 fF
+units, two rows of A B B A inside a ring of dummies.
 
 ![Drawn readout core](readout_core.png)
 
@@ -350,25 +355,80 @@ Metal4 spine left of the rows. Each hold collects its capacitor units on TopMeta
 between columns and comes down on a TopMetal1 vertical to its spine. Every gap of the array has a
 TopMetal1 line on vss.
 
+Magic writes the rppd bar without EXTBlock (111/0), without which the kit's decks see no
+resistor. The script writes Magic's GDS to a scratch file and `layout/extblock.py` (KLayout)
+adds EXTBlock over the bar's body and heads, 0.18 um beyond the poly as the kit's PCell draws
+it. The bar is generated with 'bar 0' and no guard ring, so its body terminal is the substrate
+(vss).
+
 Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only):
 
 | Figure | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|
-| core.offset_mv (mV) | 0.20 | 0.18 | 0.23 | 0.22 | 0.23 |
+| core.offset_mv (mV) | 0.86 | 0.75 | 0.76 | 1.01 | 0.96 |
 | core.gain | 1.000 | 0.999 | 0.999 | 1.000 | 1.000 |
 
-The same bench on the schematic reads an offset of -0.001 mV and a gain of 1.002 at tt. The
-layout is 42,321 um² and carries 991 fF of wiring capacitance. DRC is clean in the kit's KLayout
-deck and LVS matches. Twenty mismatch samples of the same bench at tt (`signoff sim
-signoff/readout_core.toml core --corner tt --samples 20`, extracted) spread the offset from
--2.15 to 1.74 mV, with a sigma of 1.09 mV. The row in the configuration runs without mismatch.
+The same bench on the schematic reads an offset of 0.011 mV and a gain of 1.002 at tt. The
+offset is larger than before the reference was drawn (0.20 mV) because the signal switch pair
+now comes first in its row (see below): hr has 0.32 fF to shb_s, and this bench lets shs open
+while hr holds. The column's rows open and close shs while hr holds, so there it cancels. The
+layout is 52,838 um² and carries 1,128 fF of wiring capacitance. DRC is clean in the kit's
+KLayout deck, LVS matches, and the layout fault (a source unit of the signal follower wired to
+out_r) is caught by LVS.
 
-The whole column was also run at tt with the extracted core in place of the schematic (a
-configuration outside the repository that lists readout_core with its layout, benches cg and
-column). The conversion gain is 29.14 uV/e- against 29.22 on the schematic. The column bench
-still fails its lag bound there: lag 1.12 mV against 1 mV, where the schematic reads 0.69 mV (dark
--1.11 mV, ratio 2.004). This is open. The estimated wire loads of the core in `cells/column.sp`
-were still in that run.
+The models configuration lists readout_core with its layout, so every row of
+`signoff/alertcolumn.toml` simulates the extracted core, and the column no longer carries
+estimated wire loads for it. Column bench, one run each (`signoff sim signoff/alertcolumn.toml
+column`), extracted core against the schematic:
+
+| Figure | tt, extracted | tt, schematic | slow_hot, extracted | slow_hot, schematic |
+|---|---|---|---|---|
+| column.ok | 1 | 1 | 1 | 1 |
+| gain, uV/e- (10k row) | 35.17 | 35.22 | 32.20 | 32.24 |
+| 10k/5k ratio | 2.030 | 2.029 | 2.038 | 2.038 |
+| dark level, mV | 0.33 | 0.13 | 0.12 | -0.02 |
+| lag, mV | 0.42 | 0.13 | 0.46 | 0.22 |
+| injection_mv | -0.20 | -0.20 | -0.34 | -0.33 |
+| trim code | 32 | 32 | 32 | 32 |
+
+The cg bench at tt reads 33.77 uV/e- with the extracted core. The first drawn core's column run
+read a lag of 1.12 mV with the earlier pixel, comparator and DAC. With the present cells the
+extracted core adds about 0.25 to 0.3 mV of lag, within the 1 mV bound.
+
+### Reset and signal holds' own switch lines
+Failure: the first column run with the reference drawn read a 10k/5k ratio of 2.041 at
+slow_hot (bound 2.04), against 2.038 on the schematic, and 2.034 against 2.029 at tt. The dark
+level was 0.37 to 0.41 mV lower than on the schematic, and the ratio moves by about 0.0065 for
+each mV of dark level at the 5k row's 157 mV. The tx injection was unchanged, and grounding the
+couplings of the bias lines (vbc, vbp, nu and the reference's nodes) changed nothing, while
+grounding every coupling of hr and hs gave the schematic's dark level back (0.16 mV at tt).
+
+Cause: as a switch opens, sh falls and shb rises by vdd, and each hold takes the difference of
+its couplings to the two lines. hs had 0.637 fF to shb_s and 0.175 fF to shs, hr 0.471 and
+0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). The pair on the right of the nmos
+switch row gets the more, because the other pair's tracks pass under its stubs.
+
+Fix: the signal pair comes first in the nmos switch row. The difference is then 0.17 fC the
+other way (hr 0.580 and 0.149 fF, hs 0.552 and 0.173 fF). Mirroring only the signal pair left
+0.36 fC, and swapping the pmos row's switch pairs as well changed nothing. The column bench at
+slow_hot then reads a ratio of 2.038 and ok = 1 (table above).
+
+### Reference devices that failed the kit's deck
+- The 0.5/5 um pmos has source and drain contacts only 0.36 um tall, so the Metal3 exit's via
+  left a Metal2 island under the least area, 0.17 um from the gate contacts' Metal2. A contact
+  shorter than 1 um now lands its via at its middle with a Metal2 tab outwards.
+- The router gave bias nets no track in the channel below a row, where they had never appeared
+  as a source or drain. The nu diode's drain and the mirror's output were left open (LVS), so
+  non-supply bias nets now take tracks there, ahead of the supplies.
+- The rppd's lower end carried too little Metal2 for its via (M2.d), so a 0.36 by 0.5 um patch
+  is added.
+- EXTBlock grown from GatPoly alone covered only the bar's heads, because Magic writes the body
+  on PolyRes alone, and LVS still found no resistor. It is now grown from both layers.
+- The MIM's TopMetal1 strap was first 1 um wide with a 0.8 um TopVia1, against TopMetal1's
+  1.64 um width (TM1.a) and its 0.42 um enclosure of the via (TV1.d). It is now 2 um wide with a
+  1 um via, as in the capacitor array.
+- The pmos reference row first had 0.5 um between guard rings, which left NWell notches under
+  0.62 um (NW.b). The rings now abut, as in the other pmos row.
 
 ### Hold node beside the switch complement
 The first extracted run of the core bench read an offset of 8.67 mV at tt. The hr track and spine
@@ -407,7 +467,8 @@ bias lines of the row beneath (out_s had 3 fF to vbn that way). Col moved one tr
 the switch lines, whose step it carried into the samples (3.9 fF to shb_s before), and its spine
 lies 3.2 um from theirs. Each coupling to a bias line is now under 3 fF, col has 0.77 fF to
 shb_r and 0.20 fF to shb_s, and the core's offset is 0.20 mV. The column's lag moved only from
-1.14 to 1.12 mV with the last two changes, so its remaining cause is not found yet.
+1.14 to 1.12 mV with the last two changes, so its remaining cause is not found yet. With the
+present pixel, comparator and DAC the extracted core's column run reads 0.42 mV at tt.
 
 ### Generator devices that fail the kit's deck
 - A pmos with a guard ring and its gate contacted at one end only has 0.22 um of pSD around the
