@@ -405,8 +405,8 @@ grounding every coupling of hr and hs gave the schematic's dark level back (0.16
 
 Cause: as a switch opens, sh falls and shb rises by vdd, and each hold takes the difference of
 its couplings to the two lines. hs had 0.637 fF to shb_s and 0.175 fF to shs, hr 0.471 and
-0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). The pair on the right of the nmos
-switch row gets the more, because the other pair's tracks pass under its stubs.
+0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). Whichever pair is on the right of the
+nmos switch row takes the more; which of its wires does so was not isolated.
 
 Fix: the signal pair comes first in the nmos switch row. The difference is then 0.17 fC the
 other way (hr 0.580 and 0.149 fF, hs 0.552 and 0.173 fF). Mirroring only the signal pair left
