@@ -139,8 +139,8 @@ proc place {inst k nets gate well x y} {
             set vy [expr {$y + $ty + 0.3}]
             if {$ty2 - $ty < 1.0} {
                 set vy [expr {$y + ($ty + $ty2) / 2}]
-                set out [expr {$tx < 0 ? -0.45 : 0.45}]
-                rect metal2 [expr {$sx - $out / 0.45 * 0.13}] [expr {$vy - 0.15}] [expr {$sx + $out}] [expr {$vy + 0.15}]
+                set side [expr {$tx < 0 ? -1 : 1}]
+                rect metal2 [expr {$sx - $side * 0.13}] [expr {$vy - 0.15}] [expr {$sx + $side * 0.45}] [expr {$vy + 0.15}]
             }
             via via2 $sx $vy
             vwire metal3 $sx [expr {$vy + 0.2}] [expr {$exit - 0.2}] $::stub_w
@@ -376,26 +376,24 @@ foreach line $grid {
 # schematic's length, upright to the right of the DAC, its lower end on the first DAC row's
 # substrate tie strip (vss) and its upper end brought down to gr's track on Metal2. The
 # 200 fF MIM (gd) sits at the right end of the row, with its plates' stacks beside it.
-set res_l 192
-set res_cell [generate res rppd w 0.5 l $res_l bar 0 guard 0]
+set res_cell [generate res rppd w 0.5 l 192 bar 0 guard 0]
 set res_rects [mag_rects $out/cells/$res_cell.mag]
-set res_end [tcl::mathfunc::max {*}[lmap r [rects_of $res_rects polycont] {lindex $r 3}]]
+set res_end [tcl::mathfunc::max {*}[lmap r [rects_of $res_rects polycont] {expr {([lindex $r 1] + [lindex $r 3]) / 2}}]]
 set ref_cap_side 11.5
 set ref_cap_cell [generate ref_cap cap_cmim w $ref_cap_side l $ref_cap_side]
 
 proc stack {x y layers} { foreach layer $layers { via $layer $x $y 0.8 } }
 
 proc reference_parts {yb yt xr} {
-    global stubs res_cell res_end ref_cap_cell ref_cap_side row_right ptap_ys
+    global stubs res_cell res_end ref_cap_cell ref_cap_side row_right ptap_ys ptap_ends
     set rx [expr {$row_right + 4.0}]
-    set y_low [lindex $ptap_ys 0]
-    set ry [expr {$y_low + $res_end - 0.08}]
+    set y_low_end [lindex $ptap_ys 0]
+    set ry [expr {$y_low_end + $res_end}]
     box values [snap $rx] [snap $ry] [snap $rx] [snap $ry]
     getcell $res_cell child 0 0
     identify XGR
-    set y_low_end [expr {$ry - $res_end + 0.08}]
-    set y_high_end [expr {$ry + $res_end - 0.08}]
-    hwire metal1 $y_low_end [expr {[lindex $::ptap_ends 0] - 0.6}] [expr {$rx + 0.2}] 0.34
+    set y_high_end [expr {$ry + $res_end}]
+    hwire metal1 $y_low_end [expr {[lindex $ptap_ends 0] - 0.6}] [expr {$rx + 0.2}] 0.34
     vwire metal2 $rx [expr {$y_low_end - 0.25}] [expr {$y_low_end + 0.25}] 0.36
     vwire metal2 $rx $yb [expr {$y_high_end + 0.15}] 0.3
     lappend stubs(down) [list gr $rx $yb]
