@@ -368,10 +368,11 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 | core.offset_mv (mV) | 0.86 | 0.75 | 0.76 | 1.01 | 0.96 |
 | core.gain | 1.000 | 0.999 | 0.999 | 1.000 | 1.000 |
 
-The same bench on the schematic reads an offset of 0.011 mV and a gain of 1.002 at tt. The
-offset is larger than before the reference was drawn (0.20 mV) because the signal switch pair
-now comes first in its row (see below): hr has 0.32 fF to shb_s, and this bench lets shs open
-while hr holds. The column's rows open and close shs while hr holds, so there it cancels. The
+The same bench on the schematic reads an offset of 0.011 mV and a gain of 1.002 at tt. With the
+reset switch pair first in its row the extracted offset was 0.20 to 0.25 mV. With the signal pair
+first (see below) hr has 0.32 fF to shb_s and 0.09 fF to shs, and this bench lets shs open while
+hr holds, which adds about 0.7 mV. The column's rows close and open shs while hr holds, so there
+the two edges cancel. The
 layout is 52,838 um² and carries 1,128 fF of wiring capacitance. DRC is clean in the kit's
 KLayout deck, LVS matches, and the layout fault (a source unit of the signal follower wired to
 out_r) is caught by LVS.
@@ -391,7 +392,9 @@ column`), extracted core against the schematic:
 | injection_mv | -0.20 | -0.20 | -0.34 | -0.33 |
 | trim code | 32 | 32 | 32 | 32 |
 
-The cg bench at tt reads 33.77 uV/e- with the extracted core. The first drawn core's column run
+At fast_hot the column bench reads ok = 1 with a ratio of 2.038, dark 0.33 mV and lag 0.54 mV
+(extracted), against 2.036, 0.11 mV and 0.17 mV on the schematic. The cg bench at tt reads
+33.77 uV/e- with the extracted core. The first drawn core's column run
 read a lag of 1.12 mV with the earlier pixel, comparator and DAC. With the present cells the
 extracted core adds about 0.25 to 0.3 mV of lag, within the 1 mV bound.
 
@@ -399,14 +402,15 @@ extracted core adds about 0.25 to 0.3 mV of lag, within the 1 mV bound.
 Failure: the first column run with the reference drawn read a 10k/5k ratio of 2.041 at
 slow_hot (bound 2.04), against 2.038 on the schematic, and 2.034 against 2.029 at tt. The dark
 level was 0.37 to 0.41 mV lower than on the schematic, and the ratio moves by about 0.0065 for
-each mV of dark level at the 5k row's 157 mV. The tx injection was unchanged, and grounding the
-couplings of the bias lines (vbc, vbp, nu and the reference's nodes) changed nothing, while
-grounding every coupling of hr and hs gave the schematic's dark level back (0.16 mV at tt).
+each mV of dark level at the 5k row's 157 mV. The tx injection was unchanged. In copies of the
+tt deck each coupling capacitor of a group of nets was replaced by two of its value to vss.
+Those of the bias lines (vbc, vbp, nu and the reference's nodes) changed nothing (dark
+-0.35 mV), while those of hr and hs gave the schematic's dark level back (0.16 mV).
 
 Cause: as a switch opens, sh falls and shb rises by vdd, and each hold takes the difference of
 its couplings to the two lines. hs had 0.637 fF to shb_s and 0.175 fF to shs, hr 0.471 and
-0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). Whichever pair is on the right of the
-nmos switch row takes the more; which of its wires does so was not isolated.
+0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). Whichever pair is on the right of
+the nmos switch row takes the more. Which of its wires does so was not isolated.
 
 Fix: the signal pair comes first in the nmos switch row. The difference is then 0.17 fC the
 other way (hr 0.580 and 0.149 fF, hs 0.552 and 0.173 fF). Mirroring only the signal pair left
