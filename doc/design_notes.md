@@ -370,7 +370,7 @@ Figures of `signoff run signoff/readout_core.toml` (extracted, capacitance only)
 
 The same bench on the schematic reads an offset of 0.011 mV and a gain of 1.002 at tt. With the
 reset switch pair first in its row the extracted offset was 0.20 to 0.25 mV. With the signal pair
-first (see below) hr has 0.32 fF to shb_s and 0.09 fF to shs, and this bench lets shs open while
+first (see below) hr has 0.32 fF to shb_s and 0.095 fF to shs, and this bench lets shs open while
 hr holds, which adds about 0.7 mV. The column's rows close and open shs while hr holds, so there
 the two edges cancel. The
 layout is 52,838 um² and carries 1,128 fF of wiring capacitance. DRC is clean in the kit's
