@@ -372,10 +372,9 @@ The same bench on the schematic reads an offset of 0.011 mV and a gain of 1.002 
 reset switch pair first in its row the extracted offset was 0.20 to 0.25 mV. With the signal pair
 first (see below) hr has 0.32 fF to shb_s and 0.095 fF to shs, and this bench lets shs open while
 hr holds, which adds about 0.7 mV. The column's rows close and open shs while hr holds, so there
-the two edges cancel. The
-layout is 52,838 um² and carries 1,128 fF of wiring capacitance. DRC is clean in the kit's
-KLayout deck, LVS matches, and the layout fault (a source unit of the signal follower wired to
-out_r) is caught by LVS.
+the two edges cancel. The layout is 52,838 um² and carries 1,128 fF of wiring capacitance. DRC is
+clean in the kit's KLayout deck, LVS matches, and the layout fault (a source unit of the signal
+follower wired to out_r) is caught by LVS.
 
 The models configuration lists readout_core with its layout, so every row of
 `signoff/alertcolumn.toml` simulates the extracted core, and the column no longer carries
@@ -407,10 +406,10 @@ tt deck each coupling capacitor of a group of nets was replaced by two of its va
 Those of the bias lines (vbc, vbp, nu and the reference's nodes) changed nothing (dark
 -0.35 mV), while those of hr and hs gave the schematic's dark level back (0.16 mV).
 
-Cause: as a switch opens, sh falls and shb rises by vdd, and each hold takes the difference of
-its couplings to the two lines. hs had 0.637 fF to shb_s and 0.175 fF to shs, hr 0.471 and
-0.155 fF to its own, so hs took 0.48 fC more (about 0.45 mV). Whichever pair is on the right of
-the nmos switch row takes the more. Which of its wires does so was not isolated.
+Cause: as a switch opens, sh falls and shb rises by vdd, and each hold takes the difference of its
+couplings to the two lines. hs had 0.637 fF to shb_s and 0.175 fF to shs, hr 0.471 and 0.155 fF to
+its own, so hs took 0.48 fC more (about 0.45 mV). Whichever pair is on the right of the nmos switch
+row takes the more. Which of its wires does so was not isolated.
 
 Fix: the signal pair comes first in the nmos switch row. The difference is then 0.17 fC the
 other way (hr 0.580 and 0.149 fF, hs 0.552 and 0.173 fF). Mirroring only the signal pair left
