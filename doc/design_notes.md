@@ -392,7 +392,9 @@ column`), extracted core against the schematic:
 | trim code | 32 | 32 | 32 | 32 |
 
 At fast_hot the column bench reads ok = 1 with a ratio of 2.038, dark 0.33 mV and lag 0.54 mV
-(extracted), against 2.036, 0.11 mV and 0.17 mV on the schematic. The cg bench at tt reads
+(extracted), against 2.036, 0.11 mV and 0.17 mV on the schematic. With the extracted core it
+also reads ok = 1 at slow_cold (ratio 2.025, dark 0.34 mV, lag 0.32 mV) and cross_cold (ratio
+2.018, dark 0.40 mV, lag 0.35 mV). The schematic was not run at the cold corners. The cg bench at tt reads
 33.77 uV/e- with the extracted core. The first drawn core's column run
 read a lag of 1.12 mV with the earlier pixel, comparator and DAC. With the present cells the
 extracted core adds about 0.25 to 0.3 mV of lag, within the 1 mV bound.
