@@ -61,7 +61,7 @@ build: build/layout/readout_core.gds
 layout: build/layout/readout_core.gds
 
 # Magic returns 0 after an error in its script, so the GDS is removed first and must reappear.
-build/layout/readout_core.gds: layout/readout_core.tcl
+build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout_core.tcl </dev/null >build/layout.log 2>&1 || true

@@ -1,5 +1,3 @@
-* readout_core: the drawn core: reset and signal sample-and-holds, the two pmos column
-* followers and the trim DAC (on out_r, fixed 16 units on out_s).
 .subckt readout_core col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd vss
 Xshr col hr shr vdd vss sample_hold
 Xshs col hs shs vdd vss sample_hold
