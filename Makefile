@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CROSSING_BENCHES := cg settle
+CROSSING_BENCHES := cg settle comparator
 
 .PHONY: all build generated test unit signoff pending column crossings drift clean
 all: column

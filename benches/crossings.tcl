@@ -61,7 +61,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set rows {}
     foreach corner $corners {
         puts "crossings: $corner"
-        catch {exec signoff sim benches/crossings.toml {*}$benches --corner $corner -j [llength $benches] \
+        catch {exec signoff sim benches/crossings.toml {*}$benches --corner $corner -j 3 \
                    --out build/crossings/$corner 2>@1} text
         if {[catch {crossings::parse $text} parsed]} { puts stderr $parsed; exit 1 }
         lassign $parsed found judged

@@ -41,7 +41,6 @@ vrst rst_s 0 0
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0 2922n {vtx} 3050n {vtx} 3052n 0 )
 vshr shr_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 vshs shs_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
-ipg pg 0 pwl( 0n 0 523n 0 524n {nbias*1.602e-19/10e-9} 533n {nbias*1.602e-19/10e-9} 534n 0 1723n 0 1724n {nbias*1.602e-19/10e-9} 1733n {nbias*1.602e-19/10e-9} 1734n 0 2923n 0 2924n {nbias*1.602e-19/10e-9} 2933n {nbias*1.602e-19/10e-9} 2934n 0 )
 
 .csparam trim_code={trim}
 .csparam vlo={vdd_lo}
