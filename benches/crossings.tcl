@@ -7,8 +7,8 @@
 namespace eval crossings {}
 
 # PARSING
-# signoff sim prints "BENCH CORNER: name=value, name=value" for each run and
-# "row NAME, STATE: ..." for each row it judged.
+# signoff sim prints "BENCH CORNER: name=value, name=value" for each run, a value printed more
+# than once as its range "low..high", and "row NAME, STATE: ..." for each row it judged.
 proc crossings::parse {text} {
     set figures [dict create]
     set rows {}
@@ -17,9 +17,13 @@ proc crossings::parse {text} {
             set values [dict create]
             foreach item [split $rest ,] {
                 set item [string trim $item]
-                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> name value]
-                    || ![string is double -strict $value]} {
+                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$} $item -> name value]} {
                     error "crossings: unreadable figure '$item' in: $line"
+                }
+                set ends [split [string map {.. |} $value] |]
+                if {[llength $ends] > 2} { error "crossings: unreadable figure '$item' in: $line" }
+                foreach end $ends {
+                    if {![string is double -strict $end]} { error "crossings: unreadable figure '$item' in: $line" }
                 }
                 dict set values $name $value
             }

@@ -4,8 +4,9 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut and R-8 to R-14 from the review of the revised plan. Figures are from the schematic
-unless marked extracted; the run named in the last column made them.
+the first cut and R-8 to R-14 from the review of the revised plan. The states quote the sign-off
+run of the committed tree (signoff run signoff/alertcolumn.toml, readout core extracted, the other
+blocks schematic) unless they name another bench or record.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,13 @@ unless marked extracted; the run named in the last column made them.
      - serious
      - fd resets to the rail vrd below vdd; row select W/L over 4 times the follower's.
      - cg bench (gain_fd_col_rst, gain_fd_col_300); column bench ratio.
-     - STATE_DR1
+     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); ratio 2.02 to 2.04 at five corners.
    * - DR-2
      - The comparator's offset can exceed the trim range when its pair runs at 2 V overdrive.
      - serious
      - Current-limited tail, pair of 48 um\ :sup:`2` each.
      - cal bench prints both codes and cmp_offset_lsb, 20 samples at five corners.
-     - STATE_DR2
+     - closed: no run saturated over 100 samples; comparator offset within 3.5 steps (cal bench).
    * - DR-3
      - The photogate node has no defined empty level, so the first dark read and the lag depend
        on history.
@@ -37,63 +38,63 @@ unless marked extracted; the run named in the last column made them.
      - Replaced by R-1 and R-8: the bench photogate is its charge alone, tx pulsed at the row
        cadence in calibration, a discarded row.
      - column bench (lag, pg_margin_mv).
-     - STATE_DR3
+     - closed by R-1 and R-8: lag and pg_margin_mv within bounds at five corners.
    * - DR-4
      - The settling figure read the held sample, not settling.
      - serious
      - shs keeps tracking in the settle bench; err is hs at 400 ns against hs at 2 us after tx
        closes.
      - settle bench; a copy at half the load current fails it (design notes).
-     - STATE_DR4
+     - open: the figure catches the slow column, and the bench photogate drifts 1.9 to 3.5 mV (R-8, listed).
    * - DR-5
      - The reset pmos leaks at 85 C and the reset lift puts fd above vdd.
      - serious
      - Reset to vrd below vdd, reset pmos at L 1 um.
      - settle bench prints fd_drift_mv_per_us and fd's reset level.
-     - STATE_DR5
+     - closed: fd 143 to 184 mV below vdd after the lift, drift under 0.03 mV/us away from pg (settle bench).
    * - DR-6
      - The trim step moves with temperature and the averaged codes round badly (up to 1.57 mV).
      - serious
      - Half cell th, trials with th on, final trim min(63, c1 + c2 + 2) half units.
      - tests/test_trim_sar.sh; cal bench step_mv and residual at five corners.
-     - STATE_DR6
+     - closed: residual at most 0.81 mV over 100 samples; step 1.13 to 1.41 mV.
    * - DR-7
      - The level shifter cannot flip at sf, 3.6 V, vdd_lo 1.08 V, -40 C.
      - serious
      - A CI corner cross_cold; long weak pmos in the shifter.
      - every row at cross_cold; crossings record.
-     - STATE_DR7
+     - closed: every row runs at cross_cold, calibration included.
    * - DR-8
      - Thick-oxide gates see 3.6 V, over the kit's stated 3.3 V.
      - reliability
      - None in the circuit: the specification runs to 3.6 V. Full-supply gates at the rated
        lengths; the datasheet states the item.
      - column bench max_vgs_v.
-     - STATE_DR8
+     - open, stated: max_vgs_v 3.61 V at fast_hot and cross_cold.
    * - DR-9
      - The followers' current source loses its headroom at the fs crossing (3.6 V, 85 C).
      - serious
      - vrd below vdd by the reset lift plus about 0.15 V (R-12); follower source at long L.
      - make crossings at fs.
-     - STATE_DR9
+     - closed: at the fs crossings (doc/crossings.md) the followers keep their room; fd 201 mV below vdd at 3.6 V, 85 C.
    * - DR-10
      - Transfer-gate injection stays in every dark read, which the trim cannot see.
      - moderate
      - column.ok bounds the dark CDS by 3 mV (1.5 mV residual plus 1.5 mV injection).
      - column bench injection_mv (dark CDS with and without the tx pulse).
-     - STATE_DR10
+     - closed: injection_mv -0.14 to -0.33 mV, dark CDS within 0.4 mV at five corners.
    * - DR-11
      - Bias-line noise reaches the column load unfiltered (about 2 e-).
      - minor
      - Filters on vbn, vbc and vbp.
      - noise bench bias_e.
-     - STATE_DR11
+     - open: bias_e 1.4 to 3.8 e- (noise bench); the read noise limit holds.
    * - S-1
      - Charge left on pg depends on earlier rows.
      - serious
      - First answered with a 10,000 e- bias charge in every row; withdrawn by R-1.
      - column bench lag.
-     - STATE_S1
+     - closed by R-1: no bias charge.
    * - S-2
      - The half cell shifted each search the wrong way.
      - serious
@@ -105,89 +106,90 @@ unless marked extracted; the run named in the last column made them.
      - serious
      - tx high level vdd - 0.6 V.
      - column bench pg_margin_mv (at least 100 mV at five corners).
-     - STATE_S3
+     - closed: pg_margin_mv 660 to 902 mV at five corners.
    * - R-1
      - A 10,000 e- bias charge carries 28 to 100 e- rms of its own noise, so the read-noise figure
        cannot hold on a chip.
      - critical
      - The bench photogate keeps nothing; no bias charge anywhere; C_fd chosen again.
      - rows files with the signal charge alone; column bench at five corners.
-     - STATE_R1
+     - closed: no bench carries a bias charge; column.ok = 1 at five corners.
    * - R-2
      - The comparator's offset differs between the swap states by about 1 mV (kick through the
        followers), so the residual missed at slow_hot (1.58 mV).
      - serious
-     - STATE_R2_FIX
+     - A preamplifier leads the StrongARM, the swap sits ahead of it, and the comparator has its own bias branch, off after cal_done.
      - comparator bench (offset in each swap state, kick); cal bench residual at five corners.
-     - STATE_R2
+     - closed: swap difference 0.01 to 0.02 mV at five corners; residual at most 0.81 mV over 100 samples.
    * - R-3
      - The trim step rises 0.28 %/K while the code is held from start-up.
      - serious
-     - STATE_R3_FIX
+     - Unit current from a weakly inverted Vgs over rppd, so the step follows the followers' gm.
      - make drift (calibrate at 27 C, read at -40 C and 85 C), recorded in doc/drift.md.
-     - STATE_R3
+     - closed: step 1.08 to 1.19 mV over -40 to 85 C at every process (trim_step bench); held code within 0.33 mV (make drift).
    * - R-4
      - The noise estimate loaded col with both hold capacitors.
      - minor
      - Each sample's noise with the one hold it sees.
      - noise bench.
-     - STATE_R4
+     - closed: one hold on col at each sampling instant.
    * - R-5
      - The column load's units left saturation at slow_cold.
      - minor
      - Load re-centred in the swing freed by R-1.
      - settle bench load margin.
-     - STATE_R5
+     - closed: the load units keep 131 to 224 mV beyond Vdsat (settle bench).
    * - R-6
      - Thick-oxide gates reach 3.61 V.
      - reliability
      - None in the circuit (as DR-8); stated in the datasheet.
      - column bench max_vgs_v.
-     - STATE_R6
+     - open, stated: 3.61 V.
    * - R-7
      - Documents outside doc/, review table without severities, files opening with summaries.
      - minor
      - Documents in doc/ alone; this table; files restyled.
      - reading.
-     - STATE_R7
+     - closed.
    * - R-8
      - A MOS-capacitor photogate keeps diffusion on pg, so the lag returns (ratio 2.04, lag
        1.3 mV).
      - critical
      - No diffusion and no capacitor on pg; the transfer gate's pg-side junction given near zero.
      - column bench ratio and lag at five corners.
-     - STATE_R8
+     - closed for lag and ratio (column bench at five corners); it leaves the settling drift of DR-4 open.
    * - R-9
      - A smaller fd slows settling past 0.5 mV at slow_hot (the gate's share of fd rises).
      - serious
      - Keep the gate's share near 0.38.
      - settle bench at five corners.
-     - STATE_R9
+     - open: the column alone settles within 0.17 to 0.48 mV, the bench photogate adds its drift.
    * - R-10
      - The comparator's kick does not cancel while it sits on the followers (9.4 fC a side).
      - serious
-     - STATE_R10_FIX
+     - Preamplifier ahead of the latch, each tail on its own line, 100 fF on the preamplifier outputs.
      - comparator bench at codes 2, 16 and 30.
-     - STATE_R10
+     - closed: kick 0.28 to 0.37 mV (about 0.3 fC) at five corners.
    * - R-11
      - C_T near 3 fF cannot be built from a kit MIM with the first-cut follower.
      - moderate
      - Target the budget's best buildable point, 34 to 40 uV/e-.
      - cg and noise benches.
-     - STATE_R11
+     - closed: 30.6 to 36.0 uV/e- with the kit's least MIM.
    * - R-12
      - vrd's margin shrinks hot (rhigh at -2300 ppm/K) while the reset lift grows.
      - moderate
-     - Margin of the measured lift plus about 0.15 V through rppd.
+     - The margin is a (vdd - Vgs) current in rppd mirrored into rppd, so it follows the supply
+       as the lift does and the sheet-resistance corners cancel.
      - settle bench reset level; crossings at fs.
-     - STATE_R12
+     - closed: vrd margin 320 to 428 mV, fd 143 to 184 mV below vdd (settle bench).
    * - R-13
      - The noise bench's operating point fell back to a transient one; the linearity bench
        stopped early at two corners.
      - minor
      - Both converge at every corner.
      - noise and linearity benches at five corners.
-     - STATE_R13
+     - closed: both run at every corner.
    * - R-14
      - The budget's alpha_M was not equation (10) of the charge-driven follower model (1.739
        against 1.478 at C_g/C_fd = 1, A = 0.85).
