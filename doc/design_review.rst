@@ -76,7 +76,7 @@ blocks schematic) unless they name another bench or record.
      - serious
      - vrd below vdd by the reset lift plus about 0.15 V (R-12); follower source at long L.
      - make crossings at fs.
-     - closed: at the fs crossings (doc/crossings.md) the followers keep their room; fd 201 mV below vdd at 3.6 V, 85 C.
+     - partly shown: at the fs crossings fd resets 148 to 203 mV below vdd (doc/crossings.md); the followers' source room is printed by no committed bench yet.
    * - DR-10
      - Transfer-gate injection stays in every dark read, which the trim cannot see.
      - moderate
