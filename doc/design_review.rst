@@ -4,7 +4,8 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut and R-8 to R-14 from the review of the revised plan. The states quote the sign-off
+the first cut, R-8 to R-14 from the review of the revised plan, and P-1 from the project's own
+runs on the drawn core. The states quote the sign-off
 run of the committed tree (signoff run signoff/alertcolumn.toml, readout core extracted, the other
 blocks schematic) unless they name another bench or record.
 
@@ -198,3 +199,13 @@ blocks schematic) unless they name another bench or record.
      - tests/test_noise_budget.tcl (nine cases worked from equation (10), a total worked from
        equations (3) to (8)).
      - closed: the tests pass (1.478261 at that case).
+   * - P-1
+     - With the core extracted, the two holds' pedestals differ (switch-line coupling, switch
+       mismatch), and the search, run while both holds track, never sees it: residual up to
+       1.03 mV at slow_hot against 0.67 mV on the schematic core.
+     - moderate
+     - Calibrate on held samples (both holds open before the first decision); not done yet,
+       because it changes the row driver's calibration sequence.
+     - cal bench on the extracted core, 20 samples at five corners.
+     - open, within the 1.5 mV limit.
+

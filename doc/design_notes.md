@@ -1,11 +1,12 @@
 # Design notes
 
 Each design failure met while designing, with its cause and fix, and the sweeps that chose sizes.
-Figures are from the schematic (ngspice, IHP SG13G2 models) unless marked as the model; the run
-that made each is named.
+Figures are from the schematic (ngspice, IHP SG13G2 models) unless marked extracted (the drawn
+readout core) or as the model; the run that made each is named.
 
 ## Sizing of the pixel follower (model/noise_budget.tcl)
-The charge-driven follower model (model/noise_budget.tcl, derived from first principles; see its
+The charge-driven follower model (model/noise_budget.tcl in its first form, derived from first
+principles before it followed the paper's equations (3) to (10); see its
 header) was swept at tt over W 0.5-4 um and L 0.6-2 um of sg13_hv_nmos, at I_col = 15 uA, with
 device figures fitted to ngspice operating points. Model figures (e- rms, tt):
 
@@ -296,8 +297,9 @@ converges by dynamic gmin stepping at every corner, with no transient fallback (
 5 uA reference is noiseless in the bench. The post script prints iref_e_per_pa, the read noise that
 1 pA/sqrt(Hz) of white noise on the reference would add, so the datasheet can bound it.
 
-### Results of the committed cells
-Schematic, one run a corner. The settle figures are from the settle bench and the others from the
+### Results of the pixel with the first comparator
+These runs predate the preamplifier comparator, the tracking trim DAC and the drawn core. The
+README gives the sign-off run of the committed tree. Schematic, one run a corner. The settle figures are from the settle bench and the others from the
 bench named in each row.
 
 | figure | bench | tt | slow_cold | slow_hot | fast_hot | cross_cold |
@@ -603,3 +605,18 @@ to +0.046 %/K, against 0.28 %/K for the fixed unit. A correction of 15 mV made a
 off by at most about 0.45 mV at -40 C and 0.5 mV at 85 C. The offset before trim
 also moves with temperature on its own (up to 0.13 mV over the samples), which no trim held from
 start-up can follow.
+
+## Residual offset with the drawn core
+With the extracted core the residual rose: 0.56 to 1.01 mV over three samples at tt (make drift's
+calibration) and up to 1.03 mV over 20 samples at slow_hot (cal bench), against 0.64 and 0.67 mV
+on the schematic core (signoff run of the tree before the core was listed). Sample 2 at tt ends
+at code 16 with 1.01 mV left.
+
+Cause: the search compares the two outputs while both sample-and-holds track col, but the residual
+is read, as the rows are, after both holds have opened. The difference between the two holds'
+pedestals (the switch lines' coupling to each hold in the drawn core, and the switches' own
+mismatch) is therefore never seen by the search. The row stays within 1.5 mV in these runs.
+A fix is to calibrate on held samples: both holds open together before the first decision and
+hold through the search, so the trim takes the pedestal difference as well. That changes the
+calibration sequence of the row driver and is not done yet.
+
