@@ -25,13 +25,13 @@ blocks schematic) unless they name another bench or record.
      - serious
      - fd resets to the rail vrd below vdd; row select W/L over 4 times the follower's.
      - cg bench (gain_fd_col_rst, gain_fd_col_300); column bench ratio.
-     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); ratio 2.02 to 2.04 at five corners.
+     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); 10k/5k ratio 2.018 to 2.0396 at five corners, 0.0004 inside its bound at slow_hot.
    * - DR-2
      - The comparator's offset can exceed the trim range when its pair runs at 2 V overdrive.
      - serious
      - Current-limited tail, pair of 48 um\ :sup:`2` each.
      - cal bench prints both codes and cmp_offset_lsb, 20 samples at five corners.
-     - closed: no run saturated over 100 samples; comparator offset within 3.5 steps (cal bench).
+     - closed: no run saturated over 100 samples (cal bench).
    * - DR-3
      - The photogate node has no defined empty level, so the first dark read and the lag depend
        on history.
@@ -58,7 +58,7 @@ blocks schematic) unless they name another bench or record.
      - serious
      - Half cell th, trials with th on, final trim min(63, c1 + c2 + 2) half units.
      - tests/test_trim_sar.sh; cal bench step_mv and residual at five corners.
-     - closed: residual at most 0.81 mV over 100 samples; step 1.13 to 1.41 mV.
+     - closed: residual at most 1.49 mV over 100 samples (fast_hot sample 3), see P-1.
    * - DR-7
      - The level shifter cannot flip at sf, 3.6 V, vdd_lo 1.08 V, -40 C.
      - serious
@@ -83,13 +83,13 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - column.ok bounds the dark CDS by 3 mV (1.5 mV residual plus 1.5 mV injection).
      - column bench injection_mv (dark CDS with and without the tx pulse).
-     - closed: injection_mv -0.14 to -0.33 mV, dark CDS within 0.4 mV at five corners.
+     - closed: injection_mv -0.12 to -0.34 mV, dark CDS 0.12 to 0.39 mV at five corners.
    * - DR-11
      - Bias-line noise reaches the column load unfiltered (about 2 e-).
      - minor
      - Filters on vbn, vbc and vbp.
      - noise bench bias_e.
-     - open: bias_e 1.4 to 3.8 e- (noise bench); the read noise limit holds.
+     - open: bias_e 2.6 to 5.0 e- (noise bench), more since the trim DAC left vbn; the read noise limit holds.
    * - S-1
      - Charge left on pg depends on earlier rows.
      - serious
@@ -121,7 +121,7 @@ blocks schematic) unless they name another bench or record.
      - serious
      - A preamplifier leads the StrongARM, the swap sits ahead of it, and the comparator has its own bias branch, off after cal_done.
      - comparator bench (offset in each swap state, kick); cal bench residual at five corners.
-     - closed: swap difference 0.01 to 0.02 mV at five corners; residual at most 0.81 mV over 100 samples.
+     - closed: swap difference 0.010 to 0.018 mV at five corners; residual at most 1.49 mV over 100 samples (P-1).
    * - R-3
      - The trim step rises 0.28 %/K while the code is held from start-up.
      - serious
@@ -176,7 +176,7 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - Target the budget's best buildable point, 34 to 40 uV/e-.
      - cg and noise benches.
-     - closed: 30.6 to 36.0 uV/e- with the kit's least MIM.
+     - closed: 30.6 to 35.9 uV/e- with the kit's least MIM.
    * - R-12
      - vrd's margin shrinks hot (rhigh at -2300 ppm/K) while the reset lift grows.
      - moderate
@@ -202,10 +202,10 @@ blocks schematic) unless they name another bench or record.
    * - P-1
      - With the core extracted, the two holds' pedestals differ (switch-line coupling, switch
        mismatch), and the search, run while both holds track, never sees it: residual up to
-       1.03 mV at slow_hot against 0.67 mV on the schematic core.
+       1.49 mV at fast_hot (sample 3) against 0.48 mV on the schematic core.
      - moderate
      - Calibrate on held samples (both holds open before the first decision); not done yet,
        because it changes the row driver's calibration sequence.
      - cal bench on the extracted core, 20 samples at five corners.
-     - open, within the 1.5 mV limit.
+     - open: within the 1.5 mV limit by 0.01 mV.
 

@@ -20,29 +20,43 @@ logic is SystemVerilog, scripts are Tcl.
 
 ## Results
 
-Every figure below is from the schematic (ngspice with the kit's models, junction areas and
-estimated wire loads); none is from an extracted layout (the core is not drawn yet) and none from
-a model. They were made by `signoff run signoff/alertcolumn.toml` on the committed cells, before
-the solver tolerances abstol and chgtol were set in the configuration (a numerical change; CI's
-own run reprints every figure). Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss
-3.0 V 85 C; fast_hot ff 3.6 V 85 C; cross_cold sf 3.6 V -40 C.
+The figures below come from `signoff run signoff/alertcolumn.toml` in CI's form (`bash .ci/run` on a
+fresh clone of commit 68d5df9, empty HOME). Every row ran with the readout core extracted from
+its layout (Magic, capacitance only) and the other blocks (pixel, column load, comparator, level
+shifters, return inverter, the logic's buffers) from their schematics; signoff labels such a run
+"on the schematic". None is from a model. The read noise is an estimate from .noise weighted by
+the CDS transfer function. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V
+85 C; fast_hot ff 3.6 V 85 C; cross_cold sf 3.6 V -40 C.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| conversion gain (cg bench), uV/e- | >= 15 | 29.2 | 27.3 | 26.5 | 31.2 | 29.9 |
-| read noise, e- rms (an estimate: tracking-state .noise, CDS-weighted) | <= 12 (7 at tt, stretch) | 7.36 | 6.47 | 8.56 | 7.89 | 6.23 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.31 | 0.46 | 0.44 | 0.28 | 0.42 |
-| residual offset after trim, mV (worst of 20 mismatch samples) | <= 1.5 | 1.09 | 0.79 | **1.58** | 1.36 | 0.96 |
+| conversion gain, uV/e- | >= 15 | 33.8 | 31.9 | 30.6 | 35.9 | 35.2 |
+| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 7.05 | 5.98 | 8.07 | 8.05 | 5.88 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | **2.70** | **1.92** | **3.16** | **3.50** | **2.11** |
+| residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.09 | 1.01 | 1.03 | 1.49 | 1.20 |
 | calibration time, us | <= 5 | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| readout power, uW | <= 450 (tt) | 282 | | | | |
-| whole column (column.ok) | 1 | 1 | 1 | 1 | **0** (dark residual -4.56 mV) | 1 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.67 | 0.85 | 0.76 | 0.67 | 0.86 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 3.0 | 2.4 | 3.1 | 1.8 | 2.1 (signoff sim, after the tolerance change) |
+| readout power, uW | <= 450 (tt) | 353 | | | | |
+| whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
+| 10k/5k ratio in column.ok | 2 +- 2 % | 2.030 | 2.024 | 2.040 | 2.035 | 2.018 |
+| lag after a 10,000 e- row, mV | <= 1 | 0.42 | 0.32 | 0.46 | 0.54 | 0.34 |
+| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.37 | 0.29 | 0.46 | 0.40 | 0.21 |
+| pg below fd at the end of transfer, mV (own row) | >= 100 | 773 | 901 | 705 | 660 | 881 |
+| comparator swap-state difference, mV (own row) | within 0.2 | 0.015 | 0.011 | 0.018 | 0.010 | 0.016 |
+| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.34 | 0.28 | 0.34 | 0.37 |
 
-Not met yet, and listed in signoff/pending with their figures: the whole column at fast_hot, the
-residual offset at slow_hot, the stretch figures (noise 7.36 e- at tt, nonlinearity), and every
-part of the specification not built yet (the model, the logic bench and reset test, the flow, the
-drawn core, the crossings).
+The drawn core alone (`signoff run signoff/readout_core.toml`, same CI run) passes DRC in the
+kit's KLayout deck and LVS, and its own bench reads an offset of 0.75 to 1.0 mV at code 16 and a
+gain of 0.999 to 1.000 (extracted). The planted faults (fd capacitor 10 times too wide, a follower
+source unit drawn on the wrong output) are each caught.
+
+Not met, and listed in signoff/pending with its figures: the settling row. The bench photogate's
+pg node, having only the transfer gate's overlap, follows tx below ground and keeps draining into
+fd after tx closes (0.9 to 1.5 mV/us), while the column alone settles within 0.17 to 0.48 mV. Six
+recorded attempts are in doc/design_notes.md. The stretch read noise at tt (7.05 e-) is over 7 e-.
+Thin margins: the residual at fast_hot (0.01 mV, the holds' pedestal difference that calibration
+does not see) and the 10k/5k ratio at slow_hot (0.0004). Not built yet: the model, the logic's
+bench and reset test, the flow, the second circuit fault and the logic fault, the datasheet.
+Records outside CI: doc/crossings.md (`make crossings`) and doc/trim_drift.md (`make drift`).
 
 ## Commands
 

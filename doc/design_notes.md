@@ -615,7 +615,9 @@ at code 16 with 1.01 mV left.
 Cause: the search compares the two outputs while both sample-and-holds track col, but the residual
 is read, as the rows are, after both holds have opened. The difference between the two holds'
 pedestals (the switch lines' coupling to each hold in the drawn core, and the switches' own
-mismatch) is therefore never seen by the search. The row stays within 1.5 mV in these runs.
+mismatch) is therefore never seen by the search. The sign-off run of the committed tree reads
+at most 1.09 (tt), 1.01 (slow_cold), 1.03 (slow_hot), 1.49 (fast_hot, sample 3) and 1.20 mV
+(cross_cold), so the row holds at fast_hot by 0.01 mV.
 A fix is to calibrate on held samples: both holds open together before the first decision and
 hold through the search, so the trim takes the pedestal difference as well. That changes the
 calibration sequence of the row driver and is not done yet.
