@@ -531,8 +531,12 @@ A kick of 0.3 to 0.4 mV on 1 pF is about 0.3 to 0.4 fC a side, against the 3.5 f
 two states within 0.2 mV at the range's end. vbn moves by less than 1 uV during a decision. The
 bench resolves a threshold to about 0.03 mV, so the differences above are at its resolution. The
 cold corners were also run with a decision 100 ns ahead of the measured one, as in the search,
-and agree to 0.001 mV. These are nominal devices; the effect of mismatch on the two states is
-judged by the cal bench over its samples.
+and agree to 0.001 mV.
+
+Over 10 mismatch samples at tt (comparator bench, schematic, default seed) the comparator's
+offset spans -2.79 to +2.23 mV, 1.54 mV rms, so its 3 sigma is about 4.6 mV against 6 mV. The
+two swap states differ by 0.010 to 0.024 mV in every sample, and the kick stays within 0.30 to
+0.38 mV.
 
 The bench takes about 1.3 minutes at tt, slow_hot and fast_hot and 5.5 minutes at slow_cold and
 cross_cold. It searches each threshold by bisection, one 50 ns transient a step, and most of each
@@ -586,8 +590,8 @@ The first cut read 1.09 mV at tt and 1.58 mV at slow_hot (sample 7), which now r
 Sample 16 at slow_hot keeps 0.68 of a step, more than the mean's 0.5: its runs end at codes 12
 and 15, and the final 14.5 lies across the 15 to 16 carry, whose unit mismatch the search never
 sees. The comparator's offset from the two codes, (c2 - c1) / 2 times the step, is 1.7 mV rms at
-both corners, so its 3 sigma is about 5.1 mV against the 6 mV that the range allows. That
-estimate is coarse, since each code carries a step of rounding.
+both corners. That estimate is coarse, since each code carries a step of rounding; the
+comparator bench's 1.54 mV rms above is the better figure.
 
 ## Held code over temperature (make drift)
 
