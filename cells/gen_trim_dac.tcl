@@ -37,7 +37,7 @@ foreach bit {0 1 2 3 4} {
 }
 puts $out ""
 puts $out "* FIXED 16 UNITS ON OUT_S"
-puts $out "* Their switches are held on by vbc (about 1.2 V, as a code line high) to match the drop."
+puts $out "* Their switches are held on by vbc (1.17 to 1.41 V over the corners, near a code line high) to match the drop."
 for {set k 0} {$k < 16} {incr k} { unit $out f$k out_s vbc $unit_l }
 puts $out ""
 puts $out ".ends trim_dac"

@@ -121,7 +121,7 @@ XMub4_15 cb4_15 nu sb4_15 vss sg13_hv_nmos w=0.5u l=5.6u
 XMsb4_15 sb4_15 t4 vss vss sg13_hv_nmos w=2u l=0.45u
 
 * FIXED 16 UNITS ON OUT_S
-* Their switches are held on by vbc (about 1.2 V, as a code line high) to match the drop.
+* Their switches are held on by vbc (1.17 to 1.41 V over the corners, near a code line high) to match the drop.
 XMcf0 out_s vbc cf0 vss sg13_hv_nmos w=0.5u l=1u
 XMuf0 cf0 nu sf0 vss sg13_hv_nmos w=0.5u l=5.6u
 XMsf0 sf0 vbc vss vss sg13_hv_nmos w=2u l=0.45u
