@@ -204,8 +204,9 @@ blocks schematic) unless they name another bench or record.
        mismatch), and the search, run while both holds track, never sees it: residual up to
        1.49 mV at fast_hot (sample 3) against 0.48 mV on the schematic core.
      - moderate
-     - Calibrate on held samples (both holds open before the first decision); not done yet,
-       because it changes the row driver's calibration sequence.
+     - Calibrate on held samples (both holds open before the first decision). Tried on a copy of
+       the cal bench: fast_hot sample 3 fell from 1.49 to 0.15 mV. Not committed yet, because it
+       changes the row driver's calibration sequence and every calibration-state row file.
      - cal bench on the extracted core, 20 samples at five corners.
      - open: within the 1.5 mV limit by 0.01 mV.
 

@@ -623,6 +623,17 @@ mismatch) is therefore never seen by the search. The sign-off run of the committ
 at most 1.09 (tt), 1.01 (slow_cold), 1.03 (slow_hot), 1.49 (fast_hot, sample 3) and 1.20 mV
 (cross_cold), so the row holds at fast_hot by 0.01 mV.
 A fix is to calibrate on held samples: both holds open together before the first decision and
-hold through the search, so the trim takes the pedestal difference as well. That changes the
-calibration sequence of the row driver and is not done yet.
+hold through the search, so the trim takes the pedestal difference as well. It was tried on a
+scratch copy of the cal bench alone (shr and shs open at 600 ns, close again at 3.3 us for the
+residual read at 3.4 us; samples 1 to 4, core extracted):
+
+| sample | fast_hot, holds tracking (mV) | fast_hot, held (mV) | tt, holds tracking (mV) | tt, held (mV) |
+|---|---|---|---|---|
+| 1 | 0.718 | 0.321 | 0.780 | 0.335 |
+| 2 | 0.587 | 0.036 | 1.007 | 0.460 |
+| 3 | 1.489 | 0.149 | 0.563 | not run |
+| 4 | 0.712 | 0.366 | 0.745 | not run |
+
+It is not committed yet, because it changes the row driver's calibration sequence, every
+calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
