@@ -11,11 +11,12 @@ logic is SystemVerilog, scripts are Tcl.
                      pixel                       readout_core
  pg -TX- fd -+- SF - RS -+- col --SH_R(1p)- hr - PSF_R -+- out_r -+  1 pF next stage
    rst_b -RSTp(vrd)      |  2 pF line                     | <- trim_dac (th, t0..t4; 16 units on out_s)
-                         |                                |        +- swap - StrongARM - SR latch
+                         |                                |        +- swap - preamp - StrongARM - SR latch
                     col_load (cascoded sink,   SH_S(1p)- hs - PSF_S -+- out_s -+        ^ clk      | q
                     vrd, vbn, vbc, vbp)                          level_shifter x2    return_inverter
                                                                    ^ cmp_clk, swap         | dec
                      rtl/trim_sar.sv (d_cosim in the benches): clk, rst_n, dec -> trim[5:0], cmp_clk, swap, cal_done
+                     (cal_done also switches the comparator's bias off)
 ```
 
 ## Results
