@@ -4,7 +4,7 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut, R-8 to R-14 from the review of the revised plan, and P-1 from the project's own
+the first cut, R-8 to R-14 from the review of the revised plan, and P-1 and P-2 from the project's own
 runs on the drawn core. The states quote the sign-off
 run of the committed tree (signoff run signoff/alertcolumn.toml, readout core extracted, the other
 blocks schematic) unless they name another bench or record.
@@ -204,9 +204,18 @@ blocks schematic) unless they name another bench or record.
        mismatch), and the search, run while both holds track, never sees it: residual up to
        1.49 mV at fast_hot (sample 3) against 0.48 mV on the schematic core.
      - moderate
-     - Calibrate on held samples (both holds open before the first decision). Tried on a copy of
-       the cal bench: fast_hot sample 3 fell from 1.49 to 0.15 mV. Not committed yet, because it
-       changes the row driver's calibration sequence and every calibration-state row file.
+     - Calibrate on held samples (both holds open before the first decision). Tried in the whole
+       column: the cal bench at fast_hot read at most 0.73 mV over 20 samples, but the column
+       bench then missed its ratio at slow_hot (P-2), so it is not in the tree.
      - cal bench on the extracted core, 20 samples at five corners.
-     - open: within the 1.5 mV limit by 0.01 mV.
+     - open: within the 1.5 mV limit by 0.01 mV; the fix waits on P-2.
+   * - P-2
+     - The 10k/5k ratio at slow_hot is 2.040 with the dark level taken out, so the function row
+       there holds only through the dark offset (+0.12 mV gives 2.0396, -0.44 mV with held-sample
+       calibration gives 2.0432). The gain is lowest within about 100 mV of the reset level.
+     - serious
+     - None yet. A row select of 32/0.6 um took the ratio with held-sample calibration to 2.0411
+       only (design notes, "Residual offset with the drawn core").
+     - column bench at slow_hot; linearity bench.
+     - open.
 

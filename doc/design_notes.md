@@ -637,3 +637,22 @@ residual read at 3.4 us; samples 1 to 4, core extracted):
 It is not committed yet, because it changes the row driver's calibration sequence, every
 calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
+We then tried it in the whole column: the holds open at 600 ns in the calibration slots of
+gen_rows.tcl (tracking again 100 ns before the first row), in the cal bench and in the drift
+bench. The cal bench at fast_hot read at most 0.73 mV over its 20 samples (sample 5), against
+1.49 mV. The column bench at slow_hot, however, missed the function row: the 10k/5k ratio read
+2.0432 against 2 +/- 0.04, with the dark row at -0.44 mV. The committed tree reads 2.0396 there
+with the dark row at +0.12 mV.
+
+Cause: the ratio is judged on the CDS as it comes, so a dark level d moves it by about -d/CDS(5k)
+(0.003 for 0.5 mV). With the dark level taken out, the slow_hot ratio is 2.040 in both runs
+((322.29 - 0.12) / (158.02 - 0.12) before, (321.74 + 0.44) / (157.47 + 0.44) after), so the row
+has held at slow_hot only through a favourable dark offset. The linearity bench at slow_hot shows
+where the chain bends: the first 2,860 e- give 88.8 mV and each later step 91.9 to 94.7 mV, so
+the gain is lowest within about 100 mV of the reset level. A row select of 32/0.6 um (against
+16/0.6 um) took the cg bench's gain from fd to col at the reset level from 0.809 to 0.814 at
+slow_hot, and the column bench's ratio with held-sample calibration to 2.0411, still over.
+
+Held-sample calibration stays out of the tree until the slow_hot ratio has a margin of its own.
+The ratio at slow_hot is an open item of the design review (P-2).
+
