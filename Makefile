@@ -69,3 +69,9 @@ build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 
 layout-png: build/layout/readout_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png
+
+# The datasheet's curves from the benches at tt: noise spectrum and the signal sample's settling.
+.PHONY: datasheet-plots
+datasheet-plots: build
+	signoff sim signoff/alertcolumn.toml noise settle --corner tt -j 2 --out build/datasheet
+	python3 benches/datasheet_plots.py build/datasheet doc

@@ -7,8 +7,9 @@
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 5.1u
 .control
-save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd rst_b
+save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd rst_b tx
 run
+wrdata settle_wave.txt v(tx) v(xcol.xpix.fd) v(xcol.col) v(xcol.xcore.hs)
 
 * SETTLING
 * The row starts at 2.4 us and tx closes at 3.05 us. hs follows col from 520 ns on and rst_b stays
