@@ -65,7 +65,7 @@ Records outside CI: doc/crossings.md (`make crossings`) and doc/trim_drift.md (`
     make test       # CI: build from source, unit tests, signoff run on each configuration, the open list
     make layout     # the drawn readout core (build/layout/readout_core.gds), from layout/readout_core.tcl
     make layout-png # doc/readout_core.png from that GDS
-    make drift      # calibrate at 27 C, hold the code at -40 and 85 C (doc/drift.md)
+    make drift      # calibrate at 27 C, hold the code at -40 and 85 C (doc/trim_drift.md)
     make crossings  # each block's shortest bench at the crossings of the range (doc/crossings.md)
 
 ## Tools the project needs
