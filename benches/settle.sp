@@ -7,7 +7,7 @@
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 5.1u
 .control
-save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd rst_b tx
+save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd rst_b tx out_r
 run
 wrdata settle_wave.txt v(tx) v(xcol.xpix.fd) v(xcol.col) v(xcol.xcore.hs)
 
@@ -44,6 +44,10 @@ meas tran fd1 find v(xcol.xpix.fd) at=4.05u
 meas tran fd2 find v(xcol.xpix.fd) at=5.05u
 let fd_drift_mv_per_us = (fd2 - fd1) * 1e3
 
+* FOLLOWER SOURCE ROOM
+* out_r holds the reset level, the highest that a column follower's output reaches.
+meas tran outr_rst find v(out_r) at=2.91u
+
 * LOAD AT COL'S LOWEST
 meas tran col_low find v(xcol.col) at=5.05u
 meas tran nl_low find v(xcol.xload.nl) at=5.05u
@@ -55,6 +59,10 @@ op
 let unit_margin_mv = (tran1.nl_low - @n.xcol.xload.xml1.nsg13_hv_nmos[vdss]) * 1e3
 let cascode_margin_mv = (tran1.col_low - tran1.nl_low - @n.xcol.xload.xmlc.nsg13_hv_nmos[vdss]) * 1e3
 let vbc_v = v(xcol.vbc)
-print unit_margin_mv cascode_margin_mv vbc_v
+
+* The column load's pmos diode runs at the followers' source units' size and current density, so
+* its saturation voltage stands for theirs, which the extracted core does not name.
+let psf_room_mv = (tran1.vdd_v - tran1.outr_rst - abs(@n.xcol.xload.xmpd.nsg13_hv_pmos[vdss])) * 1e3
+print unit_margin_mv cascode_margin_mv vbc_v psf_room_mv
 .endc
 .end

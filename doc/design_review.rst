@@ -25,7 +25,7 @@ blocks schematic) unless they name another bench or record.
      - serious
      - fd resets to the rail vrd below vdd; row select W/L over 4 times the follower's.
      - cg bench (gain_fd_col_rst, gain_fd_col_300); column bench ratio.
-     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); 10k/5k ratio 2.018 to 2.0396 at five corners, 0.0004 inside its bound at slow_hot.
+     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); 10k/5k ratio 2.018 to 2.0396 at five corners, 0.0004 inside its bound at slow_hot (P-2).
    * - DR-2
      - The comparator's offset can exceed the trim range when its pair runs at 2 V overdrive.
      - serious
