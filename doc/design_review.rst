@@ -214,7 +214,9 @@ blocks schematic) unless they name another bench or record.
        there holds only through the dark offset (+0.12 mV gives 2.0396, -0.44 mV with held-sample
        calibration gives 2.0432). The gain is lowest within about 100 mV of the reset level.
      - serious
-     - None yet. A row select of 32/0.6 um took the ratio with held-sample calibration to 2.0411
+     - None yet. About 66 e- stay on the bench photogate's node after each lit transfer and come
+       out with the next (linearity probe at slow_hot), the drain that also keeps the settling
+       row open. A row select of 32/0.6 um took the ratio with held-sample calibration to 2.0411
        only (design notes, "Residual offset with the drawn core").
      - column bench at slow_hot; linearity bench.
      - open.

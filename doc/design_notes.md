@@ -653,6 +653,17 @@ the gain is lowest within about 100 mV of the reset level. A row select of 32/0.
 16/0.6 um) took the cg bench's gain from fd to col at the reset level from 0.809 to 0.814 at
 slow_hot, and the column bench's ratio with held-sample calibration to 2.0411, still over.
 
+A probe of the linearity bench at slow_hot (a scratch copy printing fd and both holds at each
+sampling instant, schematic) shows that the bend is in the charge reaching fd, not in the chain
+after it. fd fell 109.4 mV for the first 2,860 e-, 116.1 mV for the second, and 113.0 to 113.6 mV
+for each later step, while the gain from fd to the holds stayed within 0.813 to 0.816. So about
+66 e- stay on pg after each lit transfer and come out with the next one: the first lit row loses
+them and each later row gets back what the one before it kept. This is the transfer gate's
+subthreshold drain of the bench photogate's node, the same that moves the signal sample after tx
+closes (see "The signal sample keeps moving after tx closes"). In the column bench the 5k row
+follows a dark row and loses them, and the 10k row does not, which alone puts the ratio about
+0.026 above 2.
+
 Held-sample calibration stays out of the tree until the slow_hot ratio has a margin of its own.
 The ratio at slow_hot is an open item of the design review (P-2).
 
