@@ -69,3 +69,8 @@ build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 
 layout-png: build/layout/readout_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png
+
+# The trim logic through the stock OpenROAD flow into build/flow, timed at its slow and fast corners.
+.PHONY: flow
+flow:
+	bash flow/run.sh

@@ -1,0 +1,70 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+platform=ihp-sg13g2
+design=trim_sar
+libs=${FLOW_HOME:-/opt/orfs/flow}/platforms/$platform/lib
+slow_lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib
+fast_lib=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+# A count or a slack read from a report, exactly one number or nothing.
+read_number() {
+    local value
+    value=$(grep -E "$2" "$1" | tail -1 | sed -E "s/$2/\\1/") || true
+    [[ $value =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || return 1
+    echo "$value"
+}
+
+# FIGURES
+# Prints the five figures from a finished run's reports, or nothing if any can't be read.
+figures() {
+    local work=$1 stage=$platform/$design/base
+    local drc_report=$work/reports/$stage/5_route_drc.rpt route_log=$work/logs/$stage/5_2_route.log
+    local drc antenna corner setup hold lines=""
+    [ -f "$drc_report" ] || fail "no detailed-route DRC report in $work"
+    [ -f "$route_log" ] || fail "no detailed-route log in $work"
+    drc=$(grep -c '^ *violation type:' "$drc_report") || [ "$drc" = 0 ] || fail "can't read $drc_report"
+    antenna=$(read_number "$route_log" '^\[INFO ANT-0002\] Found ([0-9]+) net violations( in [0-9]+ nets)?\.$') \
+        || fail "no antenna count in $route_log"
+    lines+="violations = $((drc + antenna))"$'\n'
+    for corner in slow fast; do
+        [ -f "$work/sta_$corner.log" ] || fail "no timing report for the $corner corner"
+        setup=$(read_number "$work/sta_$corner.log" '^worst slack max (-?[0-9.]+)$') \
+            || fail "no setup slack in sta_$corner.log"
+        hold=$(read_number "$work/sta_$corner.log" '^worst slack min (-?[0-9.]+)$') \
+            || fail "no hold slack in sta_$corner.log"
+        lines+="setup_${corner}_ns = $setup"$'\n'"hold_${corner}_ns = $hold"$'\n'
+    done
+    printf '%s' "$lines"
+}
+
+if [ "${1:-}" = "--figures" ]; then
+    figures "$2"
+    exit 0
+fi
+
+# FLOW
+# Each run starts empty, in its sign-off folder when there is one, because benches share no results.
+work=$(realpath -m "${SIGNOFF_DIR:-$root/build}/flow")
+rm -rf "$work"
+mkdir -p "$work"
+start=$SECONDS
+timeout 900 make --file="$FLOW_HOME/Makefile" -C "$work" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" FLOW_VARIANT=base finish >"$work/flow.log" 2>&1 \
+    || { tail -20 "$work/flow.log" >&2; fail "the flow stopped (log in $work/flow.log)"; }
+echo "flow: finished in $((SECONDS - start)) s, in $work"
+
+# TIMING
+# Each corner alone, with the routed design's extracted parasitics and the committed SDC.
+for corner in slow fast; do
+    lib=$slow_lib
+    [ "$corner" = fast ] && lib=$fast_lib
+    CORNER_LIB=$lib RESULTS_DIR=$work/results/$platform/$design/base \
+        timeout 300 sta -no_init -no_splash -exit flow/sta.tcl >"$work/sta_$corner.log" 2>&1 \
+        || { tail -20 "$work/sta_$corner.log" >&2; fail "timing at the $corner corner stopped"; }
+done
+
+figures "$work"
