@@ -25,5 +25,6 @@ if {![check_setup -verbose]} {
 }
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3

@@ -637,3 +637,54 @@ residual read at 3.4 us; samples 1 to 4, core extracted):
 It is not committed yet, because it changes the row driver's calibration sequence, every
 calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
+
+## Trim logic through the stock OpenROAD flow
+We take rtl/trim_sar.sv through OpenROAD-flow-scripts with the ihp-sg13g2 platform, from synthesis
+to a routed and filled block, by `make flow` or the flow bench (flow/run.sh). The flow repairs at
+both Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C)
+with a hold margin of 0.1 ns. The script then times the final netlist with OpenSTA, one session a
+corner with that corner's Liberty alone, the committed SDC (clk at 100 ns, 30 ns port budgets,
+5 % early and late derate on cells and nets) and the flow's OpenRCX SPEF.
+
+Results (flow bench, `signoff sim ... flow --corner tt`, routed layout with extracted parasitics):
+
+| figure | value |
+|---|---|
+| violations (detailed-route DRC plus antenna nets) | 0 |
+| setup_slow_ns | 68.077 |
+| hold_slow_ns | 0.383 |
+| setup_fast_ns | 69.091 |
+| hold_fast_ns | 0.131 |
+| cells after synthesis | 185 (29 flip-flops), 2,825 um² |
+| placed cells | 213, plus 1,708 fillers |
+| die | 132.04 x 132.04 um, 34 % of the core used |
+| run time | 78 s for the flow, under 2 s for both timing sessions |
+
+The worst hold path at the fast corner is cal_done's own hold loop (Q through an inverter and an
+o21ai back to D). The setup figures are the input ports' 30 ns budget plus about 1 ns of logic,
+so the logic itself is far from the 100 ns period. Note that the SPEF is OpenRCX's nominal
+extraction at both corners, because the platform has no corner rules.
+
+### Figures not read by signoff
+The first script printed flow.violations and the other figures with the bench's name in front,
+and signoff judged none of them. Cause: a bench prints bare names, and signoff adds the bench's
+name itself. Fix: the script prints violations, setup_slow_ns and so on.
+
+### More cells than planned
+Synthesis gave 203 cells at the default speed mapping, against the 60 to 120 that we had
+expected. Cause: the 7-bit sum with its limit at 63, the step decoding and the code update take
+about 150 gates beside the 29 flip-flops. Fix: ABC's area mapping (ABC_AREA) brings this down to
+185, with 68 ns of setup slack to spare. The rest follows from the logic as written.
+
+### Unannotated drivers in the timing sessions
+OpenSTA reported three drivers without parasitics. Cause: the clock tree's dummy loads
+(clkload0 to clkload2) have open outputs, so the SPEF has no net for them. Fix: the timing
+script fails on any unannotated driver that has a net, and lets open outputs pass. A SPEF with
+one signal net removed was tried, and the session stopped as it should.
+
+### KLayout's minimal deck on the block
+`make drc` of the stock flow (not part of the bench) runs the platform's sg13g2_minimal deck on
+the final GDS in about 6 s. It flags 13 items, one for each global density rule (Activ, GatPoly
+and Metal1 to Metal5, with their fill rules), each over the whole 132 um block. They are
+chip-level density limits, which the chip's own fill must meet. No spacing, width or enclosure
+rule fails, and these items are not counted in the violations figure.
