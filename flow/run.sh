@@ -4,9 +4,6 @@ cd "$(dirname "$0")/.."
 root=$PWD
 platform=ihp-sg13g2
 design=trim_sar
-libs=${FLOW_HOME:-/opt/orfs/flow}/platforms/$platform/lib
-slow_lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib
-fast_lib=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -47,6 +44,8 @@ if [ "${1:-}" = "--figures" ]; then
 fi
 
 # FLOW
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
+libs=$FLOW_HOME/platforms/$platform/lib
 # Each run starts empty, in its sign-off folder when there is one, because benches share no results.
 work=$(realpath -m "${SIGNOFF_DIR:-$root/build}/flow")
 rm -rf "$work"
@@ -60,8 +59,8 @@ echo "flow: finished in $((SECONDS - start)) s, in $work"
 # TIMING
 # Each corner alone, with the routed design's extracted parasitics and the committed SDC.
 for corner in slow fast; do
-    lib=$slow_lib
-    [ "$corner" = fast ] && lib=$fast_lib
+    lib=$libs/sg13g2_stdcell_slow_1p08V_125C.lib
+    [ "$corner" = fast ] && lib=$libs/sg13g2_stdcell_fast_1p32V_m40C.lib
     CORNER_LIB=$lib RESULTS_DIR=$work/results/$platform/$design/base \
         timeout 300 sta -no_init -no_splash -exit flow/sta.tcl >"$work/sta_$corner.log" 2>&1 \
         || { tail -20 "$work/sta_$corner.log" >&2; fail "timing at the $corner corner stopped"; }

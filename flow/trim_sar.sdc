@@ -11,7 +11,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -max 30.0 $inputs
-set_input_delay -clock clk -min 2.0 $inputs
+set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max 30.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_load 0.02 [all_outputs]
