@@ -644,25 +644,26 @@ to a routed and filled block, by `make flow` or the flow bench (flow/run.sh). Th
 both Liberty corners together (sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C)
 with a hold margin of 0.1 ns. The script then times the final netlist with OpenSTA, one session a
 corner with that corner's Liberty alone, the committed SDC (clk at 100 ns, 30 ns port budgets,
-5 % early and late derate on cells and nets) and the flow's OpenRCX SPEF.
+inputs held from 0 ns, 5 % early and late derate on cells and nets) and the flow's OpenRCX SPEF.
 
 Results (flow bench, `signoff sim ... flow --corner tt`, routed layout with extracted parasitics):
 
 | figure | value |
 |---|---|
 | violations (detailed-route DRC plus antenna nets) | 0 |
-| setup_slow_ns | 68.077 |
+| setup_slow_ns | 67.432 |
 | hold_slow_ns | 0.383 |
-| setup_fast_ns | 69.091 |
+| setup_fast_ns | 68.822 |
 | hold_fast_ns | 0.131 |
 | cells after synthesis | 185 (29 flip-flops), 2,825 um² |
-| placed cells | 213, plus 1,708 fillers |
+| placed cells | 215, plus 1,699 fillers |
 | die | 132.04 x 132.04 um, 34 % of the core used |
-| run time | 78 s for the flow, under 2 s for both timing sessions |
+| run time | 87 s for the flow, under a second for both timing sessions |
 
-The worst hold path at the fast corner is cal_done's own hold loop (Q through an inverter and an
-o21ai back to D). The setup figures are the input ports' 30 ns budget plus about 1 ns of logic,
-so the logic itself is far from the 100 ns period. Note that the SPEF is OpenRCX's nominal
+Because rst_n and dec may change right at the clock edge, the flow puts a delay gate
+(sg13g2_dlygate4sd3_1) on each, and the worst hold check at the fast corner is then rst_n's
+removal at cal_done. The worst setup check at the slow corner is rst_n's recovery at step[4],
+which takes 1.6 ns beyond its 30 ns budget, so the logic is far from the 100 ns period. Note that the SPEF is OpenRCX's nominal
 extraction at both corners, because the platform has no corner rules.
 
 ### Figures not read by signoff
