@@ -23,7 +23,7 @@ export CTS_BUF_DISTANCE = 100
 
 # ROUTING AND FILL
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2  # the platform's decaps left out
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_SOURCES)/fill.tcl
 export USE_FILL = 1
 

@@ -664,7 +664,13 @@ Because rst_n and dec may change right at the clock edge, the flow puts a delay 
 (sg13g2_dlygate4sd3_1) on each, and the worst hold check at the fast corner is then rst_n's
 removal at cal_done. The worst setup check at the slow corner is rst_n's recovery at step[4],
 which takes 1.6 ns beyond its 30 ns budget, so the logic is far from the 100 ns period. Note that the SPEF is OpenRCX's nominal
-extraction at both corners, because the platform has no corner rules.
+extraction at both corners, because the platform has no corner rules. The flow's own finish report,
+with both corners in one session, gives 67.432 ns setup and 0.129 ns hold, within 2 ps of ours.
+
+Fillers (sg13g2_fill_1 and sg13g2_fill_2) are placed before detailed routing, so the router's DRC
+covers them. We leave the platform's decaps out of the list. A run with them (609 fillers and
+decaps) also routed with no violation, and only the GatPoly density item of the minimal deck
+(below) went away, so either list serves this block.
 
 ### Figures not read by signoff
 The first script printed flow.violations and the other figures with the bench's name in front,
