@@ -663,9 +663,11 @@ Results (flow bench, `signoff sim ... flow --corner tt`, routed layout with extr
 Because rst_n and dec may change right at the clock edge, the flow puts a delay gate
 (sg13g2_dlygate4sd3_1) on each, and the worst hold check at the fast corner is then rst_n's
 removal at cal_done. The worst setup check at the slow corner is rst_n's recovery at step[4],
-which takes 1.6 ns beyond its 30 ns budget, so the logic is far from the 100 ns period. Note that the SPEF is OpenRCX's nominal
-extraction at both corners, because the platform has no corner rules. The flow's own finish report,
-with both corners in one session, gives 67.432 ns setup and 0.129 ns hold, within 2 ps of ours.
+which takes 1.6 ns beyond its 30 ns budget, so the logic is far from the 100 ns period.
+
+Note that the SPEF is OpenRCX's nominal extraction at both corners, because the platform has no
+corner rules. The flow's own finish report, with both corners in one session, gives 67.432 ns
+setup and 0.129 ns hold, within 2 ps of ours.
 
 Fillers (sg13g2_fill_1 and sg13g2_fill_2) are placed before detailed routing, so the router's DRC
 covers them. We leave the platform's decaps out of the list. A run with them (609 fillers and
@@ -681,7 +683,7 @@ name itself. Fix: the script prints violations, setup_slow_ns and so on.
 Synthesis gave 203 cells at the default speed mapping, against the 60 to 120 that we had
 expected. Cause: the 7-bit sum with its limit at 63, the step decoding and the code update take
 about 150 gates beside the 29 flip-flops. Fix: ABC's area mapping (ABC_AREA) brings this down to
-185, with 68 ns of setup slack to spare. The rest follows from the logic as written.
+185, with 67 ns of setup slack to spare. The rest follows from the logic as written.
 
 ### Unannotated drivers in the timing sessions
 OpenSTA reported three drivers without parasitics. Cause: the clock tree's dummy loads
