@@ -667,7 +667,10 @@ which takes 1.6 ns beyond its 30 ns budget, so the logic is far from the 100 ns 
 
 Note that the SPEF is OpenRCX's nominal extraction at both corners, because the platform has no
 corner rules. The flow's own finish report, with both corners in one session, gives 67.432 ns
-setup and 0.129 ns hold, within 2 ps of ours.
+setup and 0.129 ns hold, within 2 ps of ours. To see what corner parasitics would move, we
+scaled the extracted R and C once by 1.15 and by 0.85 (OpenRCX adjust_rc on the final design,
+outside the bench). The slow corner's setup slack went to 67.394 ns with the larger RC, and the
+fast corner's hold slack to 0.130 ns with the smaller, so nominal parasitics serve here.
 
 Fillers (sg13g2_fill_1 and sg13g2_fill_2) are placed before detailed routing, so the router's DRC
 covers them. We leave the platform's decaps out of the list. A run with them (609 fillers and
