@@ -75,3 +75,8 @@ layout-png: build/layout/readout_core.gds layout/png.py
 datasheet-plots: build
 	signoff sim signoff/alertcolumn.toml noise settle --corner tt -j 2 --out build/datasheet
 	python3 benches/datasheet_plots.py build/datasheet doc
+
+# The trim logic through the stock OpenROAD flow into build/flow, timed at its slow and fast corners.
+.PHONY: flow
+flow:
+	bash flow/run.sh
