@@ -76,8 +76,8 @@ blocks schematic) unless they name another bench or record.
      - The followers' current source loses its headroom at the fs crossing (3.6 V, 85 C).
      - serious
      - vrd below vdd by the reset lift plus about 0.15 V (R-12); follower source at long L.
-     - make crossings at fs.
-     - partly shown: at the fs crossings fd resets 148 to 203 mV below vdd (doc/crossings.md); the followers' source room is printed by no committed bench yet.
+     - make crossings at fs; settle bench psf_room_mv at five corners.
+     - closed: at the fs crossings fd resets 148 to 203 mV below vdd, and the followers' source units keep 627 and 755 mV beyond their saturation voltage at the reset level (settle bench, psf_room_mv; 524 to 813 mV over every crossing, doc/crossings.md).
    * - DR-10
      - Transfer-gate injection stays in every dark read, which the trim cannot see.
      - moderate

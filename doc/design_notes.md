@@ -667,7 +667,6 @@ follows a dark row and loses them, and the 10k row does not, which alone puts th
 Held-sample calibration stays out of the tree until the slow_hot ratio has a margin of its own.
 The ratio at slow_hot is an open item of the design review (P-2).
 
-
 ## Trim logic through the stock OpenROAD flow
 We take rtl/trim_sar.sv through OpenROAD-flow-scripts with the ihp-sg13g2 platform, from synthesis
 to a routed and filled block, by `make flow` or the flow bench (flow/run.sh). The flow repairs at
