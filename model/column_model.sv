@@ -3,6 +3,7 @@
 module column_model #(
     // CORNER FIGURES
     parameter real    C_FD_F        = 4.9e-15,  // fd, all that the transferred charge sees
+    parameter real    ETA_TX        = 1.0,      // share of pg's charge that reaches fd in one transfer
     parameter real    A_PIX         = 0.83,     // col over fd
     parameter real    A_CORE        = 0.99,     // out over col, through a hold and its follower
     parameter real    V_DARK_V      = 1.60,     // out_r and out_s on a reset level at code 16
@@ -33,9 +34,9 @@ module column_model #(
     localparam real Q_E = 1.602176634e-19;
 
     // CONVERSION GAIN
-    // Volts at the column output per electron on fd, with the transfer taken as complete.
+    // Volts at the column output per electron on pg.
     function automatic real gain_v_per_e();
-        return Q_E / C_FD_F * A_PIX * A_CORE;
+        return ETA_TX * Q_E / C_FD_F * A_PIX * A_CORE;
     endfunction
 
     // TRIM CORRECTION
@@ -92,7 +93,7 @@ module column_model #(
 
     always @(negedge tx) begin
         if (rst_b) begin
-            fd_v = fd_v - signal_e * Q_E / C_FD_F;
+            fd_v = fd_v - ETA_TX * signal_e * Q_E / C_FD_F;
             retarget(fd_v * A_PIX * A_CORE);
         end
     end

@@ -1,0 +1,186 @@
+#!/usr/bin/env tclsh
+namespace eval model {
+    variable q_e 1.602176634e-19
+    variable signal_e 2000.0
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# NGSPICE OUTPUT
+# A value is printed as "name = value", or with its plot as "tran1.name = value". Every name asked
+# for must be there and be a number; the last printing counts.
+proc model::read_values {text names} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        set name [string tolower $name]
+        if {$name ni $names} continue
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$name is not a number: '$value'"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} { error "$name is missing" }
+    }
+    return $found
+}
+
+# Lines that void a run: ngspice's errors, a failed measure, a stopped analysis.
+proc model::log_errors {text} {
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^\s*\.?meas(ure)?\s+\w+\s+\S+.*failed!} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    return $bad
+}
+
+# PIXEL
+# fd's capacitance from a charge put on fd with tx low, and the transfer's share from the same
+# charge moved from pg, less a dark transfer. The follower's gain is col over fd for the charge on
+# fd. The slew is taken between 20 and 80 % of the 16,000 e- step at out_s, and the pole from its
+# tail between 40 and 10 mV from the final level.
+proc model::pixel_parameters {v} {
+    variable q_e
+    variable signal_e
+    dict with v {}
+    set fd_inj [expr {$fd_inj_pre - $fd_inj_post}]
+    set fd_lit [expr {($fd_lit_pre - $fd_lit_post) - ($fd_dark_pre - $fd_dark_post)}]
+    set col_inj [expr {$col_inj_pre - $col_inj_post}]
+    set step [expr {$out_step_pre - $out_step_final}]
+    if {$fd_inj <= 0} { error "fd did not fall with the charge put on it ($fd_inj V)" }
+    if {$fd_lit <= 0} { error "fd did not fall with the charge moved from pg ($fd_lit V)" }
+    if {$col_inj <= 0} { error "col did not follow fd down ($col_inj V)" }
+    if {$step <= 0} { error "out_s did not fall with the large step ($step V)" }
+    if {!($t_80 < $t_20 && $t_20 < $t_40mv && $t_40mv < $t_10mv)} {
+        error "the step's crossings are out of order: $t_80 $t_20 $t_40mv $t_10mv"
+    }
+    return [dict create \
+        C_FD_F        [expr {$signal_e * $q_e / $fd_inj}] \
+        ETA_TX        [expr {$fd_lit / $fd_inj}] \
+        A_PIX         [expr {$col_inj / $fd_inj}] \
+        TAU_NS        [expr {($t_10mv - $t_40mv) / log(4.0) * 1e9}] \
+        SLEW_V_PER_US [expr {0.6 * $step / ($t_20 - $t_80) * 1e-6}] \
+        COL_RST_V     $col_inj_pre \
+        COL_STEP_V    $col_inj \
+        STEP_V        $step]
+}
+
+# CORE
+# The gain is the change of out_r - out_s over the change of col between the two holds' instants,
+# from a dark row to a lit one. The trim step is the mean over both halves of the code range, and
+# the carry what the fall from code 15 to 16 adds to it.
+proc model::core_parameters {v} {
+    dict with v {}
+    set col_dark [expr {$col_dark_r - $col_dark_s}]
+    set col_lit [expr {$col_lit_r - $col_lit_s}]
+    set cds_dark [expr {$out_r_dark - $out_s_dark}]
+    set cds_lit [expr {$out_r_lit - $out_s_lit}]
+    if {$col_lit - $col_dark <= 0} { error "col did not fall in the lit row ([expr {$col_lit - $col_dark}] V)" }
+    if {$diff_0 <= $diff_31} { error "the trim does not lower out_r - out_s ($diff_0 V at code 0, $diff_31 V at 31)" }
+    set step [expr {(($diff_0 - $diff_15) + ($diff_16 - $diff_31)) / 30.0}]
+    return [dict create \
+        A_CORE    [expr {($cds_lit - $cds_dark) / ($col_lit - $col_dark)}] \
+        V_DARK_V  [expr {($out_r_dark + $out_s_dark) / 2.0}] \
+        OFFSET_MV [expr {$cds_dark * 1e3}] \
+        STEP_MV   [expr {$step * 1e3}] \
+        HALF_MV   [expr {($diff_16 - $diff_16h) * 1e3}] \
+        CARRY_MV  [expr {($diff_15 - $diff_16 - $step) * 1e3}]]
+}
+
+# CONVERSION GAIN
+proc model::cds_gain {out_r_dark out_s_dark out_r_lit out_s_lit electrons} {
+    if {$electrons <= 0} { error "no signal charge" }
+    return [expr {(($out_r_lit - $out_s_lit) - ($out_r_dark - $out_s_dark)) / $electrons * 1e6}]
+}
+
+proc model::error_pct {model transistors} {
+    if {$transistors == 0} { error "the transistors' conversion gain is zero" }
+    return [expr {abs($model - $transistors) / abs($transistors) * 100.0}]
+}
+
+# RUNS
+# A deck is written from its template with every @NAME@ replaced; one left over is an error.
+proc model::write_deck {template tokens path} {
+    set f [open $template]; set text [read $f]; close $f
+    set text [string map $tokens $text]
+    if {[regexp {@[A-Z_]+@} $text left]} { error "[file tail $template]: $left is not given" }
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+proc model::run_ngspice {deck names} {
+    set log [file rootname $deck].log
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set f [open $log]; set text [read $f]; close $f
+    set bad [log_errors $text]
+    if {$failed || [llength $bad]} {
+        error "[file tail $deck]: [expr {$failed ? $message : [lindex $bad 0]}] (see $log)"
+    }
+    return [read_values $text $names]
+}
+
+proc model::format_value {value} { format %.6g $value }
+
+proc model::main {} {
+    variable root
+    variable signal_e
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set tokens [list @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST) @ROOT@ $root]
+
+    # PIXEL ON ITS LOAD
+    write_deck $root/benches/model.pixel.sp $tokens $dir/model.pixel.sp
+    set pixel [pixel_parameters [run_ngspice $dir/model.pixel.sp {
+        fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre
+        col_inj_post out_step_pre out_step_final t_80 t_20 t_40mv t_10mv}]]
+
+    # CORE AT THE PIXEL'S LEVELS
+    set levels [list @COL_RST_V@ [dict get $pixel COL_RST_V] @COL_STEP_V@ [dict get $pixel COL_STEP_V]]
+    write_deck $root/benches/model.core.sp [concat $tokens $levels] $dir/model.core.sp
+    set core [core_parameters [run_ngspice $dir/model.core.sp {
+        col_dark_r col_dark_s out_r_dark out_s_dark col_lit_r col_lit_s out_r_lit out_s_lit
+        diff_16 diff_16h diff_0 diff_15 diff_31}]]
+
+    # PARAMETERS
+    set parameters [dict create]
+    foreach name {C_FD_F ETA_TX A_PIX TAU_NS SLEW_V_PER_US} { dict set parameters $name [dict get $pixel $name] }
+    foreach name {A_CORE V_DARK_V OFFSET_MV STEP_MV HALF_MV CARRY_MV} { dict set parameters $name [dict get $core $name] }
+    set f [open $dir/column_model.params w]
+    puts $f "# column_model parameters at $::env(SIGNOFF_CORNER), from the block decks in this folder"
+    dict for {name value} $parameters { puts $f "$name [format_value $value]" }
+    close $f
+    puts "c_fd_ff = [format_value [expr {[dict get $parameters C_FD_F] * 1e15}]]"
+    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV} {
+        puts "[string tolower $name] = [format_value [dict get $parameters $name]]"
+    }
+    puts "out_step_v = [format_value [dict get $pixel STEP_V]]"
+
+    # MODEL ON THE CG ROWS
+    set command [list iverilog -g2012 -s model_top -o $dir/model.vvp]
+    dict for {name value} $parameters { lappend command -Pmodel_top.$name=[format %.9g $value] }
+    lappend command $root/model/column_model.sv $root/benches/model.top.sv
+    if {[catch {exec {*}$command >& $dir/model.iverilog.log} message]} { error "iverilog: $message (see $dir/model.iverilog.log)" }
+    if {[catch {exec vvp -n $dir/model.vvp >& $dir/model.vvp.log} message]} { error "vvp: $message (see $dir/model.vvp.log)" }
+    set f [open $dir/model.vvp.log]; set text [read $f]; close $f
+    set cg_model [dict get [read_values $text {cg_uv_per_e}] cg_uv_per_e]
+
+    # TRANSISTORS ON THE CG ROWS
+    write_deck $root/benches/model.cg.sp $tokens $dir/model.cg.sp
+    set cds [run_ngspice $dir/model.cg.sp {out_r_dark out_s_dark out_r_lit out_s_lit}]
+    dict with cds {}
+    set cg_transistors [cds_gain $out_r_dark $out_s_dark $out_r_lit $out_s_lit $signal_e]
+
+    puts "cg_model_uv_per_e = [format_value $cg_model]"
+    puts "cg_transistors_uv_per_e = [format_value $cg_transistors]"
+    puts "cg_err_pct = [format_value [error_pct $cg_model $cg_transistors]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

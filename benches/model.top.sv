@@ -1,0 +1,96 @@
+`timescale 1ns / 1ps
+// The cg bench's rows read through the column model, with the parameters of one corner.
+module model_top #(
+    parameter real C_FD_F        = 3.75e-15,
+    parameter real ETA_TX        = 1.0,
+    parameter real A_PIX         = 0.83,
+    parameter real A_CORE        = 0.99,
+    parameter real V_DARK_V      = 2.4,
+    parameter real TAU_NS        = 50.0,
+    parameter real SLEW_V_PER_US = 4.0,
+    parameter real STEP_MV       = 1.15,
+    parameter real HALF_MV       = 0.55,
+    parameter real CARRY_MV      = 0.0,
+    parameter real OFFSET_MV     = 0.0,
+    parameter real SIGNAL_E      = 2000.0
+);
+
+    logic       rst_b, tx, shr, shs, cmp_clk, swap, dec;
+    logic [5:0] trim;
+    real        signal_e, offset_mv, cmp_offset_mv, out_r, out_s;
+
+    column_model #(
+        .C_FD_F(C_FD_F), .ETA_TX(ETA_TX), .A_PIX(A_PIX), .A_CORE(A_CORE), .V_DARK_V(V_DARK_V),
+        .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US), .STEP_MV(STEP_MV), .HALF_MV(HALF_MV),
+        .CARRY_MV(CARRY_MV)
+    ) column (
+        .rst_b(rst_b), .tx(tx), .shr(shr), .shs(shs), .trim(trim), .cmp_clk(cmp_clk),
+        .swap(swap), .signal_e(signal_e), .offset_mv(offset_mv), .cmp_offset_mv(cmp_offset_mv),
+        .out_r(out_r), .out_s(out_s), .dec(dec)
+    );
+
+    // ROW TIMING
+    // Waits until a time counted from the start of the run, in ns.
+    task automatic wait_until(input real t);
+        #(t - $realtime);
+    endtask
+
+    // One row from its start: reset, reset sample, transfer, signal sample, then the CDS read.
+    task automatic read_row(input real start, input real electrons, output real cds_v);
+        wait_until(start);
+        rst_b = 1'b0;
+        wait_until(start + 100.0);
+        rst_b = 1'b1;
+        wait_until(start + 150.0);
+        shr = 1'b1;
+        wait_until(start + 500.0);
+        shr = 1'b0;
+        wait_until(start + 520.0);
+        signal_e = electrons;
+        tx = 1'b1;
+        shs = 1'b1;
+        wait_until(start + 650.0);
+        tx = 1'b0;
+        wait_until(start + 1050.0);
+        shs = 1'b0;
+        wait_until(start + 1150.0);
+        cds_v = out_r - out_s;
+    endtask
+
+    // ROWS
+    // Two calibration slots hold the pixel in reset with both holds tracking, then a dark row is
+    // discarded, and the dark and 2,000 e- rows are read as the cg bench reads them.
+    real cds_discarded, cds_dark, cds_lit;
+
+    initial begin
+        rst_b         = 1'b0;
+        tx            = 1'b1;
+        shr           = 1'b1;
+        shs           = 1'b1;
+        trim          = 6'd32;
+        cmp_clk       = 1'b0;
+        swap          = 1'b0;
+        signal_e      = 0.0;
+        offset_mv     = OFFSET_MV;
+        cmp_offset_mv = 0.0;
+
+        wait_until(650.0);
+        tx = 1'b0;
+        wait_until(1720.0);
+        tx = 1'b1;
+        wait_until(1850.0);
+        tx = 1'b0;
+        wait_until(2400.0);
+        shs = 1'b0;
+
+        read_row(2400.0, 0.0, cds_discarded);
+        read_row(3600.0, 0.0, cds_dark);
+        read_row(4800.0, SIGNAL_E, cds_lit);
+
+        $display("cds_dark_mv = %.9g", cds_dark * 1e3);
+        $display("cds_lit_mv = %.9g", cds_lit * 1e3);
+        $display("cg_uv_per_e = %.9g", (cds_lit - cds_dark) / SIGNAL_E * 1e6);
+        $finish;
+    end
+
+endmodule
