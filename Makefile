@@ -69,3 +69,8 @@ build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 
 layout-png: build/layout/readout_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png
+
+# The model bench at typical: block decks, the model's parameters, and its gain against the column.
+.PHONY: model
+model: build
+	signoff sim signoff/alertcolumn.toml model --corner tt

@@ -31,8 +31,9 @@ vshs shs_s 0 pwl( 0n {vdd} 1200n {vdd} 1201n 0 1720n 0 1721n {vdd} 2250n {vdd} 2
 + 2921n {vdd} 3450n {vdd} 3451n 0 4120n 0 4121n {vdd} 4650n {vdd} 4651n 0 5320n 0 5321n {vdd} )
 
 * CHARGE
-* Electrons in are current out of the node, in 10 ns pulses as the row benches deliver them. The
-* source on fd is the bench's probe of the diffusion alone.
+* Electrons in are current out of the node, in 10 ns pulses as the row benches deliver them.
+* ifd reaches the pixel's own fd by its flattened name, xpix.fd, which ngspice joins to the
+* subcircuit's node, so the pixel file stays as it is.
 ipg pg 0 pwl( 0n 0 2923n 0 2924n 3.20435e-08 2933n 3.20435e-08 2934n 0 )
 ifd xpix.fd 0 pwl( 0n 0 4123n 0 4124n 3.20435e-08 4133n 3.20435e-08 4134n 0
 + 5323n 0 5324n 2.56348e-07 5333n 2.56348e-07 5334n 0 )
