@@ -4,6 +4,7 @@ namespace eval model {
     variable signal_e 2000.0
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
+source [file join $model::root benches noise_post.tcl]
 
 # NGSPICE OUTPUT
 # A value is printed as "name = value", or with its plot as "tran1.name = value". Every name asked
@@ -120,12 +121,47 @@ proc model::run_ngspice {deck names} {
     return [read_values $text $names]
 }
 
+# NOISE
+# The noise bench's own deck, its includes pointed at this run's netlist, runs in a folder of its
+# own, because it writes its spectra to fixed file names. Its post script gives the estimate.
+proc model::noise_deck {header netlist path {source ""}} {
+    variable root
+    if {$source eq ""} { set source $root/benches/noise.sp }
+    set f [open $source]; set text [read $f]; close $f
+    set includes [list \
+        ../cells/readout_core.sp ".include $header\n.include $netlist" \
+        ../cells/column.sp ".include $root/cells/column.sp" \
+        common.inc ".include $root/benches/common.inc" \
+        code16.inc ".include $root/benches/code16.inc"]
+    foreach {file replacement} $includes {
+        set line ".include $file"
+        if {[llength [lsearch -all -exact [split $text \n] $line]] != 1} { error "[file tail $source]: '$line' is not there once" }
+        set text [string map [list "$line\n" "$replacement\n"] $text]
+    }
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+proc model::noise_estimate {header netlist folder temp_c} {
+    noise_deck $header $netlist $folder/run.sp
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b run.sp >& run.log} message]
+    cd $here
+    set f [open $folder/run.log]; set text [read $f]; close $f
+    set bad [log_errors $text]
+    if {$failed || [llength $bad]} {
+        error "noise deck: [expr {$failed ? $message : [lindex $bad 0]}] (see $folder/run.log)"
+    }
+    return [dict get [noise_post::evaluate $folder $temp_c] read_e]
+}
+
 proc model::format_value {value} { format %.6g $value }
 
 proc model::main {} {
     variable root
     variable signal_e
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
     }
     set dir $::env(SIGNOFF_DIR)
@@ -144,23 +180,33 @@ proc model::main {} {
         col_dark_r col_dark_s out_r_dark out_s_dark col_lit_r col_lit_s out_r_lit out_s_lit
         diff_16 diff_16h diff_0 diff_15 diff_31}]]
 
+    # NOISE ESTIMATE
+    set noise_e [noise_estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $dir/noise $::env(SIGNOFF_TEMP)]
+
     # PARAMETERS
+    # OFFSET_MV is the model's offset_mv input at code 16. NOISE_E is an estimate, left out of the
+    # gain's rows so that it reads the gain alone.
     set parameters [dict create]
     foreach name {C_FD_F ETA_TX A_PIX TAU_NS SLEW_V_PER_US} { dict set parameters $name [dict get $pixel $name] }
     foreach name {A_CORE V_DARK_V OFFSET_MV STEP_MV HALF_MV CARRY_MV} { dict set parameters $name [dict get $core $name] }
+    dict set parameters NOISE_E $noise_e
     set f [open $dir/column_model.params w]
     puts $f "# column_model parameters at $::env(SIGNOFF_CORNER), from the block decks in this folder"
+    puts $f "# NOISE_E is an ESTIMATE: .noise of the tracking states, weighted for CDS (noise bench)"
     dict for {name value} $parameters { puts $f "$name [format_value $value]" }
     close $f
+    puts "model: noise_e is an ESTIMATE from .noise weighted by the CDS transfer function"
     puts "c_fd_ff = [format_value [expr {[dict get $parameters C_FD_F] * 1e15}]]"
-    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV} {
+    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV NOISE_E} {
         puts "[string tolower $name] = [format_value [dict get $parameters $name]]"
     }
     puts "out_step_v = [format_value [dict get $pixel STEP_V]]"
 
     # MODEL ON THE CG ROWS
     set command [list iverilog -g2012 -s model_top -o $dir/model.vvp]
-    dict for {name value} $parameters { lappend command -Pmodel_top.$name=[format %.9g $value] }
+    dict for {name value} $parameters {
+        if {$name ne "NOISE_E"} { lappend command -Pmodel_top.$name=[format %.9g $value] }
+    }
     lappend command $root/model/column_model.sv $root/benches/model.top.sv
     if {[catch {exec {*}$command >& $dir/model.iverilog.log} message]} { error "iverilog: $message (see $dir/model.iverilog.log)" }
     if {[catch {exec vvp -n $dir/model.vvp >& $dir/model.vvp.log} message]} { error "vvp: $message (see $dir/model.vvp.log)" }

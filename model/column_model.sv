@@ -13,7 +13,7 @@ module column_model #(
     parameter real    HALF_MV       = 0.60,     // th's share
     parameter real    CARRY_MV      = 0.0,      // extra fall from code 15 to 16
     parameter real    T_DEC_NS      = 5.0,      // cmp_clk rising to dec
-    parameter real    NOISE_E       = 0.0,      // estimate, input-referred rms; 0 leaves it out
+    parameter real    NOISE_E       = 0.0,      // estimate, rms electrons on fd; 0 leaves it out
     parameter integer SEED          = 1
 ) (
     input  logic       rst_b,          // low holds fd at its reset level
@@ -34,9 +34,9 @@ module column_model #(
     localparam real Q_E = 1.602176634e-19;
 
     // CONVERSION GAIN
-    // Volts at the column output per electron on pg.
+    // Volts at the column output per electron on fd. A transfer brings ETA_TX of pg's charge.
     function automatic real gain_v_per_e();
-        return ETA_TX * Q_E / C_FD_F * A_PIX * A_CORE;
+        return Q_E / C_FD_F * A_PIX * A_CORE;
     endfunction
 
     // TRIM CORRECTION

@@ -81,3 +81,12 @@ if {[catch {exec {*}$command} message] || [catch {exec vvp -n $dir/model.vvp} ou
     check model_cg [near [dict get $got cg_uv_per_e] 31.6352 1e-4] "cg_uv_per_e = [dict get $got cg_uv_per_e]"
     check model_dark [near [dict get $got cds_dark_mv] 1.0 1e-6] "cds_dark_mv = [dict get $got cds_dark_mv]"
 }
+
+# NOISE DECK
+# The noise bench's deck gets this run's header and netlist in place of its cell files; a deck
+# whose includes have changed must stop the bench.
+check noise_deck [expr {![catch {model::noise_deck /run/h.spice /run/c.spice $dir/noise/run.sp} message]
+    && [string match "*.include /run/h.spice\n.include /run/c.spice\n*" [set text [read [set g [open $dir/noise/run.sp]]]][close $g]]
+    && ![string match *../cells/* $text]}] "deck not written as expected: $message"
+set f [open $dir/noise_old.sp w]; puts $f "noise\n.include ../cells/column.sp\n.include common.inc\n.end"; close $f
+check noise_deck_changed [catch {model::noise_deck /run/h.spice /run/c.spice $dir/noise/old.sp $dir/noise_old.sp}] "a deck without the core's include was accepted"
