@@ -637,3 +637,63 @@ residual read at 3.4 us; samples 1 to 4, core extracted):
 It is not committed yet, because it changes the row driver's calibration sequence, every
 calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
+## Column model and its bench
+The model bench (`signoff sim signoff/alertcolumn.toml model`, benches/model.tcl) gives
+model/column_model.sv its parameters at the run's corner from three block decks, then reads the
+cg bench's rows (two calibration slots, a discarded dark row, a dark row and a 2,000 e- row) both
+through the model in Icarus and through the whole column in ngspice:
+
+- The pixel deck puts the pixel on col_load with the readout core and the 2 pF line as its load.
+  2,000 e- put on fd with tx low give C_FD_F and A_PIX (col over fd). The same charge moved from
+  pg through the transfer gate, less a dark transfer just before it, gives ETA_TX. A 16,000 e-
+  charge on fd with shs tracking gives SLEW_V_PER_US (20 to 80 % of the step at out_s) and TAU_NS
+  (its tail from 40 to 10 mV above the final level).
+- The core deck drives the extracted core from 1 kohm and the 2 pF line at the pixel's reset level
+  of col, with a dark row and a row that carries the 2,000 e- step. It gives A_CORE (out_r - out_s
+  over col, through the holds and followers), V_DARK_V and the offset at code 16. Operating points
+  at codes 0, 15, 16, 16 with th, and 31 give STEP_MV (the mean over both halves), HALF_MV and
+  CARRY_MV.
+- NOISE_E is the noise bench's estimate at the same corner, from that bench's own deck. It is
+  written to the parameter file and left out of the gain's rows.
+
+Results of the model bench, readout core extracted, every other block from its schematic:
+
+| corner | C_FD_F (fF) | ETA_TX | A_PIX | A_CORE | TAU_NS | SLEW (V/us) | STEP_MV | HALF_MV | CG model (uV/e-) | CG transistors (uV/e-) | cg_err_pct | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.753 | 0.9643 | 0.8312 | 0.9910 | 54.5 | 3.72 | 1.158 | 0.534 | 33.89 | 33.80 | 0.27 | 59 |
+| slow_cold | 3.969 | 0.9704 | 0.8234 | 0.9912 | 47.4 | 3.85 | 1.154 | 0.503 | 31.96 | 31.94 | 0.07 | 79 |
+| slow_hot | 3.998 | 0.9523 | 0.8142 | 0.9904 | 67.1 | 2.82 | 1.146 | 0.547 | 30.70 | 30.56 | 0.44 | 57 |
+| fast_hot | 3.541 | 0.9605 | 0.8379 | 0.9900 | 59.4 | 3.80 | 1.076 | 0.515 | 36.01 | 35.88 | 0.38 | 60 |
+| cross_cold | 3.718 | 0.9840 | 0.8368 | 0.9906 | 45.2 | 4.40 | 1.182 | 0.515 | 35.14 | 35.16 | 0.06 | 85 |
+
+CARRY_MV is -0.004 to -0.010 mV without mismatch. NOISE_E, an estimate, reads 7.05, 5.98, 8.07,
+8.05 and 5.88 e- rms in the order of the table. The run times are wall-clock with other runs
+sharing the machine. The whole column's figure agrees with the cg bench (33.80 uV/e- at tt).
+
+### Complete transfer put the model 5.5 % high at slow_hot
+The first cut of the model took the transfer as complete. With ETA_TX set to 1 and every other
+parameter from the runs above, the model reads 35.15, 32.94, 32.23, 37.49 and 35.71 uV/e- (tt,
+slow_cold, slow_hot, fast_hot, cross_cold), which is 4.0, 3.1, 5.5, 4.5 and 1.6 % above the
+transistors. Slow_hot misses the 5 % limit.
+
+Cause: at tt, 2,000 e- moved through the transfer gate lower fd by 82.3 mV (after the dark
+transfer's 0.5 mV), while the same charge put on fd with tx low lowers it by 85.4 mV. About 3.6 %
+of the charge is still on pg and under the gate when tx closes. It drains into fd later, which is
+the drift that the settle bench sees.
+
+Fix: the pixel deck measures that share as ETA_TX, and the model moves ETA_TX of the photogate's
+charge onto fd at each transfer. The gain's rows then agree within 0.5 % at every corner.
+
+### The model's circuit fault
+The first candidate was the transfer gate's pg-side junction left to the kit. We ran it on a
+scratch copy at tt. The model follows it, because the pixel deck's transfer sees the same loss:
+ETA_TX falls to 0.936, the model reads 32.58 uV/e- and the transistors 32.63 uV/e- (0.13 %). It
+is a change of the pixel that the model describes correctly, so it cannot stand as the model's
+fault.
+
+The fault is a slip that only shows when the blocks are joined: the column line's capacitor in
+cells/column.sp drawn 365.1 um long instead of 36.51 um (tests/faults/line_cap_slip.patch), which
+makes the line 20 pF. col has not settled when shs opens. On a scratch copy at tt the model reads
+33.89 uV/e- (its pixel deck carries the line at 2 pF) and the transistors 19.16 uV/e-, so
+cg_err_pct is 76.9. The transistors' figure is still above the conversion-gain row's 15 uV/e-,
+so at tt only the model's comparison catches the slip.
