@@ -8,7 +8,7 @@ source [file join $model::root benches noise_post.tcl]
 
 # NGSPICE OUTPUT
 # A value is printed as "name = value", or with its plot as "tran1.name = value". Every name asked
-# for must be there and be a number; the last printing counts.
+# for must be there as a number, and the last printing counts.
 proc model::read_values {text names} {
     set found [dict create]
     foreach line [split $text \n] {
@@ -102,7 +102,7 @@ proc model::error_pct {model transistors} {
 }
 
 # RUNS
-# A deck is written from its template with every @NAME@ replaced; one left over is an error.
+# A deck is written from its template with every @NAME@ replaced, and a token left over is an error.
 proc model::write_deck {template tokens path} {
     set f [open $template]; set text [read $f]; close $f
     set text [string map $tokens $text]
