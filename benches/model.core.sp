@@ -15,7 +15,7 @@ xload colb iref vrd vbn vbc vbp vdd 0 col_load
 * The load sits on its own node at the same level, for its bias lines, so col's source carries no
 * current and col takes the levels given. col is still read where it is sampled.
 vcol col_s 0 pwl( 0n {col_rst} 1723n {col_rst} 1733n {col_rst - col_step} )
-rcol col_s col 1k
+rcol col_s col 12k                                       $ the pixel follower's 1/gm at tt
 xcline col 0 cap_cmim w=36.51u l=36.51u
 
 * CORE AND NEXT STAGE

@@ -648,11 +648,11 @@ through the model in Icarus and through the whole column in ngspice:
   pg through the transfer gate, less a dark transfer just before it, gives ETA_TX. A 16,000 e-
   charge on fd with shs tracking gives SLEW_V_PER_US (20 to 80 % of the step at out_s) and TAU_NS
   (its tail from 40 to 10 mV above the final level).
-- The core deck drives the extracted core from 1 kohm and the 2 pF line at the pixel's reset level
-  of col, with a dark row and a row that carries the 2,000 e- step. It gives A_CORE (out_r - out_s
-  over col, through the holds and followers), V_DARK_V and the offset at code 16. Operating points
-  at codes 0, 15, 16, 16 with th, and 31 give STEP_MV (the mean over both halves), HALF_MV and
-  CARRY_MV.
+- The core deck drives the extracted core through 12 kohm (the pixel follower's 1/gm) and the
+  2 pF line at the pixel's reset level of col, with a dark row and a row that carries the 2,000 e-
+  step. It gives A_CORE (out_r - out_s over col, through the holds and followers), V_DARK_V and
+  the offset at code 16. Operating points at codes 0, 15, 16, 16 with th, and 31 give STEP_MV (the
+  mean over both halves), HALF_MV and CARRY_MV.
 - NOISE_E is the noise bench's estimate at the same corner, from that bench's own deck. It is
   written to the parameter file and left out of the gain's rows.
 
@@ -661,10 +661,10 @@ Results of the model bench, readout core extracted, every other block from its s
 | corner | C_FD_F (fF) | ETA_TX | A_PIX | A_CORE | TAU_NS | SLEW (V/us) | STEP_MV | HALF_MV | CG model (uV/e-) | CG transistors (uV/e-) | cg_err_pct | run time (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 3.753 | 0.9643 | 0.8312 | 0.9910 | 54.5 | 3.72 | 1.158 | 0.534 | 33.89 | 33.80 | 0.27 | 59 |
-| slow_cold | 3.969 | 0.9704 | 0.8234 | 0.9912 | 47.4 | 3.85 | 1.154 | 0.503 | 31.96 | 31.94 | 0.07 | 79 |
+| slow_cold | 3.969 | 0.9704 | 0.8234 | 0.9912 | 47.4 | 3.85 | 1.154 | 0.503 | 31.96 | 31.94 | 0.08 | 78 |
 | slow_hot | 3.998 | 0.9523 | 0.8142 | 0.9904 | 67.1 | 2.82 | 1.146 | 0.547 | 30.70 | 30.56 | 0.44 | 57 |
-| fast_hot | 3.541 | 0.9605 | 0.8379 | 0.9900 | 59.4 | 3.80 | 1.076 | 0.515 | 36.01 | 35.88 | 0.38 | 60 |
-| cross_cold | 3.718 | 0.9840 | 0.8368 | 0.9906 | 45.2 | 4.40 | 1.182 | 0.515 | 35.14 | 35.16 | 0.06 | 85 |
+| fast_hot | 3.541 | 0.9605 | 0.8379 | 0.9900 | 59.4 | 3.80 | 1.076 | 0.515 | 36.02 | 35.88 | 0.38 | 59 |
+| cross_cold | 3.718 | 0.9840 | 0.8368 | 0.9907 | 45.2 | 4.40 | 1.182 | 0.515 | 35.14 | 35.16 | 0.06 | 85 |
 
 CARRY_MV is -0.004 to -0.010 mV without mismatch. NOISE_E, an estimate, reads 7.05, 5.98, 8.07,
 8.05 and 5.88 e- rms in the order of the table. The run times are wall-clock with other runs
@@ -678,8 +678,8 @@ transistors. Slow_hot misses the 5 % limit.
 
 Cause: at tt, 2,000 e- moved through the transfer gate lower fd by 82.3 mV (after the dark
 transfer's 0.5 mV), while the same charge put on fd with tx low lowers it by 85.4 mV. About 3.6 %
-of the charge is still on pg and under the gate when tx closes. It drains into fd later, which is
-the drift that the settle bench sees.
+of the charge (70 e-) has not reached fd when the signal is sampled, and stays on the pg side of
+the transfer gate. The share moves with the corner (0.952 at slow_hot, 0.984 at cross_cold), as the table shows.
 
 Fix: the pixel deck measures that share as ETA_TX, and the model moves ETA_TX of the photogate's
 charge onto fd at each transfer. The gain's rows then agree within 0.5 % at every corner.
