@@ -668,7 +668,7 @@ Results of the model bench, readout core extracted, every other block from its s
 
 CARRY_MV is -0.004 to -0.010 mV without mismatch. NOISE_E, an estimate, reads 7.05, 5.98, 8.07,
 8.05 and 5.88 e- rms in the order of the table. The run times are wall-clock with other runs
-sharing the machine. The whole column's figure agrees with the cg bench (33.80 uV/e- at tt).
+sharing the machine. The whole column's figure at tt is the cg bench's own (33.80 uV/e-).
 
 ### Complete transfer put the model 5.5 % high at slow_hot
 The first cut of the model took the transfer as complete. With ETA_TX set to 1 and every other
@@ -679,7 +679,8 @@ transistors. Slow_hot misses the 5 % limit.
 Cause: at tt, 2,000 e- moved through the transfer gate lower fd by 82.3 mV (after the dark
 transfer's 0.5 mV), while the same charge put on fd with tx low lowers it by 85.4 mV. About 3.6 %
 of the charge (70 e-) has not reached fd when the signal is sampled, and stays on the pg side of
-the transfer gate. The share moves with the corner (0.952 at slow_hot, 0.984 at cross_cold), as the table shows.
+the transfer gate. The share moves with the corner, from 0.952 at slow_hot to 0.984 at
+cross_cold.
 
 Fix: the pixel deck measures that share as ETA_TX, and the model moves ETA_TX of the photogate's
 charge onto fd at each transfer. The gain's rows then agree within 0.5 % at every corner.
@@ -696,4 +697,4 @@ cells/column.sp drawn 365.1 um long instead of 36.51 um (tests/faults/line_cap_s
 makes the line 20 pF. col has not settled when shs opens. On a scratch copy at tt the model reads
 33.89 uV/e- (its pixel deck carries the line at 2 pF) and the transistors 19.16 uV/e-, so
 cg_err_pct is 76.9. The transistors' figure is still above the conversion-gain row's 15 uV/e-,
-so at tt only the model's comparison catches the slip.
+so that row alone would not catch the slip at tt.
