@@ -58,20 +58,20 @@ meas tran col_inj_post find v(col) at=4.649u
 
 * STEP AT OUT_S
 * Crossings at 20 and 80 % of the step give the slew, and at 40 and 10 mV from the final level
-* the pole. The final level is read 1.1 us after the charge. A held fd drifts by about 0.6 mV/us
-* after so large a step, so the tail below a few mV is not the pole's.
+* the pole. The final level is read 1.1 us after the charge. out_s still drifts by about 0.6 mV/us
+* there (tt), so the tail below a few mV is not the pole's.
 meas tran out_step_pre find v(out_s) at=5.32u
 meas tran out_step_final find v(out_s) at=6.43u
-let level_80 = out_step_pre - 0.2 * (out_step_pre - out_step_final)
-let level_20 = out_step_pre - 0.8 * (out_step_pre - out_step_final)
+let level_20 = out_step_pre - 0.2 * (out_step_pre - out_step_final)
+let level_80 = out_step_pre - 0.8 * (out_step_pre - out_step_final)
 let level_40mv = out_step_final + 0.04
 let level_10mv = out_step_final + 0.01
-meas tran t_80 when v(out_s)=$&level_80 fall=1 from=5.32u
 meas tran t_20 when v(out_s)=$&level_20 fall=1 from=5.32u
+meas tran t_80 when v(out_s)=$&level_80 fall=1 from=5.32u
 meas tran t_40mv when v(out_s)=$&level_40mv fall=1 from=5.32u
 meas tran t_10mv when v(out_s)=$&level_10mv fall=1 from=5.32u
 
 print fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre col_inj_post
-print out_step_pre out_step_final t_80 t_20 t_40mv t_10mv
+print out_step_pre out_step_final t_20 t_80 t_40mv t_10mv
 .endc
 .end

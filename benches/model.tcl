@@ -54,15 +54,15 @@ proc model::pixel_parameters {v} {
     if {$fd_lit <= 0} { error "fd did not fall with the charge moved from pg ($fd_lit V)" }
     if {$col_inj <= 0} { error "col did not follow fd down ($col_inj V)" }
     if {$step <= 0} { error "out_s did not fall with the large step ($step V)" }
-    if {!($t_80 < $t_20 && $t_20 < $t_40mv && $t_40mv < $t_10mv)} {
-        error "the step's crossings are out of order: $t_80 $t_20 $t_40mv $t_10mv"
+    if {!($t_20 < $t_80 && $t_80 < $t_40mv && $t_40mv < $t_10mv)} {
+        error "the step's crossings are out of order: $t_20 $t_80 $t_40mv $t_10mv"
     }
     return [dict create \
         C_FD_F        [expr {$signal_e * $q_e / $fd_inj}] \
         ETA_TX        [expr {$fd_lit / $fd_inj}] \
         A_PIX         [expr {$col_inj / $fd_inj}] \
         TAU_NS        [expr {($t_10mv - $t_40mv) / log(4.0) * 1e9}] \
-        SLEW_V_PER_US [expr {0.6 * $step / ($t_20 - $t_80) * 1e-6}] \
+        SLEW_V_PER_US [expr {0.6 * $step / ($t_80 - $t_20) * 1e-6}] \
         COL_RST_V     $col_inj_pre \
         COL_STEP_V    $col_inj \
         STEP_V        $step]
@@ -171,7 +171,7 @@ proc model::main {} {
     write_deck $root/benches/model.pixel.sp $tokens $dir/model.pixel.sp
     set pixel [pixel_parameters [run_ngspice $dir/model.pixel.sp {
         fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre
-        col_inj_post out_step_pre out_step_final t_80 t_20 t_40mv t_10mv}]]
+        col_inj_post out_step_pre out_step_final t_20 t_80 t_40mv t_10mv}]]
 
     # CORE AT THE PIXEL'S LEVELS
     set levels [list @COL_RST_V@ [dict get $pixel COL_RST_V] @COL_STEP_V@ [dict get $pixel COL_STEP_V]]

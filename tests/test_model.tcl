@@ -26,7 +26,7 @@ check stopped_run [expr {[llength [model::log_errors "doAnalyses: TRAN:  Timeste
 # apart (3 V/us) and its tail falls from 40 to 10 mV in 50 ln 4 ns (50 ns).
 set pixel {fd_dark_pre 3.1 fd_dark_post 3.099 fd_lit_pre 3.1 fd_lit_post 3.022 fd_inj_pre 3.1
     fd_inj_post 3.02 col_inj_pre 1.6 col_inj_post 1.5336 out_step_pre 2.4 out_step_final 1.9
-    t_80 10e-9 t_20 110e-9 t_40mv 200e-9 t_10mv 269.3147181e-9}
+    t_20 10e-9 t_80 110e-9 t_40mv 200e-9 t_10mv 269.3147181e-9}
 set got [model::pixel_parameters $pixel]
 set want {C_FD_F 4.00544e-15 ETA_TX 0.9625 A_PIX 0.83 TAU_NS 50.0 SLEW_V_PER_US 3.0 COL_RST_V 1.6}
 dict for {name value} $want {
@@ -34,7 +34,7 @@ dict for {name value} $want {
 }
 check pixel_charge_swapped [catch {model::pixel_parameters [dict replace $pixel fd_inj_pre 3.02 fd_inj_post 3.1]}] "a rising fd was accepted"
 check pixel_transfer_swapped [catch {model::pixel_parameters [dict replace $pixel fd_lit_pre 3.022 fd_lit_post 3.1]}] "a transfer that raised fd was accepted"
-check pixel_edges_swapped [catch {model::pixel_parameters [dict replace $pixel t_80 110e-9 t_20 10e-9]}] "crossings out of order were accepted"
+check pixel_edges_swapped [catch {model::pixel_parameters [dict replace $pixel t_20 110e-9 t_80 10e-9]}] "crossings out of order were accepted"
 check pixel_missing [catch {model::pixel_parameters [dict remove $pixel t_10mv]}] "a missing crossing was accepted"
 
 # CORE
