@@ -80,3 +80,8 @@ datasheet-plots: build
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# The model bench at typical: block decks, the model's parameters, and its gain against the column.
+.PHONY: model
+model: build
+	signoff sim signoff/alertcolumn.toml model --corner tt
