@@ -21,6 +21,7 @@ generated:
 	tclsh benches/gen_rows.tcl settle 2 track 16000
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
+	tclsh benches/gen_rows.tcl transfer 2 row 0 0 2500 5000 7500 10000 12500 15000 17500 20000 22500 25000 27500 30000
 	@for f in benches/*.rows.inc; do n=$$(basename $$f .rows.inc); grep -q "gen_rows.tcl ($$n " $$f || { echo "$$f: not made by a rule here"; exit 1; }; done
 	git diff --exit-code -- cells/trim_dac.sp benches/*.rows.inc
 
@@ -85,3 +86,9 @@ flow:
 .PHONY: model
 model: build
 	signoff sim signoff/alertcolumn.toml model --corner tt
+
+# Records outside CI: the transfer curve on transistors and through the model, at tt.
+.PHONY: transfer
+transfer: build
+	signoff sim benches/records.toml transfer model --corner tt -j 2 --out build/records
+	python3 benches/transfer_record.py build/records doc/transfer.md doc/transfer_curve.png
