@@ -92,6 +92,8 @@ def main():
     slope_t, offset_t, nl_t, inside_t = fit(transistors)
     slope_m, offset_m, nl_m, _ = fit(model)
     model_at = dict(model)
+    beyond = max(-(y - offset_t - slope_t * x) for x, y in transistors)
+    slope_gap = (slope_t / slope_m - 1.0) * 100.0
     table = ["| electrons | transistors, mV | model, mV | transistors less their line, mV |",
              "|---|---|---|---|"]
     for x, y in transistors:
@@ -111,8 +113,11 @@ the model bench wrote at tt from its block decks, a row every 500 e-.
 | worst deviation from that line, % of its span | {nl_t:.2f} | {nl_m:.2f} |
 | rows within the first {RANGE_MV:.0f} mV | {len(inside_t)} | {len([1 for x, y in model if y - model[0][1] <= RANGE_MV])} |
 
-col falls to {col_min:.3f} V at the largest row. The model holds its gain beyond the range, where
-the transistors' curve bends; it is meant for the range.
+Beyond the first {RANGE_MV:.0f} mV the transistors fall below their line by up to {beyond:.1f} mV at
+30,000 e-, where col reaches {col_min:.3f} V, and the model stays linear. The model's transfer
+share (ETA_TX) is measured on a lit row after a dark row, as the cg bench reads. Here each row
+follows a smaller one and gets back the charge that the bench photogate's node kept from it, so
+the transistors' slope is {slope_gap:.1f} % above the model's.
 
 {chr(10).join(table)}
 """)
