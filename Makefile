@@ -72,9 +72,11 @@ layout-png: build/layout/readout_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png
 
 # The datasheet's curves from the benches at tt: noise spectrum and the signal sample's settling.
+# signoff sim exits non-zero when a row is missed (settling); the plots need only the runs' files,
+# and the script stops if one is missing.
 .PHONY: datasheet-plots
 datasheet-plots: build
-	signoff sim signoff/alertcolumn.toml noise settle --corner tt -j 2 --out build/datasheet
+	-signoff sim signoff/alertcolumn.toml noise settle --corner tt -j 2 --out build/datasheet
 	python3 benches/datasheet_plots.py build/datasheet doc
 
 # The trim logic through the stock OpenROAD flow into build/flow, timed at its slow and fast corners.
