@@ -69,3 +69,24 @@ build/layout/readout_core.gds: layout/readout_core.tcl layout/extblock.py
 
 layout-png: build/layout/readout_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/readout_core.gds -rd png=doc/readout_core.png
+
+# Logic records on the column model, once outside CI; the sigmas and step come from the cal bench's
+# mismatch samples at tt, and the results go to doc/.
+RECORD_CAL ?= build/record-cal
+RECORD_CARRY_SIGMA_LSB ?= 0.067
+RECORD_CARRY_SOURCE ?= the architecture's DAC carry budget of 0.2 step taken as 3 sigma; no bench measures it
+RECORD_RUN = cal bench, tt, 20 samples, readout core extracted
+.PHONY: logic-records logic-residual logic-sequence
+logic-records: logic-residual logic-sequence
+
+$(RECORD_CAL)/spec/cal/tt_sample_20/run.log: | build
+	signoff sim signoff/alertcolumn.toml cal --corner tt --samples 20 -j 2 --out $(RECORD_CAL)
+
+logic-residual: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
+	python3 benches/logic_records.py residual --cal $(RECORD_CAL) --out doc/logic_residual \
+	    --carry-sigma-lsb $(RECORD_CARRY_SIGMA_LSB) --carry-source "$(RECORD_CARRY_SOURCE)" \
+	    --title-run "$(RECORD_RUN)"
+
+logic-sequence: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
+	python3 benches/logic_records.py sequence --cal $(RECORD_CAL) --out doc/logic_sequence \
+	    --title-run "$(RECORD_RUN)"
