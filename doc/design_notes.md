@@ -637,3 +637,95 @@ residual read at 3.4 us; samples 1 to 4, core extracted):
 It is not committed yet, because it changes the row driver's calibration sequence, every
 calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
+
+## Logic bench around the model
+The logic bench (benches/logic_bench.sv, command bench `logic`) runs rtl/trim_sar.sv in Icarus with
+model/column_model.sv as its column and comparator. The model takes the trim step, the half cell,
+the carry from code 15 to 16 and the decision delay as parameters, so six lanes run side by side,
+each with its own logic, column and clock:
+
+| lane | step (mV) | half cell (mV) | carry (mV) | dec after cmp_clk (ns) |
+|---|---|---|---|---|
+| 0 | 1.20 | 0.60 | 0 | 5 |
+| 1 | 1.08 | 0.54 | +0.22 | 5 |
+| 2 | 1.35 | 0.68 | -0.25 | 5 |
+| 3 | 1.16 | 0.52 | -0.12 | 20 |
+| 4 | 1.30 | 0.71 | +0.15 | 40 |
+| 5 | 1.12 | 0.60 | +0.30 | 5 |
+
+The steps cover what the transistors give: 1.18 to 1.37 mV over the cal bench's 20 samples (tt,
+readout core extracted, the run of `make logic-residual`) and 1.08 to 1.19 mV from the trim_step
+bench's operating points over the corners (schematic, "Trim step over temperature"). The carries reach a quarter step, past the DAC's budget of 0.2 step.
+
+Each lane runs the same 252 cases:
+
+| kind | cases | what varies |
+|---|---|---|
+| sweep | 131 | column offset from -26 to +26 mV in 0.4 mV steps, comparator offset from nine values of both signs |
+| far | 4 | column offset of 40 mV either way, comparator offset of 3 mV either way |
+| order | 12 | six unequal pairs, each as column and comparator offset and the other way round |
+| threshold | 24 | trials 1, 8, 15, 16, 23 and 31 decided 2 uV either side of their threshold, comparator offset of 1 mV either way |
+| gauss | 50 | column offset of 6 mV rms and comparator offset of 2 mV rms, seeded |
+| reset mid-run | 13 | rst_n low 2 to 99 ns after edges E0 to E30, for 2 ns to 1 us |
+| clock stopped | 9 | clock held high or low after edges E2 to E27, for 0.3 to 20 us |
+| release near an edge | 9 | rst_n rising from 2 ns before to 2 ns after a rising edge, on it included |
+
+The expected code does not follow the logic's bit order. A second column model in each lane, with
+the same offsets, is asked for every code from 1 to 31 in both swap states whether the trial
+(the code plus th) is kept. c1 is the highest code kept with swap low (0 if none), c2 the same with
+swap high, and the final trim is min(63, c1 + c2 + 2) half units. This equals the search only while
+the model's decisions are monotonic in the code, which holds while the step plus the carry stays
+positive. Its hand-worked cases are in tests/test_logic_bench.sh.
+
+A case fails on any of these:
+
+- the reset state (trim 32, cmp_clk, swap and cal_done low) missing 1 ns after rst_n falls, at
+  two clock edges in reset, or 0.5 ns after a reset pulse starts in the middle of a run
+- an x or z output after reset
+- cal_done rising anywhere but at E26, which is the 27th rising edge after rst_n rises, or the
+  26th when rst_n rises at an edge's instant and the logic takes that edge as E0
+- cmp_clk or swap high at other than 10 edges
+- a final trim or a run 1 code (dut.c1) other than the expected one
+- \|out_r - out_s\| at cal_done over one step, unless a run ended at code 0 or 31
+- in the 8 clocks after cal_done, trim moving, cmp_clk or swap high, or cal_done low, while the
+  bench drives dec at random (the comparator is idle then)
+
+Every failed case is listed in the run's log as a line starting with "miss". With the committed
+logic the bench runs 1,512 cases with no failure (signoff sim logic, tt, 45 s).
+
+The reset test (benches/reset_test.sv, command bench `reset`) starts two copies of the logic with
+every register and input unknown. In one the clock stays x until after rst_n falls, in the other
+the clock runs while rst_n and dec are x. Each output bit is sampled at every change and 1 ns
+after every clock edge, during reset and after its release with dec known, then through a second
+reset pulse with dec unknown. It counts 0 unknown bits in 435 samples (signoff sim reset, tt).
+With cmp_clk left out of the reset on a scratch copy it counts 47, and tests/test_logic_bench.sh
+keeps that case.
+
+The logic fault (tests/faults/trim_clamp_wrap.patch) compares the half-unit sum with 64 instead of
+63, so two runs that both end at code 31 wrap to trim 0. On a scratch copy the logic bench lists
+94 failed cases of 1,512, every one a case where both runs saturate at the top.
+
+### Figure names of the command benches
+The first logic bench printed `logic.cases = 1512`. signoff adds the bench's name itself and
+read no value from it ("no line 'cases = number' was printed"). The benches now print `cases`,
+`failures` and `unknown`, which the rows read as logic.cases, logic.failures and reset.unknown.
+
+## Residual offset on the model (make logic-residual)
+`make logic-residual` runs the cal bench at tt with 20 mismatch samples (readout core extracted),
+takes the sigma of the column offset before trim (pretrim_mv, 1.49 mV) and of the comparator
+offset (cmp_offset_lsb times step_mv, 2.24 mV) and the spread of the step, then runs 20,000
+calibrations of the logic on the column model (doc/logic_residual.md). None leaves more than
+1.5 mV. The largest is 0.82 mV, the 99th percentile 0.59 mV.
+
+The same 20 samples on transistors leave 0.31 to 1.09 mV (median 0.68 mV), against 0.19 mV for the
+model's median. The model lacks the terms that make the difference:
+
+- The two holds' pedestal difference, which the search never sees because it compares tracking
+  samples (see "Residual offset with the drawn core").
+- The DAC's unit mismatch at every carry but the one from code 15 to 16, and the bits' own weight
+  errors. The model's correction is a straight line apart from CARRY_MV.
+- A comparator offset that differs between the swap states.
+
+The record therefore bounds the logic's rounding, not the column's residual. No bench measures
+the carry from code 15 to 16 yet, so the record draws it with a sigma of 0.067 step, the DAC's
+budget of 0.2 step taken as 3 sigma.
