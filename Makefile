@@ -73,8 +73,8 @@ layout-png: build/layout/readout_core.gds layout/png.py
 # Logic records on the column model, once outside CI; the sigmas and step come from the cal bench's
 # mismatch samples at tt, and the results go to doc/.
 RECORD_CAL ?= build/record-cal
-RECORD_CARRY_SIGMA_LSB ?= 0.067
-RECORD_CARRY_SOURCE ?= the architecture's DAC carry budget of 0.2 step taken as 3 sigma; no bench measures it
+RECORD_CARRY_SIGMA_LSB ?= 0.18
+RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
 RECORD_RUN = cal bench, tt, 20 samples, readout core extracted
 .PHONY: logic-records logic-residual logic-sequence
 logic-records: logic-residual logic-sequence

@@ -715,10 +715,10 @@ read no value from it ("no line 'cases = number' was printed"). The benches now 
 takes the sigma of the column offset before trim (pretrim_mv, 1.49 mV) and of the comparator
 offset (cmp_offset_lsb times step_mv, 2.24 mV) and the spread of the step, then runs 20,000
 calibrations of the logic on the column model (doc/logic_residual.md). None leaves more than
-1.5 mV. The largest is 0.82 mV, the 99th percentile 0.59 mV.
+1.5 mV. The largest is 0.97 mV, the 99th percentile 0.63 mV.
 
-The same 20 samples on transistors leave 0.31 to 1.09 mV (median 0.68 mV), against 0.19 mV for the
-model's median. The model lacks the terms that make the difference:
+The same 20 samples on transistors leave 0.31 to 1.09 mV (median 0.68 mV), against a median of
+0.19 mV on the model. The model lacks the terms that make the difference:
 
 - The two holds' pedestal difference, which the search never sees because it compares tracking
   samples (see "Residual offset with the drawn core").
@@ -726,6 +726,13 @@ model's median. The model lacks the terms that make the difference:
   errors. The model's correction is a straight line apart from CARRY_MV.
 - A comparator offset that differs between the swap states.
 
-The record therefore bounds the logic's rounding, not the column's residual. No bench measures
-the carry from code 15 to 16 yet, so the record draws it with a sigma of 0.067 step, the DAC's
-budget of 0.2 step taken as 3 sigma.
+The record therefore bounds the logic's rounding, not the column's residual.
+
+No bench measures the carry from code 15 to 16, so the record draws it per group (40 values) with
+a sigma taken by hand. The kit's mismatch parameters for sg13_hv_nmos are delvto 7 mV um and
+factuo 0.5 % um over the root of the area, and 3 nm on W and L. A DAC unit (0.5/5.6 um) has
+gm/Id = 7.6 /V at 0.22 uA (operating point of one unit alone, tt, a scratch deck not kept), so
+each unit's current varies by 3.3 % rms. Code 16 is 16 units against 15 for code 15, so the
+carry's sigma is the root of 31 times that, 0.18 step. That is 0.55 step at 3 sigma, against the
+DAC's budget of 0.2 step. The record still finds no residual over 1.5 mV with it (largest
+0.97 mV), but the trim DAC's own benches should measure it.

@@ -8,15 +8,15 @@ The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column mod
 | comparator offset, sigma | 2.238 mV (mean -0.365 mV, not applied) | cal bench, cmp_offset_lsb times step_mv |
 | trim step | 1.275 mV, sigma 0.059 mV (1.181 to 1.374) | cal bench, step_mv |
 | half cell | half the group's step | nominal |
-| carry from code 15 to 16 | sigma 0.067 step | the architecture's DAC carry budget of 0.2 step taken as 3 sigma; no bench measures it |
+| carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it |
 
 | result | value |
 |---|---|
 | calibrations | 20,000 |
 | without cal_done | 0 |
-| median residual | 0.187 mV |
-| 99th percentile | 0.590 mV |
-| largest residual | 0.817 mV |
+| median residual | 0.192 mV |
+| 99th percentile | 0.632 mV |
+| largest residual | 0.969 mV |
 | over 1.5 mV | 0 (0.000 %) |
 
 The same cal bench samples, on transistors, left 0.307 to 1.091 mV (median 0.679 mV), shown as ticks under the histogram.
