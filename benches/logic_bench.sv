@@ -384,23 +384,26 @@ endmodule
 module logic_bench;
 
     // LANES
-    // Steps and carries span what the trim DAC gives on transistors, and the half cell is drawn
-    // off its nominal half step in both directions. Lane 4 decides late, 40 ns after cmp_clk.
+    // Steps and carries span what the trim DAC gives on transistors, lanes 6 and 7 with the carry
+    // at 3 sigma of its unit mismatch. The half cell is off its nominal half step in both
+    // directions. Lane 4 decides late, 40 ns after cmp_clk.
     logic_lane #(.LANE(0), .STEP_MV(1.20), .HALF_MV(0.60), .CARRY_MV( 0.00), .T_DEC_NS( 5.0), .SEED(11)) lane0 ();
     logic_lane #(.LANE(1), .STEP_MV(1.08), .HALF_MV(0.54), .CARRY_MV( 0.22), .T_DEC_NS( 5.0), .SEED(12)) lane1 ();
     logic_lane #(.LANE(2), .STEP_MV(1.35), .HALF_MV(0.68), .CARRY_MV(-0.25), .T_DEC_NS( 5.0), .SEED(13)) lane2 ();
     logic_lane #(.LANE(3), .STEP_MV(1.16), .HALF_MV(0.52), .CARRY_MV(-0.12), .T_DEC_NS(20.0), .SEED(14)) lane3 ();
     logic_lane #(.LANE(4), .STEP_MV(1.30), .HALF_MV(0.71), .CARRY_MV( 0.15), .T_DEC_NS(40.0), .SEED(15)) lane4 ();
     logic_lane #(.LANE(5), .STEP_MV(1.12), .HALF_MV(0.60), .CARRY_MV( 0.30), .T_DEC_NS( 5.0), .SEED(16)) lane5 ();
+    logic_lane #(.LANE(6), .STEP_MV(1.20), .HALF_MV(0.60), .CARRY_MV( 0.66), .T_DEC_NS( 5.0), .SEED(17)) lane6 ();
+    logic_lane #(.LANE(7), .STEP_MV(1.20), .HALF_MV(0.60), .CARRY_MV(-0.66), .T_DEC_NS( 5.0), .SEED(18)) lane7 ();
 
     // REPORT
     initial begin
         wait (lane0.finished && lane1.finished && lane2.finished && lane3.finished && lane4.finished
-              && lane5.finished);
+              && lane5.finished && lane6.finished && lane7.finished);
         $display("cases = %0d", lane0.cases + lane1.cases + lane2.cases + lane3.cases
-                 + lane4.cases + lane5.cases);
+                 + lane4.cases + lane5.cases + lane6.cases + lane7.cases);
         $display("failures = %0d", lane0.failures + lane1.failures + lane2.failures
-                 + lane3.failures + lane4.failures + lane5.failures);
+                 + lane3.failures + lane4.failures + lane5.failures + lane6.failures + lane7.failures);
         $display("finished logic_bench");
         $finish;
     end

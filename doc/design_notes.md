@@ -637,11 +637,10 @@ residual read at 3.4 us; samples 1 to 4, core extracted):
 It is not committed yet, because it changes the row driver's calibration sequence, every
 calibration-state row file (gen_rows.tcl) and the drift bench, and needs a whole sign-off run.
 
-
 ## Logic bench around the model
 The logic bench (benches/logic_bench.sv, command bench `logic`) runs rtl/trim_sar.sv in Icarus with
 model/column_model.sv as its column and comparator. The model takes the trim step, the half cell,
-the carry from code 15 to 16 and the decision delay as parameters, so six lanes run side by side,
+the carry from code 15 to 16 and the decision delay as parameters, so eight lanes run side by side,
 each with its own logic, column and clock:
 
 | lane | step (mV) | half cell (mV) | carry (mV) | dec after cmp_clk (ns) |
@@ -652,10 +651,14 @@ each with its own logic, column and clock:
 | 3 | 1.16 | 0.52 | -0.12 | 20 |
 | 4 | 1.30 | 0.71 | +0.15 | 40 |
 | 5 | 1.12 | 0.60 | +0.30 | 5 |
+| 6 | 1.20 | 0.60 | +0.66 | 5 |
+| 7 | 1.20 | 0.60 | -0.66 | 5 |
 
 The steps cover what the transistors give: 1.18 to 1.37 mV over the cal bench's 20 samples (tt,
 readout core extracted, the run of `make logic-residual`) and 1.08 to 1.19 mV from the trim_step
-bench's operating points over the corners (schematic, "Trim step over temperature"). The carries reach a quarter step, past the DAC's budget of 0.2 step.
+bench's operating points over the corners (schematic, "Trim step over temperature"). Lanes 6
+and 7 carry 0.55 step either way, 3 sigma of the carry that the DAC units' mismatch gives (see
+"Residual offset on the model").
 
 Each lane runs the same 252 cases:
 
@@ -691,7 +694,7 @@ A case fails on any of these:
   bench drives dec at random (the comparator is idle then)
 
 Every failed case is listed in the run's log as a line starting with "miss". With the committed
-logic the bench runs 1,512 cases with no failure (signoff sim logic, tt, 45 s).
+logic the bench runs 2,016 cases with no failure (signoff sim logic, tt, 47 s).
 
 The reset test (benches/reset_test.sv, command bench `reset`) starts two copies of the logic with
 every register and input unknown. In one the clock stays x until after rst_n falls, in the other
@@ -703,7 +706,7 @@ keeps that case.
 
 The logic fault (tests/faults/trim_clamp_wrap.patch) compares the half-unit sum with 64 instead of
 63, so two runs that both end at code 31 wrap to trim 0. On a scratch copy the logic bench lists
-94 failed cases of 1,512, every one a case where both runs saturate at the top.
+124 failed cases of 2,016, every one a case where both runs saturate at the top.
 
 ### Figure names of the command benches
 The first logic bench printed `logic.cases = 1512`. signoff adds the bench's name itself and
