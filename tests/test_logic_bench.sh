@@ -1,6 +1,4 @@
 #!/bin/sh
-# Run from the repository root. Prints one PASS or FAIL line per check and always exits 0.
-
 if ! command -v iverilog >/dev/null 2>&1 || ! command -v vvp >/dev/null 2>&1; then
     echo "FAIL logic_bench_expectation: iverilog or vvp not found"
     echo "FAIL icarus_bench_refuses_bad_runs: iverilog or vvp not found"

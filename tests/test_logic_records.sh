@@ -1,6 +1,4 @@
 #!/bin/sh
-# Run from the repository root. Prints one PASS or FAIL line per check and always exits 0.
-
 if ! command -v python3 >/dev/null 2>&1; then
     echo "FAIL logic_records: python3 not found"
     exit 0
