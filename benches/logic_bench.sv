@@ -188,7 +188,7 @@ module logic_lane #(
     task automatic run_case(input string kind, input real column_mv, input real comparator_mv,
                             input int event_kind, input int event_edge, input real event_ns,
                             input real hold_ns);
-        int   k, done_k, cmp_high, swap_high, final_trim, restarts;
+        int   k, done_k, cmp_high, swap_high, final_trim;
         logic event_done;
         real  residual_mv;
 
@@ -226,30 +226,9 @@ module logic_lane #(
         swap_high = 0;
         final_trim = -1;
         residual_mv = 0.0;
-        restarts = 0;
         event_done = (event_kind == NONE || event_kind == NEAR_EDGE);
         k = 0;
         while (k < LAST_EDGE && (done_k < 0 || k < done_k + HOLD_EDGES)) begin
-            @(posedge clk);
-            #1;
-            k = edges_after;
-            if (!known({trim, cmp_clk, swap, cal_done}))
-                problem($sformatf("unknown output after edge %0d", k));
-            if (cmp_clk === 1'b1) cmp_high++;
-            if (swap === 1'b1) swap_high++;
-
-            if (done_k < 0 && cal_done === 1'b1) begin
-                done_k = k;
-                final_trim = trim;
-                residual_mv = (out_r - out_s) * 1e3;
-                if (residual_mv < 0.0) residual_mv = -residual_mv;
-                wander = 1'b1;
-            end else if (done_k >= 0) begin
-                if (trim !== final_trim[5:0]) problem($sformatf("trim moved to %0d after cal_done", trim));
-                if (cmp_clk !== 1'b0 || swap !== 1'b0) problem("cmp_clk or swap high after cal_done");
-                if (cal_done !== 1'b1) problem("cal_done fell");
-            end
-
             if (!event_done && k == event_edge) begin
                 event_done = 1'b1;
                 case (event_kind)
@@ -265,7 +244,6 @@ module logic_lane #(
                         #(hold_ns - 0.5);
                         if (!reset_state()) problem("reset state lost during the pulse");
                         release_after(0.0);
-                        restarts++;
                         k = 0;
                         done_k = -1;
                         cmp_high = 0;
@@ -285,10 +263,32 @@ module logic_lane #(
                     default: ;
                 endcase
             end
+
+            @(posedge clk);
+            #1;
+            k = edges_after;
+            if (!known({trim, cmp_clk, swap, cal_done}))
+                problem($sformatf("unknown output after edge %0d", k));
+            if (cmp_clk === 1'b1) cmp_high++;
+            if (swap === 1'b1) swap_high++;
+
+            if (done_k < 0 && cal_done === 1'b1) begin
+                done_k = k;
+                final_trim = trim;
+                residual_mv = (out_r - out_s) * 1e3;
+                if (residual_mv < 0.0) residual_mv = -residual_mv;
+                wander = 1'b1;
+            end else if (done_k >= 0) begin
+                if (trim !== final_trim[5:0]) problem($sformatf("trim moved to %0d after cal_done", trim));
+                if (cmp_clk !== 1'b0 || swap !== 1'b0) problem("cmp_clk or swap high after cal_done");
+                if (cal_done !== 1'b1) problem("cal_done fell");
+            end
         end
         wander = 1'b0;
 
         // judge
+        if (!event_done)
+            problem("the event never came");
         if (done_k < 0)
             problem("no cal_done");
         else if (!(done_k == DONE_EDGE || (tie && done_k == DONE_EDGE - 1)))

@@ -669,8 +669,8 @@ Each lane runs the same 252 cases:
 | order | 12 | six unequal pairs, each as column and comparator offset and the other way round |
 | threshold | 24 | trials 1, 8, 15, 16, 23 and 31 decided 2 uV either side of their threshold, comparator offset of 1 mV either way |
 | gauss | 50 | column offset of 6 mV rms and comparator offset of 2 mV rms, seeded |
-| reset mid-run | 13 | rst_n low 2 to 99 ns after edges E0 to E30, for 2 ns to 1 us |
-| clock stopped | 9 | clock held high or low after edges E2 to E27, for 0.3 to 20 us |
+| reset mid-run | 13 | rst_n low again before E0, or 2 to 99 ns after edges from E0 to E29, for 2 ns to 1 us |
+| clock stopped | 9 | clock held high or low after edges from E1 to E26, for 0.3 to 20 us |
 | release near an edge | 9 | rst_n rising from 2 ns before to 2 ns after a rising edge, on it included |
 
 The expected code does not follow the logic's bit order. A second column model in each lane, with
