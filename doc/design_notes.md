@@ -713,6 +713,12 @@ The first logic bench printed `logic.cases = 1512`. signoff adds the bench's nam
 read no value from it ("no line 'cases = number' was printed"). The benches now print `cases`,
 `failures` and `unknown`, which the rows read as logic.cases, logic.failures and reset.unknown.
 
+### A reset pulse that never came
+The first bench applied each event after the edge it names, so the reset pulse meant to come
+between rst_n rising and E0 was never applied, and its case ran as a plain calibration and passed.
+The event is now applied before the bench waits for the next edge, and a case whose event never
+comes fails.
+
 ## Residual offset on the model (make logic-residual)
 `make logic-residual` runs the cal bench at tt with 20 mismatch samples (readout core extracted),
 takes the sigma of the column offset before trim (pretrim_mv, 1.49 mV) and of the comparator
