@@ -75,7 +75,7 @@ layout-png: build/layout/readout_core.gds layout/png.py
 RECORD_CAL ?= build/record-cal
 RECORD_CARRY_SIGMA_LSB ?= 0.18
 RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
-RECORD_RUN = cal bench, tt, 20 samples, readout core extracted
+RECORD_RUN = tt, readout core extracted, other blocks schematic
 .PHONY: logic-records logic-residual logic-sequence
 logic-records: logic-residual logic-sequence
 

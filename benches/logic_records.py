@@ -264,7 +264,7 @@ def sequence_record(args):
         f"One calibration of the trim search (rtl/trim_sar.sv) against the column model, made by "
         f"`make logic-sequence`. The column offset is {args.column_mv:+.2f} mV and the comparator "
         f"offset {args.comparator_mv:+.2f} mV, with the mean trim step of the cal bench's samples "
-        f"({step:.3f} mV, {args.title_run}), a half cell of half a step and no carry. The bench "
+        f"({step:.3f} mV at {args.title_run}), a half cell of half a step and no carry. The bench "
         f"clock is 10 MHz.",
         "",
         "| result | value |",

@@ -1,6 +1,6 @@
 # Residual offset after trim, on the model
 
-The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column model (model/column_model.sv) in Icarus, made by `make logic-residual`. The column and comparator offsets are Gaussian, with the sigmas of the cal bench's 20 mismatch samples (cal bench, tt, 20 samples, readout core extracted). The calibrations fall into 40 groups of 500, and each group draws its own trim step from the samples' step and its own carry from code 15 to 16, because the model takes both as parameters.
+The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column model (model/column_model.sv) in Icarus, made by `make logic-residual`. The column and comparator offsets are Gaussian, with the sigmas of the cal bench's 20 mismatch samples (tt, readout core extracted, other blocks schematic). The calibrations fall into 40 groups of 500, and each group draws its own trim step from the samples' step and its own carry from code 15 to 16, because the model takes both as parameters.
 
 | input | value | source |
 |---|---|---|
