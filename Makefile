@@ -94,3 +94,24 @@ model: build
 transfer: build
 	signoff sim benches/records.toml transfer model --corner tt -j 2 --out build/records
 	python3 benches/transfer_record.py build/records doc/transfer.md doc/transfer_curve.png
+
+# Logic records on the column model, once outside CI; the sigmas and step come from the cal bench's
+# mismatch samples at tt, and the results go to doc/.
+RECORD_CAL ?= build/record-cal
+RECORD_CARRY_SIGMA_LSB ?= 0.18
+RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
+RECORD_RUN = tt, readout core extracted, other blocks schematic
+.PHONY: logic-records logic-residual logic-sequence
+logic-records: logic-residual logic-sequence
+
+$(RECORD_CAL)/spec/cal/tt_sample_20/run.log: | build
+	signoff sim signoff/alertcolumn.toml cal --corner tt --samples 20 -j 2 --out $(RECORD_CAL)
+
+logic-residual: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
+	python3 benches/logic_records.py residual --cal $(RECORD_CAL) --out doc/logic_residual \
+	    --carry-sigma-lsb $(RECORD_CARRY_SIGMA_LSB) --carry-source "$(RECORD_CARRY_SOURCE)" \
+	    --title-run "$(RECORD_RUN)"
+
+logic-sequence: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
+	python3 benches/logic_records.py sequence --cal $(RECORD_CAL) --out doc/logic_sequence \
+	    --title-run "$(RECORD_RUN)"

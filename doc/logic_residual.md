@@ -1,0 +1,26 @@
+# Residual offset after trim, on the model
+
+The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column model (model/column_model.sv) in Icarus, made by `make logic-residual`. The column and comparator offsets are Gaussian, with the sigmas of the cal bench's 20 mismatch samples (tt, readout core extracted, other blocks schematic). The calibrations fall into 40 groups of 500, and each group draws its own trim step from the samples' step and its own carry from code 15 to 16, because the model takes both as parameters.
+
+| input | value | source |
+|---|---|---|
+| column offset before trim, sigma | 1.491 mV (mean +0.584 mV, not applied) | cal bench, pretrim_mv |
+| comparator offset, sigma | 2.238 mV (mean -0.365 mV, not applied) | cal bench, cmp_offset_lsb times step_mv |
+| trim step | 1.275 mV, sigma 0.059 mV (1.181 to 1.374) | cal bench, step_mv |
+| half cell | half the group's step | nominal |
+| carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it |
+
+| result | value |
+|---|---|
+| calibrations | 20,000 |
+| without cal_done | 0 |
+| median residual | 0.192 mV |
+| 99th percentile | 0.632 mV |
+| largest residual | 0.969 mV |
+| over 1.5 mV | 0 (0.000 %) |
+
+The same cal bench samples, on transistors, left 0.307 to 1.091 mV (median 0.679 mV), shown as ticks under the histogram.
+
+![Residual offset after trim](logic_residual.png)
+
+No calibration left more than 1.5 mV, and every one raised cal_done.
