@@ -4,8 +4,8 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut, R-8 to R-14 from the review of the revised plan, and P-1 and P-2 from the project's own
-runs on the drawn core. The states quote the sign-off
+the first cut, R-8 to R-14 from the review of the revised plan, and P-1 to P-3 from the project's own
+runs on the drawn core and the model. The states quote the sign-off
 run of the committed tree (signoff run signoff/alertcolumn.toml, readout core extracted, the other
 blocks schematic) unless they name another bench or record.
 
@@ -220,4 +220,14 @@ blocks schematic) unless they name another bench or record.
        only (design notes, "Residual offset with the drawn core").
      - column bench at slow_hot; linearity bench.
      - open.
-
+   * - P-3
+     - The plan budgets the DAC's carry from code 15 to 16 within 0.2 step. The model bench
+       measures it only without mismatch (-0.004 to -0.010 mV at five corners), and an estimate
+       from the kit's mismatch parameters and one unit's operating point gives a sigma of about
+       0.18 step, 0.55 step at 3 sigma.
+     - moderate
+     - None yet: no bench measures the carry's spread. The residual row's 100 transistor samples
+       include the DAC's mismatch, and the logic bench runs lanes with carries of +/-0.55 step.
+     - cal bench, 20 samples at five corners; make logic-residual (20,000 calibrations on the
+       model with the carry drawn at 0.18 step: at most 0.97 mV); logic bench.
+     - open: the residual holds, the carry's own spread is not measured.

@@ -22,12 +22,13 @@ logic is SystemVerilog, scripts are Tcl.
 ## Results
 
 The figures below come from `signoff run signoff/alertcolumn.toml` in CI's form (`bash .ci/run` on a
-fresh clone of commit 68d5df9, empty HOME). Every row ran with the readout core extracted from
-its layout (Magic, capacitance only) and the other blocks (pixel, column load, comparator, level
-shifters, return inverter, the logic's buffers) from their schematics; signoff labels such a run
-"on the schematic". None is from a model. The read noise is an estimate from .noise weighted by
-the CDS transfer function. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V
-85 C; fast_hot ff 3.6 V 85 C; cross_cold sf 3.6 V -40 C.
+fresh clone of commit e23ee1e, empty HOME, 25 min 17 s on 8 cores). Every row ran with the readout
+core extracted from its layout (Magic, capacitance only) and the other blocks (pixel, column load,
+comparator, level shifters, return inverter, the logic's buffers) from their schematics; signoff
+labels such a run "on the schematic". The model's gain row compares the real-number model with the
+transistors. The read noise is an estimate from .noise weighted by the CDS transfer function.
+Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C;
+cross_cold sf 3.6 V -40 C. The datasheet is doc/datasheet.md.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
@@ -37,6 +38,7 @@ the CDS transfer function. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slo
 | residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.09 | 1.01 | 1.03 | 1.49 | 1.20 |
 | calibration time, us | <= 5 | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
 | readout power, uW | <= 450 (tt) | 353 | | | | |
+| model's gain against the transistors', % (model) | <= 5 | 0.27 | 0.08 | 0.44 | 0.38 | 0.06 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
 | 10k/5k ratio in column.ok | 2 +- 2 % | 2.030 | 2.024 | 2.040 | 2.035 | 2.018 |
 | lag after a 10,000 e- row, mV | <= 1 | 0.42 | 0.32 | 0.46 | 0.54 | 0.34 |
@@ -44,38 +46,54 @@ the CDS transfer function. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slo
 | pg below fd at the end of transfer, mV (own row) | >= 100 | 773 | 901 | 705 | 660 | 881 |
 | comparator swap-state difference, mV (own row) | within 0.2 | 0.015 | 0.011 | 0.018 | 0.010 | 0.016 |
 | comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.34 | 0.28 | 0.34 | 0.37 |
+| bias start-up after a 10 us ramp, us (own row) | <= 20 | 13.6 | 15.8 | 14.4 | 12.0 | 14.1 |
+| DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0 | 0.007 | 0.005 | 0.007 |
+
+The logic's rows run once: the logic bench around the model passes 2,016 cases with no failure,
+the reset test finds no unknown output bit, and the stock flow leaves no violation, with setup
+slack 67.43 ns (slow) and 68.82 ns (fast) and hold slack 0.383 ns (slow) and 0.131 ns (fast)
+on the routed block with its extracted parasitics and a 5 % derate.
 
 The drawn core alone (`signoff run signoff/readout_core.toml`, same CI run) passes DRC in the
 kit's KLayout deck and LVS, and its own bench reads an offset of 0.75 to 1.0 mV at code 16 and a
-gain of 0.999 to 1.000 (extracted). The planted faults (fd capacitor 10 times too wide, a follower
-source unit drawn on the wrong output) are each caught.
+gain of 0.999 to 1.000 (extracted). The four planted faults are each caught: the fd capacitor
+drawn 10 times too wide (conversion gain), the column line's capacitor ten times too large
+(the model's gain), the final trim's clamp off by one (logic bench), and a follower source unit
+drawn on the wrong output (LVS of the core).
 
 Not met, and listed in signoff/pending with its figures: the settling row. The bench photogate's
 pg node, having only the transfer gate's overlap, follows tx below ground and keeps draining into
 fd after tx closes (0.9 to 1.5 mV/us), while the column alone settles within 0.17 to 0.48 mV. Six
 recorded attempts are in doc/design_notes.md. The stretch read noise at tt (7.05 e-) is over 7 e-.
 Thin margins: the residual at fast_hot (0.01 mV, the holds' pedestal difference that calibration
-does not see) and the 10k/5k ratio at slow_hot (0.0004). Not built yet: the model, the logic's
-bench and reset test, the flow, the second circuit fault and the logic fault, the datasheet.
-Records outside CI: doc/crossings.md (`make crossings`) and doc/trim_drift.md (`make drift`).
+does not see) and the 10k/5k ratio at slow_hot (0.0004, held by the dark offset; about 66 e- stay
+on the bench photogate's node after each lit row). Records outside CI: doc/crossings.md,
+doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence.md.
 
 ## Commands
 
-    make            # the whole column at typical: calibration with the logic in d_cosim, then rows
-    make test       # CI: build from source, unit tests, signoff run on each configuration, the open list
-    make layout     # the drawn readout core (build/layout/readout_core.gds), from layout/readout_core.tcl
-    make layout-png # doc/readout_core.png from that GDS
-    make drift      # calibrate at 27 C, hold the code at -40 and 85 C (doc/trim_drift.md)
-    make crossings  # each block's shortest bench at the crossings of the range (doc/crossings.md)
+    make                 # the whole column at typical: calibration with the logic in d_cosim, then rows
+    make test            # CI: build from source, unit tests, signoff run on each configuration, the open list
+    make layout          # the drawn readout core (build/layout/readout_core.gds), from layout/readout_core.tcl
+    make layout-png      # doc/readout_core.png from that GDS
+    make model           # the model bench at typical (block decks, parameters, the model against the column)
+    make flow            # the trim logic through the stock OpenROAD flow, timed at its slow and fast corners
+    make drift           # calibrate at 27 C, hold the code at -40 and 85 C (doc/trim_drift.md)
+    make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
+    make transfer        # transfer curve on transistors and through the model (doc/transfer.md)
+    make logic-records   # residual over 20,000 calibrations and one calibration, on the model (doc/logic_*.md)
+    make datasheet-plots # the noise spectrum and settling curves of doc/datasheet.md
 
 ## Tools the project needs
 
 - `signoff` (installed on the machine): the project's sign-off. It runs the benches at the
   corners and judges each figure against the locked limits. Only its last line `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means that every failure is on the list signoff/pending.
-- ngspice 45 with OSDI (the kit's PSP models), Icarus Verilog (d_cosim and the logic's tests),
-  Magic and KLayout (the drawn core), tclsh, GNU make, git, and the IHP SG13G2 kit under
-  PDK_ROOT (/opt/pdk).
+- ngspice 45 with OSDI (the kit's PSP models), Icarus Verilog (d_cosim, the model, the logic's
+  benches and tests), Magic and KLayout (the drawn core), Yosys, OpenROAD with OpenSTA and
+  OpenROAD-flow-scripts in FLOW_HOME (/opt/orfs/flow) for the logic's flow, tclsh, GNU make,
+  git, and the IHP SG13G2 kit under PDK_ROOT (/opt/pdk).
+- For the records and curves outside CI only: python3 with matplotlib (from PyPI).
 
 ## Layout of the repository
 
@@ -83,19 +101,22 @@ Records outside CI: doc/crossings.md (`make crossings`) and doc/trim_drift.md (`
   cells/gen_trim_dac.tcl), readout_core, comparator, level_shifter, return_inverter, column).
 - layout/: the Magic script that draws the readout core, and the script of its picture.
 - rtl/: trim_sar.sv (the trim search) and trim_sar_cosim.sv (its d_cosim wrapper).
+- model/: column_model.sv (the column's real-number model) and noise_budget.tcl (the
+  charge-driven follower noise budget).
 - benches/: plain ngspice decks, their shared includes, the row-line generator gen_rows.tcl, the
-  project's measurement scripts (CDS noise weighting, the column's function figure), the drift
-  and crossing runners.
-- model/noise_budget.tcl: the charge-driven follower noise budget.
+  model bench (model.tcl and its decks), the Icarus benches of the logic, the project's
+  measurement scripts (CDS noise weighting, the column's function figure), and the runners of the
+  records (drift, crossings, transfer, logic records, datasheet curves).
+- flow/: the script, configuration and constraints that take the logic through the stock flow.
 - signoff/: the configurations, the project's copy of the locked limits, and pending (open items).
 - tests/: unit tests (tests/run), their cases (tests/cases/) and the planted faults (tests/faults/).
-- doc/: design notes (each failure met, its cause and fix), the design-review table, the drift
-  and crossing records, the picture of the drawn core.
+- doc/: the datasheet, design notes (each failure met, its cause and fix), the design-review
+  table, the records and the curves.
 
 ## Interface notes for the chip
 
-- Row driver: tx high level vdd - 0.6 V. During calibration rst_b is held low and rs high, and tx
-  keeps pulsing at the row cadence. The first row after calibration is discarded. No row carries
-  a bias charge.
-- At the 3.6 V end the thick-oxide gates see more than the kit's stated 3.3 V maximum, which is
-  an open reliability item.
+The row timing, calibration sequence, recalibration rule and pins are in doc/datasheet.md. In
+short: tx high level vdd - 0.6 V; during calibration rst_b is held low and rs high, and tx keeps
+pulsing at the row cadence; the first row after calibration is discarded; no row carries a bias
+charge. At the 3.6 V end the thick-oxide gates see more than the kit's stated 3.3 V maximum,
+which is an open reliability item.
