@@ -88,9 +88,9 @@ slack 67.43 ns (slow) and 68.82 ns (fast) and hold slack 0.383 ns (slow) and 0.1
 on the routed block with its extracted parasitics and a 5 % derate.
 
 The drawn core alone (`signoff run signoff/readout_core.toml`, same CI run) passes DRC in the
-kit's KLayout deck and LVS, and reads an offset of 0.75 to 1.0 mV at code 16 and a gain of 0.999 to 1.000 (extracted). Its
-area is 52,838 um². The trim logic passes the stock OpenROAD flow (routed and filled, 132 um square)
-with no violation and the slacks above.
+kit's KLayout deck and LVS, and reads an offset of 0.75 to 1.0 mV at code 16 and a gain of 0.999
+to 1.000 (extracted). Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
+(routed and filled, 132 um square) with no violation and the slacks above.
 
 Not met: the settling row. The bench's photogate node has only the transfer gate's overlap, so
 it follows tx below ground when tx falls, and the gate keeps draining it into fd after it closes
