@@ -12,7 +12,8 @@ module model_top #(
     parameter real HALF_MV       = 0.55,
     parameter real CARRY_MV      = 0.0,
     parameter real OFFSET_MV     = 0.0,
-    parameter real SIGNAL_E      = 2000.0
+    parameter real SIGNAL_E      = 2000.0,
+    parameter integer SWEEP_TO_E = 0        // rows of 500 e- steps after the cg rows, for the transfer curve
 );
 
     logic       rst_b, tx, shr, shs, cmp_clk, swap, dec;
@@ -90,6 +91,12 @@ module model_top #(
         $display("cds_dark_mv = %.9g", cds_dark * 1e3);
         $display("cds_lit_mv = %.9g", cds_lit * 1e3);
         $display("cg_uv_per_e = %.9g", (cds_lit - cds_dark) / SIGNAL_E * 1e6);
+
+        // TRANSFER CURVE
+        for (int electrons = 0; electrons <= SWEEP_TO_E && SWEEP_TO_E > 0; electrons += 500) begin
+            read_row(6000.0 + 1200.0 * (electrons / 500), real'(electrons), cds_lit);
+            $display("row %0d %.6f", electrons, cds_lit * 1e3);
+        end
         $finish;
     end
 

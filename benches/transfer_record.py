@@ -48,9 +48,10 @@ def model_parameters(path):
 
 def model_rows(parameters, work):
     work.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", "transfer_top", "-o", str(work / "transfer.vvp")]
-    command += [f"-Ptransfer_top.{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS]
-    command += [str(ROOT / "model/column_model.sv"), str(ROOT / "benches/transfer.top.sv")]
+    command = ["iverilog", "-g2012", "-s", "model_top", "-o", str(work / "transfer.vvp"),
+               "-Pmodel_top.SWEEP_TO_E=30000"]
+    command += [f"-Pmodel_top.{name}={parameters[name]:.9g}" for name in MODEL_PARAMETERS]
+    command += [str(ROOT / "model/column_model.sv"), str(ROOT / "benches/model.top.sv")]
     subprocess.run(command, check=True)
     text = subprocess.run(["vvp", "-n", str(work / "transfer.vvp")], check=True,
                           capture_output=True, text=True).stdout

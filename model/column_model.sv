@@ -68,10 +68,19 @@ module column_model #(
         return col_target - step * $exp(-dt / TAU_NS);
     endfunction
 
+    // A change of target also sets how long the outputs must be refreshed: the ramp at the slew
+    // rate, then 20 poles.
+    real  settle_until = 0.0;
+    event retargeted;
+
     task automatic retarget(input real target);
-        col_start  = col_at($realtime);
-        t_start    = $realtime;
-        col_target = target;
+        real distance;
+        col_start    = col_at($realtime);
+        t_start      = $realtime;
+        col_target   = target;
+        distance     = (target > col_start) ? target - col_start : col_start - target;
+        settle_until = $realtime + distance / (SLEW_V_PER_US * 1e-3) + 20.0 * TAU_NS;
+        -> retargeted;
     endtask
 
     // PIXEL
@@ -119,21 +128,26 @@ module column_model #(
     always @(negedge shs) held_s = col_at($realtime) + sample_noise_v();
 
     // OUTPUTS
-    // A tracking hold follows col. The refresh runs only while col still moves toward a target.
+    // A tracking hold follows col. Between the lines' own events the outputs are refreshed every
+    // nanosecond, and only while col still moves toward its target.
     real diff_v;
 
     always @* diff_v = (offset_mv - correction_mv(trim)) * 1e-3;
 
-    always @* begin
+    task automatic refresh();
         out_r = V_DARK_V + (shr ? col_at($realtime) : held_r) + diff_v / 2.0;
         out_s = V_DARK_V + (shs ? col_at($realtime) : held_s) - diff_v / 2.0;
-    end
+    endtask
 
-    always #1 begin
-        if ((shr || shs) && (col_at($realtime) != col_target)) begin
-            out_r = V_DARK_V + (shr ? col_at($realtime) : held_r) + diff_v / 2.0;
-            out_s = V_DARK_V + (shs ? col_at($realtime) : held_s) - diff_v / 2.0;
+    initial #0 refresh();
+    always @(shr or shs or held_r or held_s or diff_v) refresh();
+
+    always begin
+        @(retargeted);
+        while ($realtime < settle_until) begin
+            #1 refresh();
         end
+        refresh();
     end
 
     // COMPARATOR

@@ -20,7 +20,7 @@ the transistors' slope is 4.1 % above the model's.
 
 | electrons | transistors, mV | model, mV | transistors less their line, mV |
 |---|---|---|---|
-| 0 | 0.32 | 0.86 | +1.23 |
+| 0 | 0.32 | 0.85 | +1.23 |
 | 2500 | 85.43 | 85.58 | -1.79 |
 | 5000 | 175.49 | 170.30 | +0.13 |
 | 7500 | 263.68 | 255.02 | +0.20 |
