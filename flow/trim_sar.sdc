@@ -7,7 +7,8 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # PORTS
-# The row driver at the column launches rst_n and dec after clk and latches the level-shifted outputs, so 30 ns each way leaves it a third of the period.
+# rst_n (the chip's control) and dec (the comparator, decided after cmp_clk rises) arrive after clk, and the outputs drive
+# level shifters and DAC switches at the column: 30 ns each way leaves them a third of the period.
 set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clk -max 30.0 $inputs
