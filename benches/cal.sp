@@ -21,10 +21,11 @@
 .include logic.inc
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 * Row lines: the calibration state of gen_rows.tcl for three slots (rst_b low throughout, tx high
-* 520-650 ns of each slot and from the start in the first, no charge on pg), then the pixel stays
-* in reset with tx low. shr and shs track from the start and open at 3.4 us.
+* 520-650 ns of each slot and from the start in the first, no charge on pg, which stays held),
+* then the pixel stays in reset with tx low. shr and shs track from the start and open at 3.4 us.
 vrst rst_s 0 0
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0 2922n {vtx} 3050n {vtx} 3052n 0 )
+vpgh pgh 0 1
 vshr shr_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 vshs shs_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 .csparam vlo={vdd_lo}

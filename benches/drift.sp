@@ -39,6 +39,7 @@ xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out
 * ROW LINES
 vrst rst_s 0 0
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0 2922n {vtx} 3050n {vtx} 3052n 0 )
+vpgh pgh 0 1
 vshr shr_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 vshs shs_s 0 pwl( 0n {vdd} 3400n {vdd} 3401n 0 )
 

@@ -18,13 +18,14 @@ xbt0 t0 llo vdd_lo 0 sg13g2_buf_2
 xbth th llo vdd_lo 0 sg13g2_buf_2
 
 * ROWS
-* A slot in reset with tx high from the start (pg's path at the operating point), then four rows
+* A slot in reset with tx high from the start and pg held (benches/common.inc), then four rows
 * at 1.2, 2.4, 3.6 and 4.8 us: a dark transfer, 2,000 e- through the transfer gate, 2,000 e- into
 * fd with tx low, and 16,000 e- into fd with shs left tracking.
 vrst rst_s 0 pwl( 0n 0 1300n 0 1302n {vdd} 2398n {vdd} 2400n 0 2500n 0 2502n {vdd} 3598n {vdd}
 + 3600n 0 3700n 0 3702n {vdd} 4798n {vdd} 4800n 0 4900n 0 4902n {vdd} )
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0
 + 2922n {vtx} 3050n {vtx} 3052n 0 )
+vpgh pgh 0 pwl( 0n 1 1725.5n 1 1726n 0 1848.5n 0 1849n 1 2925.5n 1 2926n 0 3048.5n 0 3049n 1 )
 vshr shr_s 0 pwl( 0n {vdd} 1700n {vdd} 1701n 0 2550n 0 2551n {vdd} 2900n {vdd} 2901n 0 3750n 0
 + 3751n {vdd} 4100n {vdd} 4101n 0 4950n 0 4951n {vdd} 5300n {vdd} 5301n 0 )
 vshs shs_s 0 pwl( 0n {vdd} 1200n {vdd} 1201n 0 1720n 0 1721n {vdd} 2250n {vdd} 2251n 0 2920n 0
@@ -34,7 +35,7 @@ vshs shs_s 0 pwl( 0n {vdd} 1200n {vdd} 1201n 0 1720n 0 1721n {vdd} 2250n {vdd} 2
 * Electrons in are current out of the node, in 10 ns pulses as the row benches deliver them.
 * ifd reaches the pixel's own fd by its flattened name, xpix.fd, which ngspice joins to the
 * subcircuit's node, so the pixel file stays as it is.
-ipg pg 0 pwl( 0n 0 2923n 0 2924n 3.20435e-08 2933n 3.20435e-08 2934n 0 )
+ipg pg 0 pwl( 0n 0 2927n 0 2928n 3.20435e-08 2937n 3.20435e-08 2938n 0 )
 ifd xpix.fd 0 pwl( 0n 0 4123n 0 4124n 3.20435e-08 4133n 3.20435e-08 4134n 0
 + 5323n 0 5324n 2.56348e-07 5333n 2.56348e-07 5334n 0 )
 

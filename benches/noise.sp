@@ -11,6 +11,7 @@ xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out
 * instant (altered below).
 vrst rst_s 0 {vdd}
 vtx tx_s 0 0
+vpgh pgh 0 1
 vshr shr_s 0 0
 vshs shs_s 0 {vdd}
 .csparam vdd_v={vdd}
@@ -23,13 +24,12 @@ cinj inj xcol.xpix.fd 10a
 
 * DC HOLDS
 * The floating nodes are held by noiseless resistors through 1 F stages. fd: 1e11 ohm on about
-* 4 fF, a pole near 400 Hz where the CDS weight is 2e-6. pg: its empty level, as in the rows.
-* hr and hs: col's level while their switch is open.
+* 4 fF, a pole near 400 Hz where the CDS weight is 2e-6. pg: held at its empty level as between
+* rows (benches/common.inc; a behavioural source has no noise). hr and hs: col's level while their
+* switch is open.
 rfdr xcol.vrd fdref 1e6 noisy=0
 cfdr fdref 0 1
 rfdh fdref xcol.xpix.fd 1e11 noisy=0
-vpge pgref 0 1.7
-rpgh pgref pg 1e11 noisy=0
 rhrr xcol.col hrref 1e6 noisy=0
 chrr hrref 0 1
 rhrh hrref xcol.xcore.hr 1e9 noisy=0

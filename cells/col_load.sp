@@ -6,8 +6,8 @@ XMr1 iref iref vss vss sg13_hv_nmos w=2u l=4u            $ unit: 1.25 uA, long L
 XMr2 iref iref vss vss sg13_hv_nmos w=2u l=4u
 XMr3 iref iref vss vss sg13_hv_nmos w=2u l=4u
 XMr4 iref iref vss vss sg13_hv_nmos w=2u l=4u
-XRfn iref vbn vss rhigh w=0.5u l=338u                    $ 1 Mohm
-XCfn vbn vss cap_cmim w=18.26u l=18.26u                  $ 0.5 pF, plus the unit gates on the line
+XRfn iref vbn vss rhigh w=0.5u l=169u                    $ 0.5 Mohm: with 1 pF, the 1 Mohm / 0.5 pF filter's corner
+XCfn vbn vss cap_cmim w=25.82u l=25.82u                  $ 1 pF: halves the kick from nl's fall under a signal step
 
 * PMOS SOURCE BIAS
 XMp1 np vbn vss vss sg13_hv_nmos w=2u l=4u
@@ -25,8 +25,8 @@ XCfp vbp vdd cap_cmim w=18.26u l=18.26u
 XMcp nc np vdd vdd sg13_hv_pmos w=10u l=2u
 XMcd nc nc ncs vss sg13_hv_nmos w=3.2u l=1u
 XRcs ncs vss vss rppd w=0.5u l=154u
-XRfc nc vbc vss rhigh w=0.5u l=338u
-XCfc vbc vss cap_cmim w=18.26u l=18.26u
+XRfc nc vbc vss rhigh w=0.5u l=169u                      $ 0.5 Mohm, 1 pF: as vbn's filter
+XCfc vbc vss cap_cmim w=25.82u l=25.82u                  $ 1 pF: halves the kick through the cascode's Cgd from col
 
 * RESET RAIL
 * The reset lift of fd grows with the supply, because rst_b swings to vdd: 155 to 183 mV at 3.0 V,
