@@ -4,9 +4,9 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut, R-8 to R-14 from the review of the revised plan, and P-1 to P-3 from the project's own
-runs on the drawn core and the model. The states quote the sign-off
-run of the committed tree (signoff run signoff/alertcolumn.toml, readout core extracted, the other
+the first cut, R-8 to R-14 from the review of the revised plan, and P-1 to P-4 from the project's own
+runs on the drawn core, the model and the column. The states quote the sign-off
+run of commit f07c253 (signoff run signoff/alertcolumn.toml, readout core extracted, the other
 blocks schematic) unless they name another bench or record.
 
 .. list-table::
@@ -25,7 +25,7 @@ blocks schematic) unless they name another bench or record.
      - serious
      - fd resets to the rail vrd below vdd; row select W/L over 4 times the follower's.
      - cg bench (gain_fd_col_rst, gain_fd_col_300); column bench ratio.
-     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); 10k/5k ratio 2.018 to 2.0396 at five corners, 0.0004 inside its bound at slow_hot (P-2).
+     - closed: gain_fd_col 0.83 at the reset level and 300 mV below it (cg bench, tt); 10k/5k ratio 1.9966 to 1.9979 at five corners.
    * - DR-2
      - The comparator's offset can exceed the trim range when its pair runs at 2 V overdrive.
      - serious
@@ -46,19 +46,19 @@ blocks schematic) unless they name another bench or record.
      - shs keeps tracking in the settle bench; err is hs at 400 ns against hs at 2 us after tx
        closes.
      - settle bench; a copy at half the load current fails it (design notes).
-     - open: the figure catches the slow column, and the bench photogate drifts 1.9 to 3.5 mV (R-8, listed).
+     - closed: the figure catches the slow column; 0.12 to 0.42 mV at five corners with pg held between transfers (P-4).
    * - DR-5
      - The reset pmos leaks at 85 C and the reset lift puts fd above vdd.
      - serious
      - Reset to vrd below vdd, reset pmos at L 1 um.
      - settle bench prints fd_drift_mv_per_us and fd's reset level.
-     - closed: fd 143 to 184 mV below vdd after the lift, drift under 0.03 mV/us away from pg (settle bench).
+     - closed: fd 150 to 222 mV below vdd after the lift, drift 0.007 to 0.022 mV/us (settle bench).
    * - DR-6
      - The trim step moves with temperature and the averaged codes round badly (up to 1.57 mV).
      - serious
      - Half cell th, trials with th on, final trim min(63, c1 + c2 + 2) half units.
      - tests/test_trim_sar.sh; cal bench step_mv and residual at five corners.
-     - closed: residual at most 1.49 mV over 100 samples (fast_hot sample 3), see P-1.
+     - closed: residual at most 1.17 mV over 100 samples (cross_cold), see P-1.
    * - DR-7
      - The level shifter cannot flip at sf, 3.6 V, vdd_lo 1.08 V, -40 C.
      - serious
@@ -83,13 +83,13 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - column.ok bounds the dark CDS by 3 mV (1.5 mV residual plus 1.5 mV injection).
      - column bench injection_mv (dark CDS with and without the tx pulse).
-     - closed: injection_mv -0.12 to -0.34 mV, dark CDS 0.12 to 0.39 mV at five corners.
+     - closed: injection_mv 1.31 to 1.75 mV, dark CDS 1.47 to 1.94 mV at five corners, within the 3 mV bound with the residual's 1.17 mV; the injection is over its 1.5 mV share at fast_hot and cross_cold (the released bench photogate's creep, design notes "Lag").
    * - DR-11
      - Bias-line noise reaches the column load unfiltered (about 2 e-).
      - minor
      - Filters on vbn, vbc and vbp.
      - noise bench bias_e.
-     - open: bias_e 2.6 to 5.0 e- (noise bench), more since the trim DAC left vbn; the read noise limit holds.
+     - open: bias_e 2.5 to 4.7 e- (noise bench), with vbn's and vbc's filters at 0.5 Mohm and 1 pF; the read noise limit holds.
    * - S-1
      - Charge left on pg depends on earlier rows.
      - serious
@@ -107,21 +107,21 @@ blocks schematic) unless they name another bench or record.
      - serious
      - tx high level vdd - 0.6 V.
      - column bench pg_margin_mv (at least 100 mV at five corners).
-     - closed: pg_margin_mv 660 to 902 mV at five corners.
+     - closed: pg_margin_mv 873 to 1047 mV at five corners.
    * - R-1
      - A 10,000 e- bias charge carries 28 to 100 e- rms of its own noise, so the read-noise figure
        cannot hold on a chip.
      - critical
      - The bench photogate keeps nothing; no bias charge anywhere; C_fd chosen again.
      - rows files with the signal charge alone; column bench at five corners.
-     - closed: no bench carries a bias charge; column.ok = 1 at five corners.
+     - closed: no bench carries a bias charge; column.ok = 1 at five corners; between transfers the benches hold pg at its empty level (P-4).
    * - R-2
      - The comparator's offset differs between the swap states by about 1 mV (kick through the
        followers), so the residual missed at slow_hot (1.58 mV).
      - serious
      - A preamplifier leads the StrongARM, the swap sits ahead of it, and the comparator has its own bias branch, off after cal_done.
      - comparator bench (offset in each swap state, kick); cal bench residual at five corners.
-     - closed: swap difference 0.010 to 0.018 mV at five corners; residual at most 1.49 mV over 100 samples (P-1).
+     - closed: swap difference 0.010 to 0.018 mV at five corners; residual at most 1.17 mV over 100 samples (P-1).
    * - R-3
      - The trim step rises 0.28 %/K while the code is held from start-up.
      - serious
@@ -158,13 +158,13 @@ blocks schematic) unless they name another bench or record.
      - critical
      - No diffusion and no capacitor on pg; the transfer gate's pg-side junction given near zero.
      - column bench ratio and lag at five corners.
-     - closed for lag and ratio (column bench at five corners); it leaves the settling drift of DR-4 open.
+     - closed: lag 0.05 to 0.09 mV and ratio 1.9966 to 1.9979 (column bench at five corners); the settling drift that the free pg node left is closed by P-4.
    * - R-9
      - A smaller fd slows settling past 0.5 mV at slow_hot (the gate's share of fd rises).
      - serious
      - Keep the gate's share near 0.38.
      - settle bench at five corners.
-     - open: the column alone settles within 0.17 to 0.48 mV, the bench photogate adds its drift.
+     - closed: 0.12 to 0.42 mV at five corners (settle bench), the column alone 0.08 to 0.30 mV.
    * - R-10
      - The comparator's kick does not cancel while it sits on the followers (9.4 fC a side).
      - serious
@@ -176,14 +176,14 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - Target the budget's best buildable point, 34 to 40 uV/e-.
      - cg and noise benches.
-     - closed: 30.6 to 35.9 uV/e- with the kit's least MIM.
+     - closed: 31.9 to 37.0 uV/e- with the kit's least MIM (cg bench).
    * - R-12
      - vrd's margin shrinks hot (rhigh at -2300 ppm/K) while the reset lift grows.
      - moderate
      - The margin is a (vdd - Vgs) current in rppd mirrored into rppd, so it follows the supply
        as the lift does and the sheet-resistance corners cancel.
      - settle bench reset level; crossings at fs.
-     - closed: vrd margin 320 to 428 mV, fd 143 to 184 mV below vdd (settle bench).
+     - closed: vrd margin 320 to 428 mV, fd 150 to 222 mV below vdd (settle bench).
    * - R-13
      - The noise bench's operating point fell back to a transient one; the linearity bench
        stopped early at two corners.
@@ -208,18 +208,18 @@ blocks schematic) unless they name another bench or record.
        column: the cal bench at fast_hot read at most 0.73 mV over 20 samples, but the column
        bench then missed its ratio at slow_hot (P-2), so it is not in the tree.
      - cal bench on the extracted core, 20 samples at five corners.
-     - open: within the 1.5 mV limit by 0.01 mV; the fix waits on P-2.
+     - open: at most 1.17 mV (cross_cold) and 1.15 mV at fast_hot, 0.33 mV inside the limit; held-sample calibration is not in the tree (it changes the row driver's calibration sequence).
    * - P-2
      - The 10k/5k ratio at slow_hot is 2.040 with the dark level taken out, so the function row
        there holds only through the dark offset (+0.12 mV gives 2.0396, -0.44 mV with held-sample
        calibration gives 2.0432). The gain is lowest within about 100 mV of the reset level.
      - serious
-     - None yet. About 66 e- stay on the bench photogate's node after each lit transfer and come
-       out with the next (linearity probe at slow_hot), the drain that also keeps the settling
-       row open. A row select of 32/0.6 um took the ratio with held-sample calibration to 2.0411
-       only (design notes, "Residual offset with the drawn core").
-     - column bench at slow_hot; linearity bench.
-     - open.
+     - About 66 e- stayed on the bench photogate's node after each lit transfer and came out
+       with the next (linearity probe at slow_hot). The benches now hold pg at its empty level
+       between transfers (P-4). A row select of 32/0.6 um had taken the ratio with held-sample
+       calibration to 2.0411 only (design notes, "Residual offset with the drawn core").
+     - column bench at five corners; linearity bench.
+     - closed: ratio 1.9966 to 1.9979, nonlinearity 0.06 to 0.12 % at five corners.
    * - P-3
      - The plan budgets the DAC's carry from code 15 to 16 within 0.2 step. The model bench
        measures it only without mismatch (-0.004 to -0.010 mV at five corners), and an estimate
@@ -229,5 +229,17 @@ blocks schematic) unless they name another bench or record.
      - None yet: no bench measures the carry's spread. The residual row's 100 transistor samples
        include the DAC's mismatch, and the logic bench runs lanes with carries of +/-0.55 step.
      - cal bench, 20 samples at five corners; make logic-residual (20,000 calibrations on the
-       model with the carry drawn at 0.18 step: at most 0.97 mV); logic bench.
+       model with the carry drawn at 0.18 step: at most 1.06 mV); logic bench.
      - open: the residual holds, the carry's own spread is not measured.
+   * - P-4
+     - The signal sample moved 1.9 to 3.5 mV between 400 ns and 2 us after tx closed: the bench
+       photogate's node, with only the transfer gate's overlap, followed tx below ground and
+       drained into fd. With pg held, col's own tail at slow_hot read 0.51 mV: vbn and vbc came
+       back from the signal step's kick through their 1 Mohm filters.
+     - serious
+     - The benches hold pg at its empty level (a copy of the transfer gate passing 0.1 nA) except
+       while a pulsed tx is fully high, as a photogate's gate holds its well; vbn's and vbc's
+       filters at 0.5 Mohm and 1 pF, the same corner with half the kick. Six earlier attempts on
+       the bench photogate are in the design notes.
+     - settle bench at five corners; make crossings; column bench (ratio, lag).
+     - closed: 0.12 to 0.42 mV at five corners, 0.12 to 0.40 mV at the crossings.

@@ -15,49 +15,49 @@ schematic. Figures are as the benches print them.
 
 | crossing | bench | figures |
 |---|---|---|
-| fs_hot_low | cg | c0 0.00024998, c2k 0.065324, c65 0.22283, c85 0.29184, fd0 2.8493, fd2k 2.7697, fd65 2.5788, fd85 2.4975, h0 1.3737, h2k 1.3085, h65 1.1504, h85 1.0831, fdrst 2.8495, uv_per_e 32.537, gain_fd_col_rst 0.81954, gain_fd_col_300 0.82842, fd_below_rst_mv 311.35 |
-| fs_hot_low | settle | h400 0.82609, hfin 0.82285, crst 1.3753, fd400 2.1862, fdfin 2.1828, fdpre 2.8515, vrd 2.6583, vdd_v 3, fd1 2.1842, fd2 2.1828, outr_rst 2.1374, col_low 0.82284, nl_low 0.40151, err_mv 3.2457, column_err_mv 0.42767, step_mv 552.46, lift_mv 193.24, vrd_margin_mv 341.72, fd_below_vdd_mv 148.47, fd_drift_mv_per_us -1.409, unit_margin_mv 157.29, cascode_margin_mv 217.46, vbc_v 1.2425, psf_room_mv 627.01 |
-| fs_hot_low | comparator | qq -5.884e-07..3, r0 2.3121..2.3156, s0 2.3126, rmin 2.3118..2.3153, smin 2.3123..2.3123, offset_sw0_mv 0.015, offset_sw1_mv 0.005, offset_diff_mv 0.01, kick_mv 0.294, kick_diff_mv 0.006 |
-| fs_hot_high | cg | c0 0.00025485, c2k 0.067917, c65 0.22962, c85 0.30051, fd0 3.3928, fd2k 3.311, fd65 3.1182, fd85 3.036, h0 1.843, h2k 1.7751, h65 1.6132, h85 1.5441, fdrst 3.393, uv_per_e 33.831, gain_fd_col_rst 0.83059, gain_fd_col_300 0.84064, fd_below_rst_mv 315.97 |
-| fs_hot_high | settle | h400 1.2804, hfin 1.277, crst 1.8455, fd400 2.7215, fdfin 2.718, fdpre 3.3967, vrd 3.172, vdd_v 3.6, fd1 2.7194, fd2 2.718, outr_rst 2.6082, col_low 1.277, nl_low 0.41158, err_mv 3.384, column_err_mv 0.45556, step_mv 568.5, lift_mv 224.7, vrd_margin_mv 428.04, fd_below_vdd_mv 203.34, fd_drift_mv_per_us -1.435, unit_margin_mv 167.37, cascode_margin_mv 662.25, vbc_v 1.2494, psf_room_mv 755.41 |
-| fs_hot_high | comparator | qq 2.7996e-06..3.6, r0 2.9102..2.9137, s0 2.9132, rmin 2.9099..2.9134, smin 2.9129..2.9129, offset_sw0_mv -0.01, offset_sw1_mv 0.005, offset_diff_mv 0.015, kick_mv 0.317, kick_diff_mv 0.007 |
-| ff_hot_low | cg | c0 0.00026952, c2k 0.065758, c65 0.22455, c85 0.29415, fd0 2.8522, fd2k 2.7724, fd65 2.5813, fd85 2.4984, h0 1.4085, h2k 1.3429, h65 1.1838, h85 1.1149, fdrst 2.8525, uv_per_e 32.744, gain_fd_col_rst 0.82295, gain_fd_col_300 0.83247, fd_below_rst_mv 312.62 |
-| ff_hot_low | settle | h400 0.85732, hfin 0.85404, crst 1.4106, fd400 2.1878, fdfin 2.1843, fdpre 2.8552, vrd 2.6543, vdd_v 3, fd1 2.1858, fd2 2.1843, outr_rst 2.0918, col_low 0.85403, nl_low 0.40343, err_mv 3.282, column_err_mv 0.41912, step_mv 556.55, lift_mv 200.88, vrd_margin_mv 345.66, fd_below_vdd_mv 144.78, fd_drift_mv_per_us -1.426, unit_margin_mv 160.83, cascode_margin_mv 247.92, vbc_v 1.2176, psf_room_mv 675.77 |
-| ff_hot_low | comparator | qq -1.1867e-05..3, r0 2.2288..2.2323, s0 2.2318, rmin 2.2285..2.232, smin 2.2315..2.2315, offset_sw0_mv -0.008, offset_sw1_mv 0.003, offset_diff_mv 0.011, kick_mv 0.301, kick_diff_mv 0.024 |
-| ss_cold_high | cg | c0 0.00039214, c2k 0.070304, c65 0.232, c85 0.30342, fd0 3.3769, fd2k 3.2927, fd65 3.099, fd85 3.0141, h0 1.8582, h2k 1.7881, h65 1.6256, h85 1.5542, fdrst 3.3771, uv_per_e 34.956, gain_fd_col_rst 0.8324, gain_fd_col_300 0.84069, fd_below_rst_mv 320.52 |
-| ss_cold_high | settle | h400 1.2886, hfin 1.2865, crst 1.8586, fd400 2.6974, fdfin 2.6952, fdpre 3.3781, vrd 3.1952, vdd_v 3.6, fd1 2.6961, fd2 2.6952, outr_rst 2.7527, col_low 1.2865, nl_low 0.39732, err_mv 2.081, column_err_mv 0.20376, step_mv 572.07, lift_mv 182.84, vrd_margin_mv 404.76, fd_below_vdd_mv 221.91, fd_drift_mv_per_us -0.951, unit_margin_mv 195.35, cascode_margin_mv 726.76, vbc_v 1.3659, psf_room_mv 666.63 |
-| ss_cold_high | comparator | qq -1.8985e-06..3.6, r0 3.0415..3.045, s0 3.0445, rmin 3.0411..3.0447, smin 3.0441..3.0442, offset_sw0_mv -0.007, offset_sw1_mv 0.002, offset_diff_mv 0.01, kick_mv 0.371, kick_diff_mv 0.037 |
-| ff_passives_wcs | cg | c0 0.00012189, c2k 0.064762, c65 0.21963, c85 0.28757, fd0 3.3828, fd2k 3.3051, fd65 3.1217, fd85 3.0432, h0 1.8682, h2k 1.8034, h65 1.6489, h85 1.5827, fdrst 3.383, uv_per_e 32.32, gain_fd_col_rst 0.83303, gain_fd_col_300 0.84375, fd_below_rst_mv 300.6 |
-| ff_passives_wcs | settle | h400 1.329, hfin 1.3257, crst 1.8703, fd400 2.7422, fdfin 2.7388, fdpre 3.3865, vrd 3.1648, vdd_v 3.6, fd1 2.7402, fd2 2.7388, outr_rst 2.5534, col_low 1.3257, nl_low 0.45415, err_mv 3.375, column_err_mv 0.51605, step_mv 544.63, lift_mv 221.68, vrd_margin_mv 435.19, fd_below_vdd_mv 213.51, fd_drift_mv_per_us -1.379, unit_margin_mv 211.52, cascode_margin_mv 669.11, vbc_v 1.276, psf_room_mv 813.49 |
-| ff_passives_wcs | comparator | qq 2.4856e-06..3.6, r0 2.8333..2.8368, s0 2.8338, rmin 2.833..2.8365, smin 2.8335..2.8335, offset_sw0_mv 0.006, offset_sw1_mv -0.001, offset_diff_mv 0.007, kick_mv 0.314, kick_diff_mv 0.022 |
-| ss_passives_bcs | cg | c0 0.00038516, c2k 0.071149, c65 0.23766, c85 0.3111, fd0 2.8501, fd2k 2.7641, fd65 2.5616, fd85 2.473, h0 1.4041, h2k 1.3335, h65 1.1658, h85 1.0923, fdrst 2.8503, uv_per_e 35.382, gain_fd_col_rst 0.82127, gain_fd_col_300 0.82962, fd_below_rst_mv 332.98 |
-| ss_passives_bcs | settle | h400 0.81954, hfin 0.8174, crst 1.4049, fd400 2.1433, fdfin 2.141, fdpre 2.8512, vrd 2.6848, vdd_v 3, fd1 2.142, fd2 2.141, outr_rst 2.2961, col_low 0.81739, nl_low 0.34818, err_mv 2.141, column_err_mv 0.22531, step_mv 587.47, lift_mv 166.46, vrd_margin_mv 315.22, fd_below_vdd_mv 148.76, fd_drift_mv_per_us -0.977, unit_margin_mv 146.23, cascode_margin_mv 306.41, vbc_v 1.3093, psf_room_mv 524 |
-| ss_passives_bcs | comparator | qq -4.8e-05..3, r0 2.4412..2.4446, s0 2.4417, rmin 2.4408..2.4443, smin 2.4413..2.4413, offset_sw0_mv 0.006, offset_sw1_mv -0.001, offset_diff_mv 0.007, kick_mv 0.365, kick_diff_mv 0.016 |
+| fs_hot_low | cg | c0 0.0017041, c2k 0.06976, c65 0.22516, c85 0.29435, fd0 2.8478, fd2k 2.7654, fd65 2.5777, fd85 2.4954, h0 1.3725, h2k 1.3043, h65 1.1488, h85 1.0806, fdrst 2.8498, uv_per_e 34.028, gain_fd_col_rst 0.82672, gain_fd_col_300 0.82835, fd_below_rst_mv 313.3 |
+| fs_hot_low | settle | h400 0.82287, hfin 0.82258, crst 1.3758, fd400 2.1827, fdfin 2.1826, fdpre 2.8521, vrd 2.6583, vdd_v 3, fd1 2.1826, fd2 2.1826, outr_rst 2.1378, col_low 0.82258, nl_low 0.40173, err_mv 0.2854, column_err_mv 0.19451, step_mv 553.17, lift_mv 193.77, vrd_margin_mv 341.71, fd_below_vdd_mv 147.94, fd_drift_mv_per_us -0.016, unit_margin_mv 157.52, cascode_margin_mv 216.98, vbc_v 1.2425, psf_room_mv 626.58 |
+| fs_hot_low | comparator | qq 2.2118e-06..3, r0 2.3121..2.3156, s0 2.3126, rmin 2.3118..2.3153, smin 2.3123..2.3123, offset_sw0_mv 0.015, offset_sw1_mv 0.005, offset_diff_mv 0.01, kick_mv 0.294, kick_diff_mv 0.006 |
+| fs_hot_high | cg | c0 0.0017333, c2k 0.071621, c65 0.23132, c85 0.30254, fd0 3.3915, fd2k 3.3077, fd65 3.1179, fd85 3.0353, h0 1.8419, h2k 1.7717, h65 1.6123, h85 1.5428, fdrst 3.3934, uv_per_e 34.944, gain_fd_col_rst 0.83788, gain_fd_col_300 0.84057, fd_below_rst_mv 316.85 |
+| fs_hot_high | settle | h400 1.2765, hfin 1.2762, crst 1.8452, fd400 2.7172, fdfin 2.7171, fdpre 3.3963, vrd 3.172, vdd_v 3.6, fd1 2.7171, fd2 2.7171, outr_rst 2.608, col_low 1.2762, nl_low 0.41178, err_mv 0.313, column_err_mv 0.2108, step_mv 568.92, lift_mv 224.28, vrd_margin_mv 428.03, fd_below_vdd_mv 203.75, fd_drift_mv_per_us -0.014, unit_margin_mv 167.57, cascode_margin_mv 661.29, vbc_v 1.2494, psf_room_mv 755.62 |
+| fs_hot_high | comparator | qq -3.3956e-06..3.6, r0 2.9102..2.9137, s0 2.9132, rmin 2.9099..2.9134, smin 2.9129..2.9129, offset_sw0_mv -0.01, offset_sw1_mv 0.005, offset_diff_mv 0.015, kick_mv 0.317, kick_diff_mv 0.007 |
+| ff_hot_low | cg | c0 0.0017397, c2k 0.070276, c65 0.22693, c85 0.2967, fd0 2.8508, fd2k 2.7679, fd65 2.5809, fd85 2.4971, h0 1.4073, h2k 1.3385, h65 1.1829, h85 1.1131, fdrst 2.8528, uv_per_e 34.268, gain_fd_col_rst 0.83013, gain_fd_col_300 0.8324, fd_below_rst_mv 313.82 |
+| ff_hot_low | settle | h400 0.85338, hfin 0.8531, crst 1.4104, fd400 2.1834, fdfin 2.1833, fdpre 2.8549, vrd 2.6543, vdd_v 3, fd1 2.1833, fd2 2.1833, outr_rst 2.0916, col_low 0.8531, nl_low 0.40365, err_mv 0.2749, column_err_mv 0.18696, step_mv 557.25, lift_mv 200.58, vrd_margin_mv 345.65, fd_below_vdd_mv 145.07, fd_drift_mv_per_us -0.015, unit_margin_mv 161.05, cascode_margin_mv 246.77, vbc_v 1.2176, psf_room_mv 676.02 |
+| ff_hot_low | comparator | qq -1.1863e-05..3, r0 2.2288..2.2323, s0 2.2318, rmin 2.2285..2.232, smin 2.2315..2.2315, offset_sw0_mv -0.0075, offset_sw1_mv 0.0025, offset_diff_mv 0.01, kick_mv 0.301, kick_diff_mv 0.024 |
+| ss_cold_high | cg | c0 0.0016794, c2k 0.072525, c65 0.23319, c85 0.30465, fd0 3.3755, fd2k 3.2912, fd65 3.0987, fd85 3.0137, h0 1.857, h2k 1.7865, h65 1.625, h85 1.5535, fdrst 3.3772, uv_per_e 35.423, gain_fd_col_rst 0.83638, gain_fd_col_300 0.84065, fd_below_rst_mv 320.91 |
+| ss_cold_high | settle | h400 1.2864, hfin 1.2862, crst 1.8589, fd400 2.6949, fdfin 2.6949, fdpre 3.3784, vrd 3.1953, vdd_v 3.6, fd1 2.6949, fd2 2.6949, outr_rst 2.7532, col_low 1.2862, nl_low 0.39763, err_mv 0.122, column_err_mv 0.079275, step_mv 572.6, lift_mv 183.13, vrd_margin_mv 404.74, fd_below_vdd_mv 221.61, fd_drift_mv_per_us -0.019, unit_margin_mv 195.66, cascode_margin_mv 726.18, vbc_v 1.3659, psf_room_mv 666.19 |
+| ss_cold_high | comparator | qq -1.3435e-06..3.6001, r0 3.0415..3.045, s0 3.0445, rmin 3.0411..3.0447, smin 3.0441..3.0442, offset_sw0_mv -0.007, offset_sw1_mv 0.002, offset_diff_mv 0.01, kick_mv 0.371, kick_diff_mv 0.037 |
+| ff_passives_wcs | cg | c0 0.0015269, c2k 0.068426, c65 0.22136, c85 0.28947, fd0 3.3814, fd2k 3.3017, fd65 3.1208, fd85 3.0425, h0 1.867, h2k 1.7999, h65 1.6475, h85 1.5815, fdrst 3.3833, uv_per_e 33.449, gain_fd_col_rst 0.84086, gain_fd_col_300 0.84367, fd_below_rst_mv 301.61 |
+| ff_passives_wcs | settle | h400 1.327, hfin 1.3266, crst 1.8714, fd400 2.7401, fdfin 2.74, fdpre 3.3879, vrd 3.1648, vdd_v 3.6, fd1 2.74, fd2 2.74, outr_rst 2.5548, col_low 1.3266, nl_low 0.4544, err_mv 0.398, column_err_mv 0.2727, step_mv 544.82, lift_mv 223.03, vrd_margin_mv 435.17, fd_below_vdd_mv 212.15, fd_drift_mv_per_us -0.011, unit_margin_mv 211.78, cascode_margin_mv 669.83, vbc_v 1.276, psf_room_mv 812.03 |
+| ff_passives_wcs | comparator | qq 2.4861e-06..3.6, r0 2.8333..2.8368, s0 2.8338, rmin 2.833..2.8365, smin 2.8335..2.8335, offset_sw0_mv 0.006, offset_sw1_mv -0.001, offset_diff_mv 0.007, kick_mv 0.314, kick_diff_mv 0.022 |
+| ss_passives_bcs | cg | c0 0.0017344, c2k 0.074459, c65 0.23946, c85 0.31301, fd0 2.8493, fd2k 2.7608, fd65 2.5609, fd85 2.4723, h0 1.4034, h2k 1.3304, h65 1.1648, h85 1.0913, fdrst 2.8511, uv_per_e 36.362, gain_fd_col_rst 0.82504, gain_fd_col_300 0.82959, fd_below_rst_mv 334.5 |
+| ss_passives_bcs | settle | h400 0.81695, hfin 0.81681, crst 1.4052, fd400 2.1404, fdfin 2.1403, fdpre 2.8517, vrd 2.6848, vdd_v 3, fd1 2.1403, fd2 2.1403, outr_rst 2.2964, col_low 0.81681, nl_low 0.3484, err_mv 0.1404, column_err_mv 0.090768, step_mv 588.42, lift_mv 166.88, vrd_margin_mv 315.21, fd_below_vdd_mv 148.34, fd_drift_mv_per_us -0.019, unit_margin_mv 146.45, cascode_margin_mv 305.6, vbc_v 1.3093, psf_room_mv 523.65 |
+| ss_passives_bcs | comparator | qq -4.8119e-05..3, r0 2.4412..2.4446, s0 2.4417, rmin 2.4408..2.4443, smin 2.4413..2.4413, offset_sw0_mv 0.006, offset_sw1_mv -0.001, offset_diff_mv 0.007, kick_mv 0.365, kick_diff_mv 0.016 |
 
 Rows judged at the crossings (the specification's limits):
 
-- fs_hot_low: conversion_gain, met on the schematic: 32.53698 uV/e- (at least 15) at fs_hot_low
-- fs_hot_low: signal_settling, missed on the schematic: 3.2457 mV (at most 0.5) at fs_hot_low
+- fs_hot_low: conversion_gain, met on the schematic: 34.02803 uV/e- (at least 15) at fs_hot_low
+- fs_hot_low: signal_settling, met on the schematic: 0.2854 mV (at most 0.5) at fs_hot_low
 - fs_hot_low: comparator_swap, met on the schematic: 0.01 mV (at least -0.2, at most 0.2) at fs_hot_low
 - fs_hot_low: comparator_kick, met on the schematic: 0.294 mV (at most 3.5) at fs_hot_low
-- fs_hot_high: conversion_gain, met on the schematic: 33.8309 uV/e- (at least 15) at fs_hot_high
-- fs_hot_high: signal_settling, missed on the schematic: 3.384 mV (at most 0.5) at fs_hot_high
+- fs_hot_high: conversion_gain, met on the schematic: 34.94394 uV/e- (at least 15) at fs_hot_high
+- fs_hot_high: signal_settling, met on the schematic: 0.313 mV (at most 0.5) at fs_hot_high
 - fs_hot_high: comparator_swap, met on the schematic: 0.015 mV (at least -0.2, at most 0.2) at fs_hot_high
 - fs_hot_high: comparator_kick, met on the schematic: 0.317 mV (at most 3.5) at fs_hot_high
-- ff_hot_low: conversion_gain, met on the schematic: 32.74411 uV/e- (at least 15) at ff_hot_low
-- ff_hot_low: signal_settling, missed on the schematic: 3.282 mV (at most 0.5) at ff_hot_low
-- ff_hot_low: comparator_swap, met on the schematic: 0.011 mV (at least -0.2, at most 0.2) at ff_hot_low
+- ff_hot_low: conversion_gain, met on the schematic: 34.26821 uV/e- (at least 15) at ff_hot_low
+- ff_hot_low: signal_settling, met on the schematic: 0.2749 mV (at most 0.5) at ff_hot_low
+- ff_hot_low: comparator_swap, met on the schematic: 0.01 mV (at least -0.2, at most 0.2) at ff_hot_low
 - ff_hot_low: comparator_kick, met on the schematic: 0.301 mV (at most 3.5) at ff_hot_low
-- ss_cold_high: conversion_gain, met on the schematic: 34.95569 uV/e- (at least 15) at ss_cold_high
-- ss_cold_high: signal_settling, missed on the schematic: 2.081 mV (at most 0.5) at ss_cold_high
+- ss_cold_high: conversion_gain, met on the schematic: 35.42268 uV/e- (at least 15) at ss_cold_high
+- ss_cold_high: signal_settling, met on the schematic: 0.122 mV (at most 0.5) at ss_cold_high
 - ss_cold_high: comparator_swap, met on the schematic: 0.01 mV (at least -0.2, at most 0.2) at ss_cold_high
 - ss_cold_high: comparator_kick, met on the schematic: 0.371 mV (at most 3.5) at ss_cold_high
-- ff_passives_wcs: conversion_gain, met on the schematic: 32.32007 uV/e- (at least 15) at ff_passives_wcs
-- ff_passives_wcs: signal_settling, missed on the schematic: 3.375 mV (at most 0.5) at ff_passives_wcs
+- ff_passives_wcs: conversion_gain, met on the schematic: 33.4493 uV/e- (at least 15) at ff_passives_wcs
+- ff_passives_wcs: signal_settling, met on the schematic: 0.398 mV (at most 0.5) at ff_passives_wcs
 - ff_passives_wcs: comparator_swap, met on the schematic: 0.007 mV (at least -0.2, at most 0.2) at ff_passives_wcs
 - ff_passives_wcs: comparator_kick, met on the schematic: 0.314 mV (at most 3.5) at ff_passives_wcs
-- ss_passives_bcs: conversion_gain, met on the schematic: 35.38176 uV/e- (at least 15) at ss_passives_bcs
-- ss_passives_bcs: signal_settling, missed on the schematic: 2.141 mV (at most 0.5) at ss_passives_bcs
+- ss_passives_bcs: conversion_gain, met on the schematic: 36.36248 uV/e- (at least 15) at ss_passives_bcs
+- ss_passives_bcs: signal_settling, met on the schematic: 0.1404 mV (at most 0.5) at ss_passives_bcs
 - ss_passives_bcs: comparator_swap, met on the schematic: 0.007 mV (at least -0.2, at most 0.2) at ss_passives_bcs
 - ss_passives_bcs: comparator_kick, met on the schematic: 0.365 mV (at most 3.5) at ss_passives_bcs
 

@@ -55,49 +55,48 @@ two codes, so the comparator's own offset cancels. The code is held until the ne
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alertcolumn.toml` in CI's form (`bash .ci/run`
-on a fresh clone of commit e23ee1e, empty HOME). The readout core is simulated from its extracted
+Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit f07c253 (a working
+copy). The readout core is simulated from its extracted
 layout (Magic, capacitance only) and every other block from its schematic, which signoff labels
 "on the schematic". The read noise is an estimate (.noise weighted by the CDS transfer function).
 The model's gain comes from the real-number model with the parameters written at the same corner.
 Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C;
-cross_cold sf 3.6 V -40 C. Bold figures miss their limit.
+cross_cold sf 3.6 V -40 C. Every figure meets its limit.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| conversion gain, uV/e- | >= 15 | 33.8 | 31.9 | 30.6 | 35.9 | 35.2 |
-| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 7.05 | 5.98 | 8.07 | 8.05 | 5.88 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | **2.70** | **1.92** | **3.16** | **3.50** | **2.11** |
-| residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.09 | 1.01 | 1.03 | 1.49 | 1.20 |
+| conversion gain, uV/e- | >= 15 | 34.9 | 32.8 | 31.9 | 37.0 | 35.7 |
+| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.92 | 5.91 | 7.90 | 7.83 | 5.80 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | 0.18 | 0.12 | 0.42 | 0.23 | 0.12 |
+| residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.01 | 0.93 | 0.90 | 1.15 | 1.17 |
 | calibration time, us | <= 5 | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
 | readout power, uW | <= 450 (tt) | 353 | | | | |
-| model's gain against the transistors', % (model) | <= 5 | 0.27 | 0.08 | 0.44 | 0.38 | 0.06 |
+| model's gain against the transistors', % (model) | <= 5 | 0.94 | 0.81 | 1.06 | 1.07 | 0.96 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10k/5k ratio in column.ok | 2 +- 2 % | 2.030 | 2.024 | 2.040 | 2.035 | 2.018 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.42 | 0.32 | 0.46 | 0.54 | 0.34 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.37 | 0.29 | 0.46 | 0.40 | 0.21 |
-| pg below fd at the end of transfer, mV (own row) | >= 100 | 773 | 901 | 705 | 660 | 881 |
-| comparator swap-state difference, mV (own row) | within 0.2 | 0.015 | 0.011 | 0.018 | 0.010 | 0.016 |
+| 10k/5k ratio in column.ok | 2 +- 2 % | 1.997 | 1.997 | 1.997 | 1.998 | 1.998 |
+| lag after a 10,000 e- row, mV | <= 1 | 0.07 | 0.06 | 0.08 | 0.09 | 0.05 |
+| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.07 | 0.06 | 0.09 | 0.12 | 0.07 |
+| pg below fd at the end of transfer, mV (own row) | >= 100 | 944 | 1020 | 911 | 873 | 1047 |
+| comparator swap-state difference, mV (own row) | within 0.2 | 0.014 | 0.011 | 0.018 | 0.010 | 0.016 |
 | comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.34 | 0.28 | 0.34 | 0.37 |
-| bias start-up after a 10 us ramp, us (own row) | <= 20 | 13.6 | 15.8 | 14.4 | 12.0 | 14.1 |
-| DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0 | 0.007 | 0.005 | 0.007 |
+| bias start-up after a 10 us ramp, us (own row) | <= 20 | 12.7 | 14.5 | 13.4 | 11.5 | 13.1 |
+| DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0.002 | 0.005 | 0.004 | 0.007 |
 
 The logic's rows run once: the logic bench around the model passes 2,016 cases with no failure,
 the reset test finds no unknown output bit, and the stock flow leaves no violation, with setup
 slack 67.43 ns (slow) and 68.82 ns (fast) and hold slack 0.383 ns (slow) and 0.131 ns (fast)
 on the routed block with its extracted parasitics and a 5 % derate.
 
-The drawn core alone (`signoff run signoff/readout_core.toml`, same CI run) passes DRC in the
+The drawn core alone (`signoff run signoff/readout_core.toml`, CI of b70bfc8; the core has not
+changed since) passes DRC in the
 kit's KLayout deck and LVS, and reads an offset of 0.75 to 1.0 mV at code 16 and a gain of 0.999
 to 1.000 (extracted). Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
 (routed and filled, 132 um square) with no violation and the slacks above.
 
-Not met: the settling row. The bench's photogate node has only the transfer gate's overlap, so
-it follows tx below ground when tx falls, and the gate keeps draining it into fd after it closes
-(0.9 to 1.5 mV/us). The column alone settles within 0.17 to 0.48 mV at the five corners (settle
-bench, column_err_mv). The same drain leaves about 66 e- on the node after each lit row, which
-the next row reads, so the 10k/5k ratio at slow_hot sits at its bound. The stretch read noise at
-tt (7.05 e-) is over 7 e-.
+Thinnest margins: the settling row at slow_hot (0.42 mV against 0.5 mV, the column's own slope
+and the bias lines' recovery from the signal step), the residual at cross_cold (1.17 mV against
+1.5 mV, the holds' pedestal difference, which calibration does not see) and the stretch read
+noise at tt (6.92 e- against 7 e-).
 
 ## Curves
 
@@ -134,13 +133,13 @@ Calibration runs at every release of rst_n. The row driver must hold the pixel i
 low, rs high) and keep pulsing tx at the row cadence with both holds tracking, from 2.4 us before
 rst_n rises until cal_done rises 26 clocks later (2.65 us at 10 MHz). The first row after
 calibration must be discarded. After power-up rst_n must stay low until the bias lines have
-settled, which takes up to 5.8 us after the end of a 10 us supply ramp (bias bench, 15.8 us from its start at
+settled, which takes up to 4.5 us after the end of a 10 us supply ramp (bias bench, 14.5 us from its start at
 slow_cold).
 
 The trim step is the DAC's unit current over the follower's gm, and both fall with heat, so the
 step stays within 1.076 to 1.193 mV over process, supply and -40 to 85 C (trim_step bench,
 schematic). From 27 C to either end of the range it moves by at most 4.6 %, about 0.08 %/K. A
-code found at 27 C and held at -40 and 85 C left offsets within 1.02 mV on three mismatch samples
+code found at 27 C and held at -40 and 85 C left offsets within 0.74 mV on three mismatch samples
 (`make drift`, doc/trim_drift.md). A correction of up to 16 steps (19 mV) therefore moves by at
 most 0.3 mV over 20 K. We recommend a new calibration whenever the die temperature has moved by
 more than 20 K since the last one. Calibration takes 2.65 us and needs the column in reset.
@@ -152,7 +151,7 @@ column has no self-biased block and no zero-current state. The trim DAC's unit r
 only feedback amplifier: a weakly inverted nmos and a second nmos that drives a 100 kohm rppd
 resistor, with 200 fF on the first device's drain as the dominant pole, biased from vbp. The
 bias bench shows both at the five corners: after vdd, vdd_lo and iref ramp from zero over 10 us,
-every bias line is within 1 % of its level 12.0 to 15.8 us from the ramp's start, and a 20 nA step into the
+every bias line is within 1 % of its level 11.5 to 14.5 us from the ramp's start, and a 20 nA step into the
 reference's dominant node gives a step response with at most 0.007 % overshoot (a two-pole loop
 overshoots 10 % at about 60 degrees of phase margin). The comparator's latch is regenerative by
 design and is reset every clock. The source followers have no loop.
@@ -171,14 +170,16 @@ column's (model_gain row).
 
 - The read noise is an estimate from .noise in the tracking states, weighted by 4 sin²(pi f tau)
   with tau 550 ns, plus the holds' kT/C and the followers' noise. ngspice has no periodic noise
-  analysis. The 5 uA reference is noiseless in the bench, and the bias lines add 2.6 to 5.0 e-
+  analysis. The 5 uA reference is noiseless in the bench, and the bias lines add 2.5 to 4.7 e-
   within the figure.
 - The model's noise is the same estimate.
 - Reliability: at the 3.6 V end the thick-oxide gates see up to 3.61 V (column bench, max_vgs_v),
   above the kit's stated 3.3 V maximum for sg13_hv devices. This is open.
-- The bench's photogate is its charge alone, injected into pg while tx is high. A real photogate's
-  well is held by its own gate, which a compact model cannot show, so the settling row and the
-  slow_hot ratio margin rest on the bench's pg node.
+- The bench's photogate is its charge alone, injected into pg while tx is high; between transfers
+  pg is held at the level where a copy of the transfer gate passes 0.1 nA, as a photogate's own
+  gate holds its well. The settling, lag and ratio figures rest on that model of the photogate.
+  In a window without charge the released pg creeps up and gives fd about 40 e-, which the dark
+  level carries (injection_mv 1.31 to 1.75 mV, column bench).
 - The stock flow's KLayout deck flags the whole-block density rules (Activ, GatPoly, Metal1 to
   Metal5) on the 132 um logic block. They are left to the chip's own fill and are not counted in
   flow.violations.

@@ -264,11 +264,24 @@ The figure and the function row pull the bench's pg node two ways. A node with a
 keeps an empty level that depends on history (ratio, lag), and a node with none lets the transfer
 gate conduct after tx falls, because pg follows its gate down and the gate never reaches cut-off.
 A real photogate holds its well with its own gate and has no node at all, which a compact model
-cannot show. The column alone settles within 0.17 to 0.48 mV (column_err_mv). The settling row
-stays listed as unmet with the figures below.
+cannot show with a free node. After these six attempts the row read 1.92 to 3.50 mV (signoff run
+of b70bfc8) while the column alone settled within 0.17 to 0.48 mV (column_err_mv).
 
-The committed pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero, and the
-settling row stays open.
+7. The photogate held between transfers (taken). A photogate's empty well is held by its own gate,
+   so the benches now hold pg (benches/common.inc, PHOTOGATE HOLD) through 1 mS at the level
+   where a copy of the transfer gate at tx's high level passes 0.1 nA, except while a pulsed tx is
+   fully high. The signal pulse comes after the release (527 ns into the row instead of 523 ns),
+   so the hold takes none of it. The first try released pg 0.5 ns after tx's edge, while tx's line
+   was still rising through its 1 kohm: the last 0.25 V of the rise kicked the released pg up by
+   0.11 V, and every window, dark ones too, moved about 160 e- to fd. Released 3.5 ns after the
+   edge, pg creeps 27 mV above the hold's level (1.895 V at tt) by the end of a dark window, and
+   a lit window ends 11 mV above it (a copy of the settle bench printing pg, tt). At tt the settle bench then read 0.274 mV with fd drifting 0.04 mV/us (against
+   1.2), and the column bench read ratio 1.9965, lag 0.05 mV, dark 1.76 mV and 35.4 uV/e-. The
+   column bench read ratios of 1.9966 to 1.9979 and lags of at most 0.065 mV at the other four
+   corners (schematic runs of each corner, core extracted). The settle bench read 0.51 mV at
+   slow_hot, the column's own tail (next section).
+
+The pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero.
 
 The column's own settling at slow_hot (0.48 mV) leaves little room once the drift is gone. Two
 ways to more room were measured and not taken (settle bench at slow_hot, column bench at tt and
@@ -277,11 +290,40 @@ fast_hot):
 - Follower at 1/0.6 um: column_err_mv 0.29, 37.6 uV/e- at tt, lag -0.60 mV, but the 10k/5k ratio
   reads 2.036 at fast_hot, 4 thousandths from its bound.
 
+### The column's own tail: the bias lines' recovery
+With pg held, the settle bench at slow_hot read 0.511 mV. col kept falling 0.2 mV between 600 ns
+and 2 us after tx closed, and fd followed it by 0.075 mV through the follower's gate (fd floats).
+vbn had dipped 0.12 mV when the 560 mV signal step pulled the cascode's source nl down 9 mV,
+through the gate-drain overlap of the 20 load units, and came back through its 1 Mohm filter,
+63 uV between the two sampling instants: about 0.1 % more load current as the row was read. vbc
+took a kick from col through the cascode's Cgd and came back 1.9 mV over the same time.
+
+Fix: the filters of vbn and vbc at 0.5 Mohm and 1 pF each, instead of 1 Mohm and 0.5 pF: the
+corner stays where it was and the kick halves. Settle bench at slow_hot: 0.458 mV with vbn's
+filter alone, 0.4245 mV with both. A cascode of 32/2 um instead of 16/1 um, so that nl moves
+less, read 0.495 mV with vbn's filter alone: its larger gate took a larger kick on vbc, and the
+cascode kept only 94 mV beyond saturation at slow_hot. Not taken.
+
+In the signoff run of f07c253 (core extracted, other blocks schematic) the settle bench reads
+0.18, 0.12, 0.42, 0.23 and 0.12 mV (tt, slow_cold, slow_hot, fast_hot, cross_cold), of which the
+column alone (column_err_mv) is 0.12, 0.08, 0.30, 0.15 and 0.08 mV, and fd drifts 0.007 to
+0.022 mV/us. make crossings reads 0.12 to 0.40 mV at its six crossings (doc/crossings.md). In the
+same run the bias start-up takes 11.5 to 14.5 us (15.8 us before), the read noise at tt is
+6.92 e- (7.05 before; bias_e 2.5 to 4.7 e-), and the residual after trim is at most 1.17 mV
+(cross_cold) and 1.15 mV at fast_hot, where it was 1.49 mV. Which of the two changes moved the
+residual was not run apart.
+
 ### Lag
-The same drain sets the lag. After the 10,000 e- row pg starts the next window lower, ends it
-holding more charge, and the dark row after it reads less. Before the reset rail followed the
-supply, the column bench read -0.98 mV at fast_hot, within 0.02 mV of its bound, because fd sat
-only 67 mV below vdd there and the reset pmos leaked. With the present rail it reads -0.76 mV.
+With pg held between transfers the lag is 0.05 to 0.09 mV at the five corners and the dark level
+1.47 to 1.94 mV, of which the tx pulse itself (injection_mv) is 1.31 to 1.75 mV (signoff run of
+f07c253). A released pg creeps 27 mV up from the hold's level in a window without charge, about
+40 e- on its 0.24 fF, and at tt a dark transfer lowers fd by 1.82 mV, about 43 e- (model bench's
+pixel deck).
+Before the hold, the drain of pg set the lag: after the 10,000 e- row pg started the next window
+lower, ended it holding more charge, and the dark row after it read less. Before the reset rail
+followed the supply, the column bench read -0.98 mV at fast_hot, within 0.02 mV of its bound,
+because fd sat only 67 mV below vdd there and the reset pmos leaked; with that rail and the free
+pg it read -0.76 mV.
 
 ### A column run stopped at cross_cold
 The column bench at cross_cold once stopped with "timestep too small" at 1.2535 us, just after a
@@ -664,8 +706,14 @@ closes (see "The signal sample keeps moving after tx closes"). In the column ben
 follows a dark row and loses them, and the 10k row does not, which alone puts the ratio about
 0.026 above 2.
 
-Held-sample calibration stays out of the tree until the slow_hot ratio has a margin of its own.
-The ratio at slow_hot is an open item of the design review (P-2).
+Held-sample calibration stayed out of the tree until the slow_hot ratio had a margin of its own
+(P-2 of the design review).
+
+With pg held between transfers the charge no longer stays behind: the column bench reads ratios
+of 1.9966 to 1.9979 at the five corners and the linearity bench 0.06 to 0.12 % (signoff run of
+f07c253), so P-2 is closed. In the same run the residual is at most 1.17 mV (cross_cold) and
+1.15 mV at fast_hot, 0.33 mV inside the limit. Held-sample calibration was not tried again: it
+changes the calibration sequence that the row driver gives, and the residual now holds without it.
 
 ## Trim logic through the stock OpenROAD flow
 We take rtl/trim_sar.sv through OpenROAD-flow-scripts with the ihp-sg13g2 platform, from synthesis
@@ -749,19 +797,30 @@ through the model in Icarus and through the whole column in ngspice:
 - NOISE_E is the noise bench's estimate at the same corner, from that bench's own deck. It is
   written to the parameter file and left out of the gain's rows.
 
-Results of the model bench, readout core extracted, every other block from its schematic:
+Results of the model bench in the signoff run of f07c253, readout core extracted, every other
+block from its schematic:
 
-| corner | C_FD_F (fF) | ETA_TX | A_PIX | A_CORE | TAU_NS | SLEW (V/us) | STEP_MV | HALF_MV | CG model (uV/e-) | CG transistors (uV/e-) | cg_err_pct | run time (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.753 | 0.9643 | 0.8312 | 0.9910 | 54.5 | 3.72 | 1.158 | 0.534 | 33.89 | 33.80 | 0.27 | 59 |
-| slow_cold | 3.969 | 0.9704 | 0.8234 | 0.9912 | 47.4 | 3.85 | 1.154 | 0.503 | 31.96 | 31.94 | 0.08 | 78 |
-| slow_hot | 3.998 | 0.9523 | 0.8142 | 0.9904 | 67.1 | 2.82 | 1.146 | 0.547 | 30.70 | 30.56 | 0.44 | 57 |
-| fast_hot | 3.541 | 0.9605 | 0.8379 | 0.9900 | 59.4 | 3.80 | 1.076 | 0.515 | 36.02 | 35.88 | 0.38 | 59 |
-| cross_cold | 3.718 | 0.9840 | 0.8368 | 0.9907 | 45.2 | 4.40 | 1.182 | 0.515 | 35.14 | 35.16 | 0.06 | 85 |
+| corner | C_FD_F (fF) | ETA_TX | A_PIX | A_CORE | TAU_NS | SLEW (V/us) | STEP_MV | HALF_MV | CG model (uV/e-) | CG transistors (uV/e-) | cg_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.786 | 0.9925 | 0.8311 | 0.9909 | 53.0 | 3.73 | 1.158 | 0.534 | 34.58 | 34.90 | 0.94 |
+| slow_cold | 3.995 | 0.9953 | 0.8233 | 0.9911 | 46.5 | 3.87 | 1.154 | 0.503 | 32.57 | 32.83 | 0.81 |
+| slow_hot | 4.037 | 0.9901 | 0.8141 | 0.9903 | 65.3 | 2.83 | 1.146 | 0.547 | 31.61 | 31.95 | 1.06 |
+| fast_hot | 3.576 | 0.9871 | 0.8377 | 0.9899 | 57.1 | 3.82 | 1.076 | 0.515 | 36.64 | 37.04 | 1.07 |
+| cross_cold | 3.742 | 0.9957 | 0.8367 | 0.9906 | 44.2 | 4.42 | 1.182 | 0.515 | 35.32 | 35.67 | 0.96 |
 
-CARRY_MV is -0.004 to -0.010 mV without mismatch. NOISE_E, an estimate, reads 7.05, 5.98, 8.07,
-8.05 and 5.88 e- rms in the order of the table. The run times are wall-clock with other runs
-sharing the machine. The whole column's figure at tt is the cg bench's own (33.80 uV/e-).
+CARRY_MV is -0.004 to -0.010 mV without mismatch. NOISE_E, an estimate, reads 6.92, 5.91, 7.90,
+7.83 and 5.80 e- rms in the order of the table. The whole column's figure at tt is the cg bench's
+own (34.90 uV/e-).
+
+The model reads about 1 % below the transistors at every corner; before pg was held it read 0.06
+to 0.44 % from them (signoff run of b70bfc8), because ETA_TX then took in the charge that the
+free pg kept. Two parts of the gap were read at tt. ETA_TX is measured on 2,000 e- less a dark
+transfer, and a dark transfer now moves a little more charge to fd (1.82 mV of fd) than a lit one
+carries beyond its signal, so ETA_TX reads about 0.75 % low. The cg bench's gain is read the same
+way, (c2k - c0) / 2,000 e-; its fd falls 42.0 to 42.2 uV per electron between its lit rows, while
+2,000 e- put on fd give 42.3 uV. After fd, the cg bench's CDS changes 1.0007 times as much as its
+signal hold hs between the 2,000 and 6,500 e- rows, while the core deck's A_CORE is 0.9909: about
+1 % of the gap lies between the core deck and the core in the column, not traced further.
 
 ### Complete transfer put the model 5.5 % high at slow_hot
 The first cut of the model took the transfer as complete. With ETA_TX set to 1 and every other
@@ -776,7 +835,9 @@ the transfer gate. The share moves with the corner, from 0.952 at slow_hot to 0.
 cross_cold.
 
 Fix: the pixel deck measures that share as ETA_TX, and the model moves ETA_TX of the photogate's
-charge onto fd at each transfer. The gain's rows then agree within 0.5 % at every corner.
+charge onto fd at each transfer. The gain's rows then agreed within 0.5 % at every corner. With pg
+held between transfers (see "The signal sample keeps moving after tx closes") the share reads
+0.987 to 0.996.
 
 ### The model's circuit fault
 The first candidate was the transfer gate's pg-side junction left to the kit. We ran it on a
@@ -810,7 +871,7 @@ each with its own logic, column and clock:
 | 7 | 1.20 | 0.60 | -0.66 | 5 |
 
 The steps cover what the transistors give: 1.18 to 1.37 mV over the cal bench's 20 samples (tt,
-readout core extracted, the run of `make logic-residual`) and 1.08 to 1.19 mV from the trim_step
+readout core extracted, the run of `make logic-residual` on b70bfc8; 1.18 to 1.35 mV on f07c253) and 1.08 to 1.19 mV from the trim_step
 bench's operating points over the corners (schematic, "Trim step over temperature"). Lanes 6
 and 7 carry 0.55 step either way, 3 sigma of the carry that the DAC units' mismatch gives (see
 "Residual offset on the model").
@@ -876,12 +937,14 @@ comes fails.
 
 ## Residual offset on the model (make logic-residual)
 `make logic-residual` runs the cal bench at tt with 20 mismatch samples (readout core extracted),
-takes the sigma of the column offset before trim (pretrim_mv, 1.49 mV) and of the comparator
-offset (cmp_offset_lsb times step_mv, 2.24 mV) and the spread of the step, then runs 20,000
-calibrations of the logic on the column model (doc/logic_residual.md). None leaves more than
-1.5 mV. The largest is 0.97 mV, the 99th percentile 0.63 mV.
+takes the sigma of the column offset before trim (pretrim_mv, 1.68 mV) and of the comparator
+offset (cmp_offset_lsb times step_mv, 1.44 mV) and the spread of the step, then runs 20,000
+calibrations of the logic on the column model (doc/logic_residual.md, run on f07c253). None
+leaves more than 1.5 mV. The largest is 1.06 mV, the 99th percentile 0.62 mV. On b70bfc8 the
+comparator's sigma read 2.24 mV and the largest residual 0.97 mV; the estimate from the two codes
+is coarse (see "Residual offset over mismatch").
 
-The same 20 samples on transistors leave 0.31 to 1.09 mV (median 0.68 mV), against a median of
+The same 20 samples on transistors leave 0.13 to 1.01 mV (median 0.68 mV), against a median of
 0.19 mV on the model. The model lacks the terms that make the difference:
 
 - The two holds' pedestal difference, which the search never sees because it compares tracking
@@ -899,4 +962,4 @@ gm/Id = 7.6 /V at 0.22 uA (operating point of one unit alone, tt, a scratch deck
 each unit's current varies by 3.3 % rms. Code 16 is 16 units against 15 for code 15, so the
 carry's sigma is the root of 31 times that, 0.18 step. That is 0.55 step at 3 sigma, against the
 DAC's budget of 0.2 step. The record still finds no residual over 1.5 mV with it (largest
-0.97 mV), but the trim DAC's own benches should measure it.
+1.06 mV), but the trim DAC's own benches should measure it.

@@ -4,9 +4,9 @@ The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column mod
 
 | input | value | source |
 |---|---|---|
-| column offset before trim, sigma | 1.491 mV (mean +0.584 mV, not applied) | cal bench, pretrim_mv |
-| comparator offset, sigma | 2.238 mV (mean -0.365 mV, not applied) | cal bench, cmp_offset_lsb times step_mv |
-| trim step | 1.275 mV, sigma 0.059 mV (1.181 to 1.374) | cal bench, step_mv |
+| column offset before trim, sigma | 1.683 mV (mean +0.726 mV, not applied) | cal bench, pretrim_mv |
+| comparator offset, sigma | 1.440 mV (mean +0.291 mV, not applied) | cal bench, cmp_offset_lsb times step_mv |
+| trim step | 1.285 mV, sigma 0.048 mV (1.183 to 1.350) | cal bench, step_mv |
 | half cell | half the group's step | nominal |
 | carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it |
 
@@ -14,12 +14,12 @@ The trim search (rtl/trim_sar.sv) ran 20,000 calibrations against the column mod
 |---|---|
 | calibrations | 20,000 |
 | without cal_done | 0 |
-| median residual | 0.192 mV |
-| 99th percentile | 0.632 mV |
-| largest residual | 0.969 mV |
+| median residual | 0.191 mV |
+| 99th percentile | 0.622 mV |
+| largest residual | 1.063 mV |
 | over 1.5 mV | 0 (0.000 %) |
 
-The same cal bench samples, on transistors, left 0.307 to 1.091 mV (median 0.679 mV), shown as ticks under the histogram.
+The same cal bench samples, on transistors, left 0.125 to 1.013 mV (median 0.679 mV), shown as ticks under the histogram.
 
 ![Residual offset after trim](logic_residual.png)
 

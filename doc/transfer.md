@@ -8,28 +8,30 @@ the model bench wrote at tt from its block decks, a row every 500 e-.
 
 | figure | transistors | model |
 |---|---|---|
-| gain of the best-fit line over the first 500 mV, uV/e- | 35.25 | 33.87 |
-| worst deviation from that line, % of its span | 0.41 | 0.02 |
-| rows within the first 500 mV | 6 | 30 |
+| gain of the best-fit line over the first 500 mV, uV/e- | 35.24 | 34.56 |
+| worst deviation from that line, % of its span | 0.09 | 0.02 |
+| rows within the first 500 mV | 6 | 29 |
 
-Beyond the first 500 mV the transistors fall below their line by up to 8.3 mV at
-30,000 e-, where col reaches 0.576 V, and the model stays linear. The model's transfer
-share (ETA_TX) is measured on a lit row after a dark row, as the cg bench reads. Here each row
-follows a smaller one and gets back the charge that the bench photogate's node kept from it, so
-the transistors' slope is 4.1 % above the model's.
+Beyond the first 500 mV the transistors fall below their line by up to 7.8 mV at
+30,000 e-, where col reaches 0.574 V, and the model stays linear. The transistors' slope
+is 2.0 % above the model's, for two causes read at tt in the model bench's decks and
+the cg bench (design notes, "Column model and its bench"): the model's transfer share (ETA_TX) is
+read on 2,000 e- less a dark transfer, which moves a little more charge to fd than a lit transfer
+carries beyond its signal, and the core deck's A_CORE is below the column's gain from the signal
+hold to out_r - out_s.
 
 | electrons | transistors, mV | model, mV | transistors less their line, mV |
 |---|---|---|---|
-| 0 | 0.32 | 0.85 | +1.23 |
-| 2500 | 85.43 | 85.58 | -1.79 |
-| 5000 | 175.49 | 170.30 | +0.13 |
-| 7500 | 263.68 | 255.02 | +0.20 |
-| 10000 | 351.83 | 339.70 | +0.21 |
-| 12500 | 439.77 | 424.33 | +0.02 |
-| 15000 | 527.50 | 508.88 | -0.39 |
-| 17500 | 615.18 | 593.31 | -0.83 |
-| 20000 | 702.53 | 677.55 | -1.62 |
-| 22500 | 789.73 | 761.52 | -2.55 |
-| 25000 | 876.55 | 845.06 | -3.87 |
-| 27500 | 962.70 | 927.96 | -5.85 |
-| 30000 | 1048.41 | 1009.88 | -8.28 |
+| 0 | 1.73 | 0.85 | +0.38 |
+| 2500 | 89.11 | 87.29 | -0.35 |
+| 5000 | 177.34 | 173.73 | -0.23 |
+| 7500 | 265.74 | 260.15 | +0.06 |
+| 10000 | 353.86 | 346.55 | +0.07 |
+| 12500 | 441.98 | 432.90 | +0.07 |
+| 15000 | 529.78 | 519.17 | -0.23 |
+| 17500 | 617.45 | 605.32 | -0.68 |
+| 20000 | 705.06 | 691.30 | -1.18 |
+| 22500 | 792.08 | 776.99 | -2.27 |
+| 25000 | 878.77 | 862.25 | -3.70 |
+| 27500 | 965.05 | 946.84 | -5.53 |
+| 30000 | 1050.84 | 1030.39 | -7.85 |

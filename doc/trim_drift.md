@@ -9,9 +9,9 @@ Configuration signoff/alertcolumn.toml, spice options: klu method=trap reltol=1e
 
 | sample | trim (half units) | cal residual, 27 C | held offset, -40 C | 27 C | 85 C | correction, -40 C | 27 C | 85 C |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 29 | 0.780 | 0.820 | 0.785 | 0.677 | -1.486 | -1.504 | -1.448 |
-| 2 | 32 | 1.007 | 1.009 | 1.015 | 1.019 | -0.000 | 0.000 | 0.000 |
-| 3 | 32 | 0.563 | 0.596 | 0.575 | 0.549 | 0.000 | 0.000 | -0.000 |
+| 1 | 33 | 0.538 | 0.600 | 0.549 | 0.533 | 0.482 | 0.518 | 0.518 |
+| 2 | 34 | 0.580 | 0.618 | 0.592 | 0.619 | 1.235 | 1.242 | 1.189 |
+| 3 | 32 | 0.690 | 0.666 | 0.702 | 0.742 | 0.000 | -0.000 | 0.000 |
 
-The largest held-code offset is 1.019 mV.
+The largest held-code offset is 0.742 mV.
 No sample needed a correction of 2 mV or more, so no coefficient is given.
