@@ -59,8 +59,8 @@ meas tran col_inj_post find v(col) at=4.649u
 
 * STEP AT OUT_S
 * Crossings at 20 and 80 % of the step give the slew, and at 40 and 10 mV from the final level
-* the pole. The final level is read 1.1 us after the charge. out_s still drifts by about 0.6 mV/us
-* there (tt), so the tail below a few mV is not the pole's.
+* the pole. The final level is read 1.1 us after the charge. out_s still drifts by about 1 mV/us
+* there while col moves 0.1 mV/us (tt), so the tail below a few mV is not the pole's.
 meas tran out_step_pre find v(out_s) at=5.32u
 meas tran out_step_final find v(out_s) at=6.43u
 let level_20 = out_step_pre - 0.2 * (out_step_pre - out_step_final)

@@ -116,11 +116,12 @@ the model bench wrote at tt from its block decks, a row every 500 e-.
 
 Beyond the first {RANGE_MV:.0f} mV the transistors fall below their line by up to {beyond:.1f} mV at
 30,000 e-, where col reaches {col_min:.3f} V, and the model stays linear. The transistors' slope
-is {slope_gap:.1f} % above the model's, for two causes read at tt in the model bench's decks and
-the cg bench (design notes, "Column model and its bench"): the model's transfer share (ETA_TX) is
-read on 2,000 e- less a dark transfer, which moves a little more charge to fd than a lit transfer
-carries beyond its signal, and the core deck's A_CORE is below the column's gain from the signal
-hold to out_r - out_s.
+is {slope_gap:.1f} % above the model's. Three parts of the gap were read at tt in the model bench's
+decks and the cg bench (design notes, "Column model and its bench"): the model's transfer share
+(ETA_TX) is read on 2,000 e- less a dark transfer, which moves a little more charge to fd than a
+lit transfer carries beyond its signal; the pixel deck's A_PIX is below the column's gain from fd
+to the signal hold; and the core deck's A_CORE is below the column's gain from the signal hold to
+out_r - out_s.
 
 {chr(10).join(table)}
 """)

@@ -6,7 +6,7 @@ XMr1 iref iref vss vss sg13_hv_nmos w=2u l=4u            $ unit: 1.25 uA, long L
 XMr2 iref iref vss vss sg13_hv_nmos w=2u l=4u
 XMr3 iref iref vss vss sg13_hv_nmos w=2u l=4u
 XMr4 iref iref vss vss sg13_hv_nmos w=2u l=4u
-XRfn iref vbn vss rhigh w=0.5u l=169u                    $ 0.5 Mohm: with 1 pF, the 1 Mohm / 0.5 pF filter's corner
+XRfn iref vbn vss rhigh w=0.5u l=169u                    $ 0.5 Mohm: with 1 pF, the corner of 1 Mohm with 0.5 pF
 XCfn vbn vss cap_cmim w=25.82u l=25.82u                  $ 1 pF: halves the kick from nl's fall under a signal step
 
 * PMOS SOURCE BIAS

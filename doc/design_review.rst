@@ -83,7 +83,7 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - column.ok bounds the dark CDS by 3 mV (1.5 mV residual plus 1.5 mV injection).
      - column bench injection_mv (dark CDS with and without the tx pulse).
-     - closed: injection_mv 1.31 to 1.75 mV, dark CDS 1.47 to 1.94 mV at five corners, within the 3 mV bound with the residual's 1.17 mV; the injection is over its 1.5 mV share at fast_hot and cross_cold (the released bench photogate's creep, design notes "Lag").
+     - closed: injection_mv 1.31 to 1.75 mV, dark CDS 1.47 to 1.94 mV at five corners, within the 3 mV bound with the residual's 1.17 mV; the injection is over its 1.5 mV share at tt (1.54 mV) and fast_hot (1.75 mV) (the released bench photogate's creep, design notes "Lag").
    * - DR-11
      - Bias-line noise reaches the column load unfiltered (about 2 e-).
      - minor

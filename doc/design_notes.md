@@ -275,17 +275,18 @@ of b70bfc8) while the column alone settled within 0.17 to 0.48 mV (column_err_mv
    was still rising through its 1 kohm: the last 0.25 V of the rise kicked the released pg up by
    0.11 V, and every window, dark ones too, moved about 160 e- to fd. Released 3.5 ns after the
    edge, pg creeps 27 mV above the hold's level (1.895 V at tt) by the end of a dark window, and
-   a lit window ends 11 mV above it (a copy of the settle bench printing pg, tt). At tt the settle bench then read 0.274 mV with fd drifting 0.04 mV/us (against
-   1.2), and the column bench read ratio 1.9965, lag 0.05 mV, dark 1.76 mV and 35.4 uV/e-. The
-   column bench read ratios of 1.9966 to 1.9979 and lags of at most 0.065 mV at the other four
-   corners (schematic runs of each corner, core extracted). The settle bench read 0.51 mV at
-   slow_hot, the column's own tail (next section).
+   a lit window ends 11 mV above it (a copy of the settle bench printing pg, tt). At tt the
+   settle bench then read 0.274 mV with fd drifting 0.04 mV/us (against 1.2), and the column
+   bench read ratio 1.9965, lag 0.05 mV, dark 1.76 mV and 35.4 uV/e-. The column bench read
+   ratios of 1.9966 to 1.9979 and lags of at most 0.065 mV at the other four corners (one run a
+   corner, core extracted). The settle bench read 0.51 mV at slow_hot, the column's own tail
+   (next section).
 
 The pixel keeps the transfer gate at 0.6/1.6 um with the pg junction near zero.
 
-The column's own settling at slow_hot (0.48 mV) leaves little room once the drift is gone. Two
-ways to more room were measured and not taken (settle bench at slow_hot, column bench at tt and
-fast_hot):
+Before that, the column's own settling at slow_hot (0.48 mV) left little room once the drift
+was gone. Two ways to more room were measured and not taken (settle bench at slow_hot, column
+bench at tt and fast_hot):
 - 24 load units (30 uA): column_err_mv 0.40, but the cascode keeps only 69 mV at col's lowest.
 - Follower at 1/0.6 um: column_err_mv 0.29, 37.6 uV/e- at tt, lag -0.60 mV, but the 10k/5k ratio
   reads 2.036 at fast_hot, 4 thousandths from its bound.
@@ -814,13 +815,17 @@ own (34.90 uV/e-).
 
 The model reads about 1 % below the transistors at every corner; before pg was held it read 0.06
 to 0.44 % from them (signoff run of b70bfc8), because ETA_TX then took in the charge that the
-free pg kept. Two parts of the gap were read at tt. ETA_TX is measured on 2,000 e- less a dark
-transfer, and a dark transfer now moves a little more charge to fd (1.82 mV of fd) than a lit one
-carries beyond its signal, so ETA_TX reads about 0.75 % low. The cg bench's gain is read the same
-way, (c2k - c0) / 2,000 e-; its fd falls 42.0 to 42.2 uV per electron between its lit rows, while
-2,000 e- put on fd give 42.3 uV. After fd, the cg bench's CDS changes 1.0007 times as much as its
-signal hold hs between the 2,000 and 6,500 e- rows, while the core deck's A_CORE is 0.9909: about
-1 % of the gap lies between the core deck and the core in the column, not traced further.
+free pg kept. Three parts of the gap were read at tt (signoff run of f07c253):
+- ETA_TX is measured on 2,000 e- less a dark transfer, and a dark transfer now moves a little
+  more charge to fd (1.82 mV of fd) than a lit one carries beyond its signal, so ETA_TX reads
+  about 0.75 % low. The cg bench's gain is read the same way, (c2k - c0) / 2,000 e-; its fd falls
+  42.0 to 42.2 uV per electron between its lit rows, while 2,000 e- put on fd give 42.3 uV.
+- The cg bench's signal hold hs moves 0.834 to 0.836 times as much as fd between its rows, while
+  the pixel deck's A_PIX (col over fd for 2,000 e- put on fd) is 0.831, 0.3 to 0.6 % lower.
+- The cg bench's CDS changes 1.0007 times as much as hs between the 2,000 and 6,500 e- rows,
+  while the core deck's A_CORE is 0.9909, 1 % lower.
+The last two lie between the block decks and the blocks in the column, and were not traced
+further.
 
 ### Complete transfer put the model 5.5 % high at slow_hot
 The first cut of the model took the transfer as complete. With ETA_TX set to 1 and every other
@@ -871,10 +876,10 @@ each with its own logic, column and clock:
 | 7 | 1.20 | 0.60 | -0.66 | 5 |
 
 The steps cover what the transistors give: 1.18 to 1.37 mV over the cal bench's 20 samples (tt,
-readout core extracted, the run of `make logic-residual` on b70bfc8; 1.18 to 1.35 mV on f07c253) and 1.08 to 1.19 mV from the trim_step
-bench's operating points over the corners (schematic, "Trim step over temperature"). Lanes 6
-and 7 carry 0.55 step either way, 3 sigma of the carry that the DAC units' mismatch gives (see
-"Residual offset on the model").
+readout core extracted, the run of `make logic-residual` on b70bfc8; 1.18 to 1.35 mV on f07c253)
+and 1.08 to 1.19 mV from the trim_step bench's operating points over the corners (schematic, "Trim
+step over temperature"). Lanes 6 and 7 carry 0.55 step either way, 3 sigma of the carry that the
+DAC units' mismatch gives (see "Residual offset on the model").
 
 Each lane runs the same 252 cases:
 

@@ -14,11 +14,12 @@ the model bench wrote at tt from its block decks, a row every 500 e-.
 
 Beyond the first 500 mV the transistors fall below their line by up to 7.8 mV at
 30,000 e-, where col reaches 0.574 V, and the model stays linear. The transistors' slope
-is 2.0 % above the model's, for two causes read at tt in the model bench's decks and
-the cg bench (design notes, "Column model and its bench"): the model's transfer share (ETA_TX) is
-read on 2,000 e- less a dark transfer, which moves a little more charge to fd than a lit transfer
-carries beyond its signal, and the core deck's A_CORE is below the column's gain from the signal
-hold to out_r - out_s.
+is 2.0 % above the model's. Three parts of the gap were read at tt in the model bench's
+decks and the cg bench (design notes, "Column model and its bench"): the model's transfer share
+(ETA_TX) is read on 2,000 e- less a dark transfer, which moves a little more charge to fd than a
+lit transfer carries beyond its signal; the pixel deck's A_PIX is below the column's gain from fd
+to the signal hold; and the core deck's A_CORE is below the column's gain from the signal hold to
+out_r - out_s.
 
 | electrons | transistors, mV | model, mV | transistors less their line, mV |
 |---|---|---|---|
