@@ -12,6 +12,9 @@ module column_model #(
     parameter real    STEP_MV       = 1.20,     // out_r - out_s falls this much per code
     parameter real    HALF_MV       = 0.60,     // th's share
     parameter real    CARRY_MV      = 0.0,      // extra fall from code 15 to 16
+    parameter real    PED_R_MV      = 0.0,      // out_r's shift once hr holds, in a row's order
+    parameter real    PED_S_MV      = 0.0,      // out_s's shift once hs holds, in a row's order
+    parameter real    K_HOLD        = 0.0,      // extra share of a step when the code moves after hr holds
     parameter real    T_DEC_NS      = 5.0,      // cmp_clk rising to dec
     parameter real    NOISE_E       = 0.0,      // estimate, rms electrons on fd; 0 leaves it out
     parameter integer SEED          = 1
@@ -24,7 +27,7 @@ module column_model #(
     input  logic       cmp_clk,
     input  logic       swap,
     input  real        signal_e,       // photogate electrons, moved to fd while tx is high
-    input  real        offset_mv,      // out_r - out_s at code 16 with th off
+    input  real        offset_mv,      // out_r - out_s at code 16 with th off, both holds tracking
     input  real        cmp_offset_mv,  // comparator offset, seen as out_r - out_s when straight
     output real        out_r,
     output real        out_s,
@@ -117,14 +120,21 @@ module column_model #(
     endfunction
 
     // HOLDS
-    real held_r, held_s;
+    // A hold keeps its pedestal while it holds. The follower's gate charge comes off hr when out_r
+    // moves, so a code applied after hr holds moves out_r - out_s by (1 + K_HOLD) steps.
+    real        held_r, held_s;
+    logic [5:0] trim_at_hold_r;
 
     initial begin
         held_r = 0.0;
         held_s = 0.0;
+        trim_at_hold_r = 6'd32;
     end
 
-    always @(negedge shr) held_r = col_at($realtime) + sample_noise_v();
+    always @(negedge shr) begin
+        held_r = col_at($realtime) + sample_noise_v();
+        trim_at_hold_r = trim;
+    end
     always @(negedge shs) held_s = col_at($realtime) + sample_noise_v();
 
     // OUTPUTS
@@ -132,11 +142,15 @@ module column_model #(
     // nanosecond, and only while col still moves toward its target.
     real diff_v;
 
-    always @* diff_v = (offset_mv - correction_mv(trim)) * 1e-3;
+    always @* begin
+        diff_v = offset_mv - correction_mv(trim);
+        if (!shr) diff_v = diff_v - K_HOLD * (correction_mv(trim) - correction_mv(trim_at_hold_r));
+        diff_v = diff_v * 1e-3;
+    end
 
     task automatic refresh();
-        out_r = V_DARK_V + (shr ? col_at($realtime) : held_r) + diff_v / 2.0;
-        out_s = V_DARK_V + (shs ? col_at($realtime) : held_s) - diff_v / 2.0;
+        out_r = V_DARK_V + (shr ? col_at($realtime) : held_r + PED_R_MV * 1e-3) + diff_v / 2.0;
+        out_s = V_DARK_V + (shs ? col_at($realtime) : held_s + PED_S_MV * 1e-3) - diff_v / 2.0;
     endtask
 
     initial #0 refresh();

@@ -2,7 +2,7 @@
 // The trim search as ngspice's d_cosim sees it, one input vector and one output vector.
 module trim_sar_cosim (
     input  wire [2:0]  din,   // {dec, rst_n, clk}
-    output wire [13:0] dout   // {c1, cal_done, swap, cmp_clk, trim}
+    output wire [23:0] dout   // {f1, c2, c1, cal_done, swap, cmp_clk, trim}
 );
 
     // KNOWN ONES
@@ -22,7 +22,9 @@ module trim_sar_cosim (
         .cal_done(dout[8])
     );
 
-    // run 1's result, for the benches only: c2 = trim - c1 - 2 below the clamp at 63
-    assign dout[13:9] = u_trim_sar.c1;
+    // the runs' results, for the benches only
+    assign dout[13:9]  = u_trim_sar.c1;
+    assign dout[18:14] = u_trim_sar.c2;
+    assign dout[23:19] = u_trim_sar.f1;
 
 endmodule

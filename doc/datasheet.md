@@ -129,12 +129,35 @@ shr and shs through 500 ohm, and the results hold for that drive. rs stays high 
 
 ## Calibration and recalibration
 
-Calibration runs at every release of rst_n. The row driver must hold the pixel in reset (rst_b
-low, rs high) and keep pulsing tx at the row cadence with both holds tracking, from 2.4 us before
-rst_n rises until cal_done rises 26 clocks later (2.65 us at 10 MHz). The first row after
-calibration must be discarded. After power-up rst_n must stay low until the bias lines have
-settled, which takes up to 4.5 us after the end of a 10 us supply ramp (bias bench, 14.5 us from its start at
-slow_cold).
+Calibration runs at every release of rst_n and takes 42 clocks. A coarse search runs twice on
+tracking holds, the second time with the comparator's inputs swapped, and applies the mean of
+its two codes. The row driver then samples once in a row's order, and a fine search runs twice
+on the held levels, in a window of four codes about each coarse result (c - 2 to c + 1), and
+applies the mean of the two fine codes. The fine phase takes out what a tracking search cannot
+see, the two holds' pedestal difference in a row's order.
+
+Edges are the rising edges of clk. E0 is the first edge that samples rst_n high, and En is n
+clocks later. Throughout, rst_b stays low and rs high, so the pixel is held in reset.
+
+| edge | logic | row driver |
+|---|---|---|
+| before E0 | trim 32 (code 16, th off) | both holds track; tx pulses at the row cadence from 2.4 us before rst_n rises |
+| E4 to E14 | coarse run 1: each even edge applies a trial, the odd edge after it raises cmp_clk, the next even edge reads dec | as before E0 |
+| E14 to E24 | coarse run 2, swapped | as before E0; tx stays low from E24 until the first row |
+| E24 | the coarse mean is applied | |
+| E25 | | shs falls (holds) |
+| E25 + 50 ns | | shr falls (holds), as in a row at 500 ns |
+| shr + 20 ns | | shs rises (tracks), as in a row at 520 ns |
+| shr + 550 ns | | shs falls (holds), as in a row at 1050 ns; this is 50 ns after E31 |
+| E32 to E36 | fine run 1 on the held levels, straight | both holds keep holding |
+| E36 to E40 | fine run 2 on the held levels, swapped | both holds keep holding |
+| E40 | the fine mean is applied | both holds may track again |
+| E42 | cal_done rises; the code holds until the next reset | |
+
+At 10 MHz cal_done rises 4.25 us after rst_n (E0 follows rst_n by up to one clock). The first row
+after calibration must be discarded. After power-up rst_n must stay low until the bias lines have
+settled, which takes up to 4.5 us after the end of a 10 us supply ramp (bias bench, 14.5 us from
+its start at slow_cold).
 
 The trim step is the DAC's unit current over the follower's gm, and both fall with heat, so the
 step stays within 1.076 to 1.193 mV over process, supply and -40 to 85 C (trim_step bench,
@@ -142,7 +165,7 @@ schematic). From 27 C to either end of the range it moves by at most 4.6 %, abou
 code found at 27 C and held at -40 and 85 C left offsets within 0.74 mV on three mismatch samples
 (`make drift`, doc/trim_drift.md). A correction of up to 16 steps (19 mV) therefore moves by at
 most 0.3 mV over 20 K. We recommend a new calibration whenever the die temperature has moved by
-more than 20 K since the last one. Calibration takes 2.65 us and needs the column in reset.
+more than 20 K since the last one. Calibration takes 4.25 us and needs the column in reset.
 
 ## Stability and start-up
 
