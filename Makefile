@@ -17,7 +17,7 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 generated:
 	tclsh cells/gen_trim_dac.tcl
 	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 6500 8500
-	tclsh benches/gen_rows.tcl column 3 row 0 0 5000 10000 0 notx
+	tclsh benches/gen_rows.tcl column 4 row 0 0 5000 10000 0 notx
 	tclsh benches/gen_rows.tcl settle 2 track 16000
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300

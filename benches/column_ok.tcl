@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 namespace eval column_ok {
-    variable parts {cal_done_us trim_code c1_code cds_dark1_mv cds_5k_mv cds_10k_mv cds_dark2_mv max_vgs_v}
+    variable parts {cal_done_us trim_code c1_code c2_code f1_code cds_dark1_mv cds_5k_mv cds_10k_mv cds_dark2_mv max_vgs_v}
 }
 
 # PARTS
@@ -28,14 +28,18 @@ proc column_ok::read_parts {text} {
 # JUDGEMENT
 # Every row carries its signal charge alone, so the dark level, the gain and the 10k/5k ratio are
 # read from the CDS as it comes, with nothing subtracted. The lag is the last dark row against the
-# first. The final trim is min(63, c1 + c2 + 2) half units, so a run saturated if its code is 0 or
-# 31, or the sum clamped at 63.
+# first. The final trim is min(63, f1 + f2 + 2) half units, so a run saturated if a coarse or fine
+# code is 0 or 31, or the sum clamped at 63.
 proc column_ok::judge {p} {
     dict with p {}
     set trim [expr {round($trim_code)}]
-    set c1 [expr {round($c1_code)}]
-    set c2 [expr {$trim - $c1 - 2}]
-    set saturated [expr {$c1 <= 0 || $c1 >= 31 || $c2 <= 0 || $c2 >= 31 || $trim >= 63}]
+    set f1 [expr {round($f1_code)}]
+    set f2 [expr {$trim - $f1 - 2}]
+    set saturated 0
+    foreach code [list [expr {round($c1_code)}] [expr {round($c2_code)}] $f1 $f2] {
+        if {$code <= 0 || $code >= 31} { set saturated 1 }
+    }
+    if {$trim >= 63} { set saturated 1 }
     if {$cds_5k_mv == 0} { error "CDS(5k) is zero: no signal" }
     set cg [expr {$cds_10k_mv / 10000.0 * 1e3}]
     set ratio [expr {$cds_10k_mv / $cds_5k_mv}]
@@ -43,7 +47,7 @@ proc column_ok::judge {p} {
     set lag [expr {$cds_dark2_mv - $cds_dark1_mv}]
     set ok [expr {$cal_done_us <= 5 && !$saturated && abs($dark) <= 3 && $cg >= 15
                   && abs($ratio - 2) <= 0.04 && abs($lag) <= 1}]
-    return [dict create c2_code $c2 saturated $saturated cg_uv_per_e $cg ratio $ratio \
+    return [dict create f2_code $f2 saturated $saturated cg_uv_per_e $cg ratio $ratio \
                 dark_mv $dark lag_mv $lag ok $ok]
 }
 

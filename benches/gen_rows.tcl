@@ -2,7 +2,7 @@
 if {$argc < 4} { puts stderr "usage: gen_rows.tcl NAME N_CAL row|track N_E|notx ..."; exit 2 }
 lassign $argv name ncal mode
 set charges [lrange $argv 3 end]
-if {![string is integer -strict $ncal] || $ncal < 1} { puts stderr "bad N_CAL: $ncal"; exit 2 }
+if {![string is integer -strict $ncal] || $ncal < 1 || $ncal > 4} { puts stderr "bad N_CAL: $ncal"; exit 2 }
 if {$mode ni {row track}} { puts stderr "SHS_MODE is row or track, not $mode"; exit 2 }
 foreach n $charges {
     if {$n ne "notx" && (![string is double -strict $n] || $n < 0)} { puts stderr "bad N_E: $n"; exit 2 }
@@ -11,8 +11,11 @@ foreach n $charges {
 # TIMING
 # Calibration slots hold the pixel in reset with both holds tracking and tx pulsed as in a row,
 # so pg's empty level is set by the same 130 ns transfer as a row's. A "notx" row is a dark read
-# whose tx stays low.
+# whose tx stays low. N_CAL 4 is the logic's whole calibration (rst_n rising at 300 ns, so En is
+# at 350 + 100 n ns): slots 2 and 3 carry its fine phase, with tx low, and slot 2 the row
+# driver's one sample in a row's order.
 set row 1.2e-6
+set fine [expr {$ncal == 4}]
 set T0 [expr {$ncal * $row}]
 set t_rows [format %.4g [expr {$T0 * 1e6}]]
 set rows [llength $charges]
@@ -37,7 +40,7 @@ set p [list [list 0 $txh]]
 set slots [concat [lrepeat $ncal 0] $charges]
 for {set r [expr {-$ncal}]} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
-    set pulsed [expr {[lindex $slots [expr {$r + $ncal}]] ne "notx"}]
+    set pulsed [expr {[lindex $slots [expr {$r + $ncal}]] ne "notx" && !($fine && $r + $ncal >= 2 && $r < 0)}]
     if {$r > -$ncal && $pulsed} { lappend p [list [expr {$t + 520e-9}] $lo] [list [expr {$t + 522e-9}] $txh] }
     if {$r == -$ncal || $pulsed} { lappend p [list [expr {$t + 650e-9}] $txh] [list [expr {$t + 652e-9}] $lo] }
 }
@@ -51,20 +54,30 @@ set p [list [list 0 1]]
 for {set r [expr {-$ncal + 1}]} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
     if {[lindex $slots [expr {$r + $ncal}]] eq "notx"} continue
+    if {$fine && $r + $ncal >= 2 && $r < 0} continue
     lappend p [list [expr {$t + 525.5e-9}] 1] [list [expr {$t + 526e-9}] 0]
     lappend p [list [expr {$t + 648.5e-9}] 0] [list [expr {$t + 649e-9}] 1]
 }
 set pgh [pwl $p]
 
 # SAMPLE LINES
-set p [list [list 0 $hi] [list [expr {$T0 + 500e-9}] $hi] [list [expr {$T0 + 501e-9}] $lo]]
+# The fine phase's sample: shs falls at E25 (2850 ns), shr 50 ns later, shs tracks from 2920 to
+# 3450 ns, and both hold until E40 (4350 ns), then track until the rows.
+set p [list [list 0 $hi]]
+if {$fine} { lappend p [list 2900e-9 $hi] [list 2901e-9 $lo] [list 4400e-9 $lo] [list 4401e-9 $hi] }
+lappend p [list [expr {$T0 + 500e-9}] $hi] [list [expr {$T0 + 501e-9}] $lo]
 for {set r 1} {$r < $rows} {incr r} {
     set t [expr {$T0 + $r * $row}]
     lappend p [list [expr {$t + 150e-9}] $lo] [list [expr {$t + 151e-9}] $hi]
     lappend p [list [expr {$t + 500e-9}] $hi] [list [expr {$t + 501e-9}] $lo]
 }
 set shr [pwl $p]
-set p [list [list 0 $hi] [list $T0 $hi] [list [expr {$T0 + 1e-9}] $lo]]
+set p [list [list 0 $hi]]
+if {$fine} {
+    lappend p [list 2850e-9 $hi] [list 2851e-9 $lo] [list 2920e-9 $lo] [list 2921e-9 $hi]
+    lappend p [list 3450e-9 $hi] [list 3451e-9 $lo] [list 4400e-9 $lo] [list 4401e-9 $hi]
+}
+lappend p [list $T0 $hi] [list [expr {$T0 + 1e-9}] $lo]
 if {$mode eq "row"} {
     for {set r 0} {$r < $rows} {incr r} {
         set t [expr {$T0 + $r * $row}]

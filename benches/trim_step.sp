@@ -1,4 +1,4 @@
-trim_step: the trim DAC's step at the followers' outputs, at -40, 27 and 85 C
+trim_step: the trim DAC's step in a row at codes 0, 16 and 31, and over -40 to 85 C
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -8,19 +8,14 @@ vcolb colb_s 0 {vdd-1.45}
 rcolb colb_s colb 1k
 xload colb iref vrd vbn vbc vbp vdd 0 col_load
 
-* HELD SAMPLES
-* Both sample-and-holds track one source at the column's reset level, as in calibration.
+* CORE ON ONE LEVEL
+* Both holds track one source at the column's reset level. In a row the code is applied before
+* the holds sample, so operating points give the step a row sees.
 vcol col_s 0 {vdd-1.45}
 rcol col_s col 1k
 vsh sh_s 0 {vdd}
 rsh sh_s sh 500
-xshr col hr sh vdd 0 sample_hold
-xshs col hs sh vdd 0 sample_hold
-
-* FOLLOWERS, DAC AND NEXT STAGE
-xfr hr out_r vbp vdd 0 col_follower
-xfs hs out_s vbp vdd 0 col_follower
-xdac out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd 0 trim_dac
+xcore col sh sh out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd 0 readout_core
 xcor out_r 0 cap_cmim w=25.82u l=25.82u
 xcos out_s 0 cap_cmim w=25.82u l=25.82u
 
@@ -41,32 +36,66 @@ xbt4 t4 ct4 vdd_lo 0 sg13g2_buf_2
 .csparam vlo={vdd_lo}
 .control
 set num_threads=1
-* The step is half the change of out_r - out_s from code 15 to code 17, by operating points.
-foreach tc -40 27 85
-  option temp=$tc
-  alter @vt0[dc] = $&vlo
-  alter @vt4[dc] = $&vlo
-  op
-  let d17 = v(out_r) - v(out_s)
-  set d17_s = $&d17
-  alter @vt4[dc] = 0
-  alter @vt1[dc] = $&vlo
-  alter @vt2[dc] = $&vlo
-  alter @vt3[dc] = $&vlo
-  op
-  let d15 = v(out_r) - v(out_s)
-  let s = ($d17_s - d15) / 2 * 1e3
-  set step{$tc}_s = $&s
-  alter @vt0[dc] = 0
-  alter @vt1[dc] = 0
-  alter @vt2[dc] = 0
-  alter @vt3[dc] = 0
-  destroy all
-end
-let step_cold_mv = abs($step-40_s)
-let step_27_mv = abs($step27_s)
-let step_hot_mv = abs($step85_s)
-let step_drift_pct = (step_hot_mv - step_cold_mv) / step_27_mv * 100
-print step_cold_mv step_27_mv step_hot_mv step_drift_pct
+
+* STEP AT THE RUN'S TEMPERATURE
+* 0 against 1, 15 against 17 and 30 against 31, each code by its own operating point; more sink
+* current pulls out_r down
+alter @vt0[dc] = 0
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = 0
+op
+let d = v(out_r) - v(out_s)
+set d0_s = $&d
+
+alter @vt0[dc] = $&vlo
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = 0
+op
+let d = v(out_r) - v(out_s)
+set d1_s = $&d
+
+alter @vt0[dc] = $&vlo
+alter @vt1[dc] = $&vlo
+alter @vt2[dc] = $&vlo
+alter @vt3[dc] = $&vlo
+alter @vt4[dc] = 0
+op
+let d = v(out_r) - v(out_s)
+set d15_s = $&d
+
+alter @vt0[dc] = $&vlo
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = $&vlo
+op
+let d = v(out_r) - v(out_s)
+set d17_s = $&d
+
+alter @vt0[dc] = 0
+alter @vt1[dc] = $&vlo
+alter @vt2[dc] = $&vlo
+alter @vt3[dc] = $&vlo
+alter @vt4[dc] = $&vlo
+op
+let d = v(out_r) - v(out_s)
+set d30_s = $&d
+
+alter @vt0[dc] = $&vlo
+alter @vt1[dc] = $&vlo
+alter @vt2[dc] = $&vlo
+alter @vt3[dc] = $&vlo
+alter @vt4[dc] = $&vlo
+op
+let d = v(out_r) - v(out_s)
+set d31_s = $&d
+let step_0_mv = ($d0_s - $d1_s) * 1e3
+let step_16_mv = ($d15_s - $d17_s) / 2 * 1e3
+let step_31_mv = ($d30_s - $d31_s) * 1e3
+print step_0_mv step_16_mv step_31_mv
 .endc
 .end

@@ -14,15 +14,15 @@ foreach line $lines {
     foreach kv $expect {
         lassign [split $kv =] k v
         set got [dict get $out $k]
-        if {$k in {ok saturated c2_code}} { if {$got != $v} { lappend bad "$k=$got (want $v)" } } elseif {abs($got - $v) > 1e-6 * max(1.0, abs($v))} { lappend bad "$k=$got (want $v)" }
+        if {$k in {ok saturated f2_code}} { if {$got != $v} { lappend bad "$k=$got (want $v)" } } elseif {abs($got - $v) > 1e-6 * max(1.0, abs($v))} { lappend bad "$k=$got (want $v)" }
     }
     check $name [expr {[llength $bad] == 0}] [join $bad ", "]
 }
 check cases_read [expr {$n >= 10}] "only $n cases read"
-set good "cal_done_us = 2.65\ntrim_code = 32\nc1_code = 15\ncds_dark1_mv = 0.5\ncds_5k_mv = 150\ncds_10k_mv = 300\ncds_dark2_mv = 0.9\nmax_vgs_v = 3.3\n"
+set good "cal_done_us = 4.25\ntrim_code = 32\nc1_code = 15\nc2_code = 15\nf1_code = 15\ncds_dark1_mv = 0.5\ncds_5k_mv = 150\ncds_10k_mv = 300\ncds_dark2_mv = 0.9\nmax_vgs_v = 3.3\n"
 check missing_part [catch {column_ok::read_parts [string map {"cds_5k_mv = 150\n" ""} $good]}] "a missing part was accepted"
 set prefixed [string map {"cal_done_us" "tran1.cal_done_us" "max_vgs_v" "const.max_vgs_v"} $good]
-check plot_prefix [expr {![catch {column_ok::read_parts $prefixed} got] && [dict get $got max_vgs_v] == 3.3 && [dict get $got cal_done_us] == 2.65}] "tran1./const. prefixed lines not read: $got"
+check plot_prefix [expr {![catch {column_ok::read_parts $prefixed} got] && [dict get $got max_vgs_v] == 3.3 && [dict get $got cal_done_us] == 4.25}] "tran1./const. prefixed lines not read: $got"
 check garbled_text [catch {column_ok::read_parts [string map {"= 150" "= abc"} $good]}] "a non-numeric part was accepted"
 check garbled_nan [catch {column_ok::read_parts [string map {"= 150" "= nan"} $good]}] "nan was accepted"
 set tmp [file join $root build test_column_ok]; file mkdir $tmp
