@@ -115,3 +115,14 @@ logic-residual: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
 logic-sequence: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
 	python3 benches/logic_records.py sequence --cal $(RECORD_CAL) --out doc/logic_sequence \
 	    --title-run "$(RECORD_RUN)"
+
+# Once, outside CI: the cal bench over 60 mismatch samples at cross_cold, recorded with its
+# failures in doc/residual_long.md. signoff sim exits non-zero when a sample misses a row; the
+# record lists every sample and fails if one printed no residual.
+RESIDUAL_LONG ?= build/residual-long
+RESIDUAL_LONG_JOBS ?= 4
+.PHONY: residual-long
+residual-long: build
+	-signoff sim signoff/alertcolumn.toml cal --corner cross_cold --samples 60 -j $(RESIDUAL_LONG_JOBS) --out $(RESIDUAL_LONG)
+	tclsh benches/cal_record.tcl $(RESIDUAL_LONG)/spec/cal cross_cold doc/residual_long.md \
+	    "cross_cold, readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
