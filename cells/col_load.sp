@@ -73,4 +73,15 @@ XMl17 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl18 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl19 nl vbn vss vss sg13_hv_nmos w=2u l=4u
 XMl20 nl vbn vss vss sg13_hv_nmos w=2u l=4u
+
+* WIRE ESTIMATES
+* Metal1 and Metal2 at 0.2 fF/um, as in the pixel. The load's 20 units and its cascode lie in a row
+* about 40 um long, with the reference, the filters and the reset rail beside it.
+Cwvbn vbn vss 8f                                         $ 40 um: along the 20 load units
+Cwvbc vbc vss 6f                                         $ 30 um: cascode and reset rail sink
+Cwvbp vbp vss 2f                                         $ 10 um: to the cell's edge
+Cwnl nl vss 8f                                           $ 40 um: sources of the load units
+Cwnt nt vss 6f                                           $ 30 um: the reset rail's mirror
+Cwiref iref vss 2f                                       $ 10 um: to the cell's edge
+Cwcol col vss 2f                                         $ 10 um: cascode drain to the column line
 .ends col_load

@@ -8,4 +8,29 @@ Xlss swap sw sw_b vdd_lo vdd vss level_shifter
 Xcmp out_s out_r clk sw sw_b q vbn cal_done vdd_lo vdd vss comparator
 Xinv q dec vdd_lo vss return_inverter
 XCline col vss cap_cmim w=36.51u l=36.51u      $ 2 pF of the array's other pixels
+
+* WIRES BETWEEN BLOCKS
+* Metal2 at 0.2 fF/um, as in the pixel. Floorplan below the array, top down: col_load, the
+* readout core, the comparator with its level shifters and return inverter, then the logic's pins.
+Cwcol col vss 12f                                        $ 60 um: array's lower edge to the load and core
+Cwvrd vrd vss 12f                                        $ 60 um: reset rail up to the array
+Cwvbc vbc vss 12f                                        $ 60 um: load to core
+Cwvbp vbp vss 12f
+Cwvbn vbn vss 20f                                        $ 100 um: load past the core to the comparator
+Cwiref iref vss 8f                                       $ 40 um: pin to the load
+Cwoutr out_r vss 8f                                      $ 40 um: core to comparator
+Cwouts out_s vss 8f
+Cwclk clk vss 4f                                         $ 20 um: level shifter to comparator
+Cwsw sw vss 4f
+Cwswb sw_b vss 4f
+Cwq q vss 1f                                             $ 5 um: comparator to return inverter
+Cwdec dec vss 4f                                         $ 20 um: to the logic's pin
+Cwshr shr vss 10f                                        $ 50 um: row driver pins to the core
+Cwshs shs vss 10f
+Cwth th vss 10f                                          $ 50 um: trim lines from the logic's pins
+Cwt0 t0 vss 10f
+Cwt1 t1 vss 10f
+Cwt2 t2 vss 10f
+Cwt3 t3 vss 10f
+Cwt4 t4 vss 10f
 .ends column

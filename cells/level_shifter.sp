@@ -20,4 +20,11 @@ XOAN out   a vss vss sg13_hv_nmos w=1.5u l=0.6u
 XOBP out_b b vdd vdd sg13_hv_pmos w=3u l=0.5u
 XOBN out_b b vss vss sg13_hv_nmos w=1.5u l=0.6u
 
+* WIRE ESTIMATES
+* Metal1 at 0.2 fF/um, as in the pixel; the cell is about 10 um across.
+Cwa a vss 1f                                             $ 5 um
+Cwb b vss 1f
+Cwout out vss 1f                                         $ 5 um to the cell's edge
+Cwoutb out_b vss 1f
+
 .ends level_shifter

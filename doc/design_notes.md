@@ -968,3 +968,38 @@ each unit's current varies by 3.3 % rms. Code 16 is 16 units against 15 for code
 carry's sigma is the root of 31 times that, 0.18 step. That is 0.55 step at 3 sigma, against the
 DAC's budget of 0.2 step. The record still finds no residual over 1.5 mV with it (largest
 1.06 mV), but the trim DAC's own benches should measure it.
+
+## Wire load estimates on the schematic blocks
+
+The pixel, col_load, the comparator, the level shifters and the return inverter are still
+schematics, and the wires between the blocks are not drawn. We put a plain capacitor on each of
+their nets, at 0.2 fF/um of Metal1 or Metal2: about 0.085 fF/um to substrate at least width from the
+kit's Magic extraction rules, plus about 0.11 fF/um to a neighbour at twice the least spacing. Each
+capacitor carries the floorplan length that it assumes.
+
+| Net | Block | Length | Load |
+|---|---|---|---|
+| fd | pixel | 2 um | 0.4 fF |
+| sf, col | pixel | 1 um, 2 um | 0.2 fF, 0.4 fF |
+| vbn, nl | col_load | 40 um | 8 fF |
+| vbc, nt | col_load | 30 um | 6 fF |
+| inp, inn | comparator | 10 um | 2 fF |
+| pos, neg, pa, pb | comparator | 15 um | 3 fF |
+| clk | comparator | 30 um | 6 fF |
+| a, b, out, out_b | level shifter | 5 um | 1 fF |
+| col, vrd, vbc, vbp | column | 60 um | 12 fF |
+| vbn | column | 100 um | 20 fF |
+| out_r, out_s | column | 40 um | 8 fF |
+| shr, shs, th, t0 to t4 | column | 50 um | 10 fF |
+
+The floorplan below the array is, top down: col_load, the readout core, the comparator with its
+level shifters and return inverter, then the logic's pins. The drawn core's own wires come from its
+extraction and are not counted again.
+
+What the loads moved, at tt (schematic blocks, core extracted):
+
+- fd's 0.4 fF lowers the conversion gain from 34.9 to 31.6 uV/e- (cg bench), and the read noise
+  rises to 7.49 e- rms (noise bench, limit 12 e-; the 7 e- goal is missed).
+- The signal sample's settling error at slow_hot is 0.33 mV (settle bench), against 0.42 mV before,
+  because the column line's extra 12 fF slows the fall after tx a little and the sample is taken
+  later on the flatter part of the curve.
