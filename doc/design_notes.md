@@ -1000,6 +1000,5 @@ What the loads moved, at tt (schematic blocks, core extracted):
 
 - fd's 0.4 fF lowers the conversion gain from 34.9 to 31.6 uV/e- (cg bench), and the read noise
   rises to 7.49 e- rms (noise bench, limit 12 e-; the 7 e- goal is missed).
-- The signal sample's settling error at slow_hot is 0.33 mV (settle bench), against 0.42 mV before,
-  because the column line's extra 12 fF slows the fall after tx a little and the sample is taken
-  later on the flatter part of the curve.
+- The signal sample's settling error at slow_hot is 0.33 mV (settle bench), against 0.42 mV before.
+  We have not traced which load moved it.
