@@ -6,6 +6,9 @@ export VERILOG_FILES = $(FLOW_SOURCES)/../rtl/trim_sar.sv
 export SDC_FILE      = $(FLOW_SOURCES)/trim_sar.sdc
 export ABC_AREA      = 1
 
+# Yosys's own reader stops at the return of a function, so the design is read with slang.
+export SYNTH_HDL_FRONTEND = slang
+
 # CORNERS
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1

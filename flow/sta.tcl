@@ -26,5 +26,8 @@ if {![check_setup -verbose]} {
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout}
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout}
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max slew violators [sta::max_slew_violation_count]"
+puts "max capacitance violators [sta::max_capacitance_violation_count]"
+puts "max fanout violators [sta::max_fanout_violation_count]"
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3

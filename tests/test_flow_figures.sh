@@ -13,10 +13,15 @@ make_run() {
     printf '%s' "$2" >"$dir/reports/$stage/5_route_drc.rpt"
     printf '%s\n' "[INFO ANT-0002] Found 4 net violations." "[INFO DRT-0198] Complete detail routing." \
         "$3" >"$dir/logs/$stage/5_2_route.log"
-    printf 'Found 3 unannotated drivers.\n%s\nworst slack max %s\nworst slack min %s\n' \
-        "                                 67.67   slack (MET)" "$4" "$5" >"$dir/sta_slow.log"
-    printf 'Found 3 unannotated drivers.\nworst slack max %s\nworst slack min %s\n' "$6" "$7" >"$dir/sta_fast.log"
+    printf 'Found 3 unannotated drivers.\n%s\n%s\nworst slack max %s\nworst slack min %s\n' \
+        "                                 67.67   slack (MET)" "$none" "$4" "$5" >"$dir/sta_slow.log"
+    printf 'Found 3 unannotated drivers.\n%s\nworst slack max %s\nworst slack min %s\n' "$none" "$6" "$7" \
+        >"$dir/sta_fast.log"
 }
+
+none='max slew violators 0
+max capacitance violators 0
+max fanout violators 0'
 
 check() {
     local name=$1 dir=$work/$2 want=$3 got
@@ -75,6 +80,47 @@ setup_slow_ns = 1
 hold_slow_ns = 1
 setup_fast_ns = 1
 hold_fast_ns = 1"
+
+# VIOLATORS OF THE LIBERTY LIMITS
+# tests/cases/sta_violators.log lists 3 slew, 1 capacitance and 2 fanout violators.
+make_run slow_violators "$drc_two" "[INFO ANT-0002] Found 1 net violations." 1 1 1 1
+cp tests/cases/sta_violators.log "$work/slow_violators/sta_slow.log"
+cp tests/cases/sta_clean.log "$work/slow_violators/sta_fast.log"
+check violators_at_slow slow_violators "violations = 9
+setup_slow_ns = 66.200
+hold_slow_ns = 0.384
+setup_fast_ns = 68.287
+hold_fast_ns = 0.132"
+
+make_run fast_violators "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1
+cp tests/cases/sta_clean.log "$work/fast_violators/sta_slow.log"
+cp tests/cases/sta_violators.log "$work/fast_violators/sta_fast.log"
+check violators_at_fast fast_violators "violations = 6
+setup_slow_ns = 68.287
+hold_slow_ns = 0.132
+setup_fast_ns = 66.200
+hold_fast_ns = 0.384"
+
+make_run both_violators "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1
+cp tests/cases/sta_violators.log "$work/both_violators/sta_slow.log"
+cp tests/cases/sta_violators.log "$work/both_violators/sta_fast.log"
+check violators_at_both both_violators "violations = 12
+setup_slow_ns = 66.200
+hold_slow_ns = 0.384
+setup_fast_ns = 66.200
+hold_fast_ns = 0.384"
+
+# One changed copy of the violators' report a case, each of which must fail.
+bad_violators() {
+    make_run "$1" "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1
+    sed "$2" tests/cases/sta_violators.log >"$work/$1/sta_fast.log"
+    check_fails "$1" "$1"
+}
+bad_violators missing_fanout_count '/^max fanout violators/d'
+bad_violators garbled_slew_count 's/^max slew violators 3$/max slew violators three/'
+bad_violators count_over_list '/^_817_/d'
+bad_violators list_over_count 's/^max capacitance violators 1$/max capacitance violators 0/'
+bad_violators missing_capacitance_section '/^max capacitance$/,/^place48/d'
 
 # MISSING OR GARBLED
 make_run no_drc "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1

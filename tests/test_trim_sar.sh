@@ -4,9 +4,10 @@
 # Run from the repository root. Prints one PASS or FAIL line per check; a
 # check that cannot run prints FAIL. Always exits 0: the lines are the result.
 
-CASES="reset_state no_unknown_after_reset cal_done_at_26_clocks search_sequence
-code_matches_model residual_within_half_lsb edge_zero_offset edge_saturation_high
-edge_saturation_low edge_one_run_saturated edge_half_steps reset_mid_run_restarts
+CASES="reset_state no_unknown_after_reset cal_done_at_42_clocks coarse_sequence row_sample_slot
+fine_sequence codes_match_reference residual_within_bound edge_zero_offset fine_window_low_end
+fine_window_high_end edge_saturation_high edge_saturation_low edge_one_run_saturated
+edge_half_steps held_pedestal_and_step reset_mid_coarse_restarts reset_mid_fine_restarts
 code_holds_after_done"
 
 fail_all() {
