@@ -71,6 +71,32 @@ module reset_start #(
     always @(trim or cmp_clk or swap or cal_done) if (sampling) #0 sample();
     always @(posedge clk or negedge clk) if (sampling) #1 sample();
 
+    // RESTART
+    // A calibration after a reset in the fine phase must end at E42 with the trim of the first,
+    // uninterrupted calibration. Each miss is printed and counted.
+    int         restart_misses = 0;
+    logic [5:0] first_trim = 6'd0;
+
+    task automatic restart_miss(input string text);
+        restart_misses++;
+        $display("restart miss start %0d at %0t ns: %s", START, $time, text);
+    endtask
+
+    function automatic logic reset_state();
+        return trim === 6'd32 && cmp_clk === 1'b0 && swap === 1'b0 && cal_done === 1'b0;
+    endfunction
+
+    // Released at a falling edge, E0 is the next rising edge. Returns with E42 just past.
+    task automatic calibrate(output logic [5:0] code);
+        repeat (42) @(posedge clk);
+        #1;
+        if (cal_done !== 1'b0) restart_miss("cal_done high before E42");
+        @(posedge clk);
+        #1;
+        if (cal_done !== 1'b1) restart_miss("cal_done low after E42");
+        code = trim;
+    endtask
+
     // SEQUENCE
     initial begin
         if (START == 1) begin
@@ -80,6 +106,7 @@ module reset_start #(
     end
 
     initial begin
+        logic [5:0] code;
         #130;
         rst_n = 1'b0;
         phase = "during reset";
@@ -99,9 +126,10 @@ module reset_start #(
         rst_n = 1'b1;
         dec_known = 1'b1;
         phase = "after release";
-        repeat (35) @(posedge clk);
+        calibrate(first_trim);
+        repeat (3) @(posedge clk);
 
-        // a second pulse in run 1, with dec unknown while it lasts
+        // a second pulse after cal_done, with dec unknown while it lasts
         @(negedge clk);
         rst_n = 1'b0;
         dec_known = 1'b0;
@@ -113,7 +141,32 @@ module reset_start #(
         rst_n = 1'b1;
         dec_known = 1'b1;
         phase = "after the second release";
-        repeat (35) @(posedge clk);
+
+        // a third pulse in fine run 2, 37 ns after E37 raises cmp_clk with swap high
+        @(negedge clk);
+        repeat (38) @(posedge clk);
+        #37;
+        if (cmp_clk !== 1'b1 || swap !== 1'b1) restart_miss("not in fine run 2 at E37");
+        rst_n = 1'b0;
+        dec_known = 1'b0;
+        phase = "during a reset in the fine phase";
+        #0.5;
+        if (!reset_state()) restart_miss("outputs not at their reset levels 0.5 ns after rst_n fell");
+        repeat (3) begin
+            @(posedge clk);
+            #1;
+            if (!reset_state()) restart_miss("reset state lost with the clock running");
+        end
+
+        // the calibration after it
+        @(negedge clk);
+        rst_n = 1'b1;
+        dec_known = 1'b1;
+        phase = "after the reset in the fine phase";
+        calibrate(code);
+        if (code !== first_trim)
+            restart_miss($sformatf("trim %0d after the restart, %0d before", code, first_trim));
+        repeat (3) @(posedge clk);
         #10;
         sample();
         sampling = 1'b0;
@@ -131,6 +184,11 @@ module reset_test;
         wait (clock_unknown.finished && clock_running.finished);
         $display("reset samples %0d", clock_unknown.samples + clock_running.samples);
         $display("unknown = %0d", clock_unknown.unknown + clock_running.unknown);
+        $display("restart_misses = %0d", clock_unknown.restart_misses + clock_running.restart_misses);
+
+        // A restart that went wrong stops the run, so the row's command fails with it.
+        if (clock_unknown.restart_misses + clock_running.restart_misses > 0)
+            $fatal(1, "reset_test: a calibration after a reset in the fine phase went wrong");
         $display("finished reset_test");
         $finish;
     end
