@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// Reset test of the trim search: no output bit may be x or z during reset or after its release.
+// Reset test of the trim search: no unknown output, and a clean restart from the fine phase.
 module reset_start #(
     parameter integer START    = 0,     // 0: clock x until reset, 1: clock running, rst_n x
     parameter real    COLUMN_MV = 2.3,
