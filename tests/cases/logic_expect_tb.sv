@@ -42,8 +42,19 @@ module logic_expect_tb;
         lane_a.fine_expectation(6'd40);
         got = $sformatf("c1 %0d c2 %0d f1 %0d f2 %0d best %0d", lane_a.expect_c1, lane_a.expect_c2,
                         lane_a.expect_f1, lane_a.expect_f2, lane_a.best_trim);
-        report("comparator 2.1 mV", lane_a.expect_c1 == 21 && lane_a.expect_c2 == 17
+        report("column 5 mV, comparator 2.1 mV", lane_a.expect_c1 == 21 && lane_a.expect_c2 == 17
                && lane_a.expect_f1 == 21 && lane_a.expect_f2 == 18 && lane_a.best_trim == 41, got);
+
+        // the same two values the other way round
+        lane_a.offset_mv = 2.1;
+        lane_a.cmp_offset_mv = 5.0;
+        lane_a.expectation();
+        lane_a.fine_expectation(6'd36);
+        got = $sformatf("c1 %0d c2 %0d f1 %0d f2 %0d best %0d", lane_a.expect_c1, lane_a.expect_c2,
+                        lane_a.expect_f1, lane_a.expect_f2, lane_a.best_trim);
+        report("column 2.1 mV, comparator 5 mV", lane_a.expect_c1 == 21 && lane_a.expect_c2 == 13
+               && lane_a.expect_f1 == 21 && lane_a.expect_f2 == 13 && lane_a.best_trim == 36, got);
+        lane_a.offset_mv = 5.0;
 
         // fine windows from c - 2, kept inside 0 to 31
         got = $sformatf("lowest codes %0d %0d %0d %0d %0d %0d for coarse codes 0 1 2 21 30 31",
