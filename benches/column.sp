@@ -8,7 +8,7 @@ xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out
 .csparam vlo_half={vdd_lo/2}
 .tran 1n 12u
 .control
-save out_r out_s cal_done th t0 t1 t2 t3 t4 c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 f1_0 f1_1 f1_2 f1_3 f1_4 shr shs tx rst_b pg xcol.col xcol.clk xcol.vrd xcol.xpix.fd vdd
+save out_r out_s cal_done th t0 t1 t2 t3 t4 c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 f1_0 f1_1 f1_2 f1_3 f1_4 shr shs tx rst_b pg xcol.col xcol.clk xcol.vrd xcol.xpix.fd vdd @bpgh[i]
 run
 let cds = v(out_r) - v(out_s)
 
@@ -74,11 +74,27 @@ let pg_margin_mv = min(m0, min(m1, min(m2, min(m3, m4)))) * 1e3
 * INJECTION
 let injection_mv = (cds_dark1 - cds_notx) * 1e3
 
+* PHOTOGATE HOLD CHARGE
+* The hold's current integrated over each read row, in electrons put back into pg (current out of
+* pg through bpgh); a negative count is taken from pg.
+meas tran qh_dark1 integ @bpgh[i] from=6.0u to=7.2u
+meas tran qh_5k integ @bpgh[i] from=7.2u to=8.4u
+meas tran qh_10k integ @bpgh[i] from=8.4u to=9.6u
+meas tran qh_dark2 integ @bpgh[i] from=9.6u to=10.8u
+meas tran qh_notx integ @bpgh[i] from=10.8u to=12u
+let hold_dark1_e = qh_dark1 / 1.602176634e-19
+let hold_5k_e = qh_5k / 1.602176634e-19
+let hold_10k_e = qh_10k / 1.602176634e-19
+let hold_dark2_e = qh_dark2 / 1.602176634e-19
+let hold_notx_e = qh_notx / 1.602176634e-19
+
 let cds_dark1_mv = cds_dark1 * 1e3
 let cds_5k_mv = cds_5k * 1e3
 let cds_10k_mv = cds_10k * 1e3
 let cds_dark2_mv = cds_dark2 * 1e3
+let cds_notx_mv = cds_notx * 1e3
 print cal_done_us trim_code c1_code c2_code f1_code cds_dark1_mv cds_5k_mv cds_10k_mv cds_dark2_mv max_vgs_v
 print pg_margin_mv injection_mv
+print cds_notx_mv hold_dark1_e hold_5k_e hold_10k_e hold_dark2_e hold_notx_e
 .endc
 .end
