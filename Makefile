@@ -126,3 +126,12 @@ residual-long: build
 	-signoff sim signoff/alertcolumn.toml cal --corner cross_cold --samples 60 -j $(RESIDUAL_LONG_JOBS) --out $(RESIDUAL_LONG)
 	tclsh benches/cal_record.tcl $(RESIDUAL_LONG)/spec/cal cross_cold doc/residual_long.md \
 	    "cross_cold, readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
+
+# Once, outside CI: every device's largest terminal differences over a calibration and the column
+# bench's rows at the five corners, against the kit's model cards, in doc/device_voltages.md.
+DEVICE_VOLTAGES ?= build/device-voltages
+.PHONY: device-voltages
+device-voltages: build
+	signoff sim benches/device_voltages.toml device_voltages --corner tt,slow_cold,slow_hot,fast_hot,cross_cold --samples 0 -j 2 --out $(DEVICE_VOLTAGES)
+	tclsh benches/device_voltages.tcl doc $(DEVICE_VOLTAGES) doc/device_voltages.md \
+	    "run $(DEVICE_VOLTAGES), readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
