@@ -21,20 +21,21 @@ proc dv::read_deck {path} {
     set lines {}
     set control 0
     foreach raw [split $text \n] {
-        set line [string tolower [string trim $raw]]
+        set line [string trim $raw]
         if {$line eq "" || [string index $line 0] eq "*"} continue
         regsub {\s\$.*$} $line "" line
+        if {!$control && [regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} { set name [file join [file dirname $path] $name] }
+            lappend lines {*}[read_deck $name]
+            continue
+        }
+        set line [string tolower $line]
         if {[string match .control* $line]} { set control 1; continue }
         if {[string match .endc* $line]} { set control 0; continue }
         if {$control} continue
         if {[string index $line 0] eq "+"} {
             if {![llength $lines]} { error "$path: a continuation line with nothing before it" }
             lset lines end "[lindex $lines end] [string range $line 1 end]"
-            continue
-        }
-        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
-            if {[file pathtype $name] ne "absolute"} { set name [file join [file dirname $path] $name] }
-            lappend lines {*}[read_deck $name]
             continue
         }
         lappend lines $line
