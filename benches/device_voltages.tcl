@@ -430,9 +430,10 @@ proc dv::write_doc {out run_dir corners limits source} {
     }
     puts $f "\n## Largest differences by corner\n"
     puts $f "The largest of each difference over the column's MOSFETs of each kind, in volts, and the"
-    puts $f "number of those MOSFETs over a limit of their card.\n"
-    puts $f "| Corner | Cell | Devices | [join [lmap q $quantities { string toupper $q }] { | }] | Over a limit |"
-    puts $f "|[string repeat ---| 10]"
+    puts $f "number of those MOSFETs over a limit of their card: any limit, one of VGS, VGD, VDS and VGB,"
+    puts $f "and the card file's stated maximum drain-source voltage.\n"
+    puts $f "| Corner | Cell | Devices | [join [lmap q $quantities { string toupper $q }] { | }] | Over a limit | Over on VGS, VGD, VDS or VGB | VDS over the stated maximum |"
+    puts $f "|[string repeat ---| 12]"
     dict for {corner rows} $tables {
         set groups [dict create]
         foreach row $rows {
@@ -442,8 +443,15 @@ proc dv::write_doc {out run_dir corners limits source} {
         foreach cell [lsort [dict keys $groups]] {
             set group [dict get $groups $cell]
             set top [lmap q $quantities { format %.3f [tcl::mathfunc::max {*}[lmap r $group { dict get $r $q }]] }]
+            set card [dict get $limits $cell]
             set count [llength [lmap r $group { expr {[dict get $r margin_v] < 0 ? 1 : [continue]} }]]
-            puts $f "| $corner | $cell | [llength $group] | [join $top { | }] | $count |"
+            set terminal 0
+            set stated 0
+            foreach r $group {
+                if {[llength [lmap q {vgs vgd vds vgb} { expr {[dict get $r $q] > [dict get $card $q] ? 1 : [continue]} }]]} { incr terminal }
+                if {[dict get $r vds] > [dict get $card header_vds]} { incr stated }
+            }
+            puts $f "| $corner | $cell | [llength $group] | [join $top { | }] | $count | $terminal | $stated |"
         }
     }
     puts $f "\n## Over a limit\n"
