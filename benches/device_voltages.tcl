@@ -190,7 +190,6 @@ proc dv::card_limits {dir} {
 # Each distinct node pair is asked of ngspice once, as the largest magnitude of its difference
 # over every saved point.
 proc dv::pairs {devices} {
-    variable terminals
     set pairs [dict create]
     foreach device $devices {
         foreach {key a b} [device_pairs $device] {
@@ -256,8 +255,8 @@ proc dv::read_pairs {text pairs} {
     return $values
 }
 
-# Each device's six largest differences, its worst margin against its card and whether its VDS
-# passed the card file's stated maximum. A device whose pair has no value is an error.
+# Each device's six largest differences, its worst margin against its card and its VDS margin to
+# the card file's stated maximum. A device whose pair has no value is an error.
 proc dv::device_stress {devices values limits} {
     set rows {}
     foreach device $devices {
