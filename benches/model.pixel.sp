@@ -1,4 +1,4 @@
-model pixel: fd's capacitance, the transfer's share and the follower's gain, on col_load with the core as load
+model pixel: fd's capacitance, the transfer's share, the follower's gain and col's source resistance, on col_load with the core as load
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/common.inc
@@ -6,6 +6,7 @@ xpix pg col tx rst_b rs vrd vdd 0 pixel
 xload col iref vrd vbn vbc vbp vdd 0 col_load
 xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd 0 readout_core
 xcline col 0 cap_cmim w=36.51u l=36.51u
+icol col 0 dc 0                                          $ probe for col's source resistance, idle in the transient
 
 * CODE 16
 vlhi lhi 0 {vdd_lo}
@@ -74,5 +75,17 @@ meas tran t_10mv when v(out_s)=$&level_10mv fall=1 from=5.32u
 
 print fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre col_inj_post
 print out_step_pre out_step_final t_20 t_80 t_40mv t_10mv
+
+* COL'S SOURCE RESISTANCE
+* Operating points with fd held at its reset level: 0.25 uA into col and then out of it. The
+* follower, its row select and the load all count, as the core sees them.
+alter @icol[dc] = -0.25u
+op
+let col_in = v(col)
+print col_in
+alter @icol[dc] = 0.25u
+op
+let col_out = v(col)
+print col_out
 .endc
 .end

@@ -2,6 +2,7 @@
 namespace eval model {
     variable q_e 1.602176634e-19
     variable signal_e 2000.0
+    variable range_mv 500.0
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 source [file join $model::root benches noise_post.tcl]
@@ -41,7 +42,7 @@ proc model::log_errors {text} {
 # fd's capacitance from a charge put on fd with tx low, and the transfer's share from the same
 # charge moved from pg, less a dark transfer. The follower's gain is col over fd for the charge on
 # fd. The slew is taken between 20 and 80 % of the 16,000 e- step at out_s, and the pole from its
-# tail between 40 and 10 mV from the final level.
+# tail between 40 and 10 mV from the final level. col's source resistance is its fall for 0.5 uA.
 proc model::pixel_parameters {v} {
     variable q_e
     variable signal_e
@@ -57,6 +58,7 @@ proc model::pixel_parameters {v} {
     if {!($t_20 < $t_80 && $t_80 < $t_40mv && $t_40mv < $t_10mv)} {
         error "the step's crossings are out of order: $t_20 $t_80 $t_40mv $t_10mv"
     }
+    if {$col_in <= $col_out} { error "col did not fall with the current taken from it ($col_in V, $col_out V)" }
     return [dict create \
         C_FD_F        [expr {$signal_e * $q_e / $fd_inj}] \
         ETA_TX        [expr {$fd_lit / $fd_inj}] \
@@ -64,40 +66,131 @@ proc model::pixel_parameters {v} {
         TAU_NS        [expr {($t_10mv - $t_40mv) / log(4.0) * 1e9}] \
         SLEW_V_PER_US [expr {0.6 * $step / ($t_80 - $t_20) * 1e-6}] \
         COL_RST_V     $col_inj_pre \
+        R_COL_OHM     [expr {($col_in - $col_out) / 0.5e-6}] \
         COL_STEP_V    $col_inj \
         STEP_V        $step]
 }
 
 # CORE
 # The gain is the change of out_r - out_s over the change of col between the two holds' instants,
-# from a dark row to a lit one. The trim step is the mean over both halves of the code range, and
-# the carry what the fall from code 15 to 16 adds to it.
+# from a dark row to a lit one. The dark level and the offset are read with both holds tracking at
+# code 16, and each pedestal is its output's shift from there once the dark row holds. Four codes
+# added on the held samples move out_r - out_s by (1 + K_HOLD) times what they move it while both
+# track. The trim step is the mean over both halves of the code range, and the carry what the fall
+# from code 15 to 16 adds to it.
 proc model::core_parameters {v} {
     dict with v {}
     set col_dark [expr {$col_dark_r - $col_dark_s}]
     set col_lit [expr {$col_lit_r - $col_lit_s}]
     set cds_dark [expr {$out_r_dark - $out_s_dark}]
     set cds_lit [expr {$out_r_lit - $out_s_lit}]
+    set track_step [expr {($out_r_trk - $out_s_trk) - ($out_r_trk20 - $out_s_trk20)}]
+    set held_step [expr {$cds_dark - ($out_r_held20 - $out_s_held20)}]
     if {$col_lit - $col_dark <= 0} { error "col did not fall in the lit row ([expr {$col_lit - $col_dark}] V)" }
     if {$diff_0 <= $diff_31} { error "the trim does not lower out_r - out_s ($diff_0 V at code 0, $diff_31 V at 31)" }
+    if {$track_step <= 0} { error "four codes did not lower out_r - out_s while both holds track ($track_step V)" }
+    if {$held_step <= 0} { error "four codes did not lower out_r - out_s on the held samples ($held_step V)" }
     set step [expr {(($diff_0 - $diff_15) + ($diff_16 - $diff_31)) / 30.0}]
     return [dict create \
         A_CORE    [expr {($cds_lit - $cds_dark) / ($col_lit - $col_dark)}] \
-        V_DARK_V  [expr {($out_r_dark + $out_s_dark) / 2.0}] \
-        OFFSET_MV [expr {$cds_dark * 1e3}] \
+        V_DARK_V  [expr {($out_r_trk + $out_s_trk) / 2.0}] \
+        OFFSET_MV [expr {($out_r_trk - $out_s_trk) * 1e3}] \
         STEP_MV   [expr {$step * 1e3}] \
         HALF_MV   [expr {($diff_16 - $diff_16h) * 1e3}] \
-        CARRY_MV  [expr {($diff_15 - $diff_16 - $step) * 1e3}]]
+        CARRY_MV  [expr {($diff_15 - $diff_16 - $step) * 1e3}] \
+        PED_R_MV  [expr {($out_r_dark - $out_r_trk) * 1e3}] \
+        PED_S_MV  [expr {($out_s_dark - $out_s_trk) * 1e3}] \
+        K_HOLD    [expr {$held_step / $track_step - 1.0}] \
+        CDS_DARK_MV [expr {$cds_dark * 1e3}]]
+}
+
+# DECISION
+# The model's trim correction in mV from code 16 with th off, for a code in half units.
+proc model::correction_mv {half_code step half carry} {
+    set code [expr {$half_code / 2}]
+    return [expr {$step * ($code - 16) + $half * ($half_code % 2) + ($code >= 16 ? 0.0 : -$carry)}]
+}
+
+# The comparator is timed at the half codes two above and two below the one nearest the balance,
+# so out_r - out_s is about one step either way.
+proc model::decision_codes {offset_mv step_mv half_mv carry_mv} {
+    if {$step_mv <= 0} { error "the trim step is not positive ($step_mv mV)" }
+    set nearest 0
+    for {set code 0} {$code <= 63} {incr code} {
+        set gap [expr {abs($offset_mv - [correction_mv $code $step_mv $half_mv $carry_mv])}]
+        if {![info exists best] || $gap < $best} { set best $gap; set nearest $code }
+    }
+    if {$nearest < 2 || $nearest > 61} { error "the balance lies at the end of the code range (half code $nearest)" }
+    return [list [expr {$nearest - 2}] [expr {$nearest + 2}]]
+}
+
+# The decision delay is the longest of the three decisions that turn dec over.
+proc model::decision_delay {v} {
+    dict with v {}
+    if {$diff_up_mv <= 0 || $diff_down_mv >= 0} {
+        error "the trial codes did not put out_r either side of out_s ($diff_up_mv mV, $diff_down_mv mV)"
+    }
+    if {$dec_first_high != 1} { error "the first decision did not set dec" }
+    set delays [list $delay_fall2_ns $delay_rise3_ns $delay_fall4_ns]
+    foreach delay $delays {
+        if {$delay <= 0} { error "dec moved before cmp_clk rose ($delay ns)" }
+    }
+    return [tcl::mathfunc::max {*}$delays]
+}
+
+# RANGE
+# The rows' electrons, from the row file's header line; the first row is discarded.
+proc model::range_electrons {rows_file} {
+    set f [open $rows_file]; set text [read $f]; close $f
+    if {![regexp -line {signal electrons:((?:\s+\d+)+)\s*$} $text -> list]} {
+        error "[file tail $rows_file]: no line of signal electrons"
+    }
+    return [lrange $list 1 end]
+}
+
+# Rows printed by the model as "range ELECTRONS MV", in the order given.
+proc model::model_range {text electrons} {
+    set rows {}
+    foreach {- e mv} [regexp -all -inline -line {^range (\d+) (\S+)$} $text] {
+        if {![string is double -strict $mv]} { error "the model's row at $e e- is not a number: '$mv'" }
+        lappend rows $e $mv
+    }
+    if {[dict keys $rows] ne $electrons} { error "the model printed rows at [dict keys $rows] e-, not $electrons" }
+    return $rows
+}
+
+# The least-squares slope in uV/e- over the rows that lie within range_mv of the transistors'
+# first row. Both curves are fitted on those same rows.
+proc model::range_rows {transistors} {
+    variable range_mv
+    set first [lindex $transistors 1]
+    set inside {}
+    dict for {e mv} $transistors {
+        if {$mv - $first <= $range_mv} { lappend inside $e }
+    }
+    if {[llength $inside] < 3} { error "fewer than three rows lie within $range_mv mV" }
+    return $inside
+}
+
+proc model::slope_uv_per_e {rows inside} {
+    set n 0; set sx 0.0; set sy 0.0
+    foreach e $inside {
+        if {![dict exists $rows $e]} { error "no row at $e e-" }
+        set sx [expr {$sx + $e}]; set sy [expr {$sy + [dict get $rows $e]}]; incr n
+    }
+    set mx [expr {$sx / $n}]; set my [expr {$sy / $n}]
+    set sxy 0.0; set sxx 0.0
+    foreach e $inside {
+        set sxy [expr {$sxy + ($e - $mx) * ([dict get $rows $e] - $my)}]
+        set sxx [expr {$sxx + ($e - $mx) ** 2}]
+    }
+    if {$sxx == 0} { error "the rows carry one signal only" }
+    return [expr {$sxy / $sxx * 1e3}]
 }
 
 # CONVERSION GAIN
-proc model::cds_gain {out_r_dark out_s_dark out_r_lit out_s_lit electrons} {
-    if {$electrons <= 0} { error "no signal charge" }
-    return [expr {(($out_r_lit - $out_s_lit) - ($out_r_dark - $out_s_dark)) / $electrons * 1e6}]
-}
-
 proc model::error_pct {model transistors} {
-    if {$transistors == 0} { error "the transistors' conversion gain is zero" }
+    if {$transistors == 0} { error "the transistors' slope is zero" }
     return [expr {abs($model - $transistors) / abs($transistors) * 100.0}]
 }
 

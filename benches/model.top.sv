@@ -1,5 +1,5 @@
 `timescale 1ns / 1ps
-// The cg bench's rows read through the column model, with the parameters of one corner.
+// The linearity bench's rows read through the column model, with the parameters of one corner.
 module model_top #(
     parameter real C_FD_F        = 3.75e-15,
     parameter real ETA_TX        = 1.0,
@@ -11,8 +11,11 @@ module model_top #(
     parameter real STEP_MV       = 1.15,
     parameter real HALF_MV       = 0.55,
     parameter real CARRY_MV      = 0.0,
+    parameter real PED_R_MV      = 0.0,
+    parameter real PED_S_MV      = 0.0,
+    parameter real K_HOLD        = 0.0,
+    parameter real T_DEC_NS      = 5.0,
     parameter real OFFSET_MV     = 0.0,
-    parameter real SIGNAL_E      = 2000.0,
     parameter integer SWEEP_TO_E = 0        // rows of 500 e- steps after the cg rows, for the transfer curve
 );
 
@@ -23,7 +26,8 @@ module model_top #(
     column_model #(
         .C_FD_F(C_FD_F), .ETA_TX(ETA_TX), .A_PIX(A_PIX), .A_CORE(A_CORE), .V_DARK_V(V_DARK_V),
         .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US), .STEP_MV(STEP_MV), .HALF_MV(HALF_MV),
-        .CARRY_MV(CARRY_MV)
+        .CARRY_MV(CARRY_MV), .PED_R_MV(PED_R_MV), .PED_S_MV(PED_S_MV), .K_HOLD(K_HOLD),
+        .T_DEC_NS(T_DEC_NS)
     ) column (
         .rst_b(rst_b), .tx(tx), .shr(shr), .shs(shs), .trim(trim), .cmp_clk(cmp_clk),
         .swap(swap), .signal_e(signal_e), .offset_mv(offset_mv), .cmp_offset_mv(cmp_offset_mv),
@@ -60,8 +64,10 @@ module model_top #(
 
     // ROWS
     // Two calibration slots hold the pixel in reset with both holds tracking, then a dark row is
-    // discarded, and the dark and 2,000 e- rows are read as the cg bench reads them.
-    real cds_discarded, cds_dark, cds_lit;
+    // discarded, and the rows of benches/linearity.rows.inc are read as the linearity bench reads
+    // them.
+    real range_e[6] = '{0.0, 2860.0, 5720.0, 8580.0, 11440.0, 14300.0};
+    real cds_discarded, cds;
 
     initial begin
         rst_b         = 1'b0;
@@ -85,17 +91,15 @@ module model_top #(
         shs = 1'b0;
 
         read_row(2400.0, 0.0, cds_discarded);
-        read_row(3600.0, 0.0, cds_dark);
-        read_row(4800.0, SIGNAL_E, cds_lit);
-
-        $display("cds_dark_mv = %.9g", cds_dark * 1e3);
-        $display("cds_lit_mv = %.9g", cds_lit * 1e3);
-        $display("cg_uv_per_e = %.9g", (cds_lit - cds_dark) / SIGNAL_E * 1e6);
+        foreach (range_e[row]) begin
+            read_row(3600.0 + 1200.0 * row, range_e[row], cds);
+            $display("range %0d %.9g", $rtoi(range_e[row]), cds * 1e3);
+        end
 
         // TRANSFER CURVE
         for (int electrons = 0; electrons <= SWEEP_TO_E && SWEEP_TO_E > 0; electrons += 500) begin
-            read_row(6000.0 + 1200.0 * (electrons / 500), real'(electrons), cds_lit);
-            $display("row %0d %.6f", electrons, cds_lit * 1e3);
+            read_row(10800.0 + 1200.0 * (electrons / 500), real'(electrons), cds);
+            $display("row %0d %.6f", electrons, cds * 1e3);
         end
         $finish;
     end
