@@ -17,7 +17,7 @@ build/rtl/trim_sar_cosim.vvp: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 generated:
 	tclsh cells/gen_trim_dac.tcl
 	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 6500 8500
-	tclsh benches/gen_rows.tcl column 3 row 0 0 5000 10000 0 notx
+	tclsh benches/gen_rows.tcl column 4 row 0 0 5000 10000 0 notx
 	tclsh benches/gen_rows.tcl settle 2 track 16000
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
@@ -115,3 +115,14 @@ logic-residual: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
 logic-sequence: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
 	python3 benches/logic_records.py sequence --cal $(RECORD_CAL) --out doc/logic_sequence \
 	    --title-run "$(RECORD_RUN)"
+
+# Once, outside CI: the cal bench over 60 mismatch samples at cross_cold, recorded with its
+# failures in doc/residual_long.md. signoff sim exits non-zero when a sample misses a row; the
+# record lists every sample and fails if one printed no residual.
+RESIDUAL_LONG ?= build/residual-long
+RESIDUAL_LONG_JOBS ?= 4
+.PHONY: residual-long
+residual-long: build
+	-signoff sim signoff/alertcolumn.toml cal --corner cross_cold --samples 60 -j $(RESIDUAL_LONG_JOBS) --out $(RESIDUAL_LONG)
+	tclsh benches/cal_record.tcl $(RESIDUAL_LONG)/spec/cal cross_cold doc/residual_long.md \
+	    "cross_cold, readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
