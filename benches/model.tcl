@@ -253,7 +253,6 @@ proc model::format_value {value} { format %.6g $value }
 
 proc model::main {} {
     variable root
-    variable signal_e
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
     }
@@ -264,24 +263,36 @@ proc model::main {} {
     write_deck $root/benches/model.pixel.sp $tokens $dir/model.pixel.sp
     set pixel [pixel_parameters [run_ngspice $dir/model.pixel.sp {
         fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre
-        col_inj_post out_step_pre out_step_final t_20 t_80 t_40mv t_10mv}]]
+        col_inj_post out_step_pre out_step_final t_20 t_80 t_40mv t_10mv col_in col_out}]]
 
     # CORE AT THE PIXEL'S LEVELS
-    set levels [list @COL_RST_V@ [dict get $pixel COL_RST_V] @COL_STEP_V@ [dict get $pixel COL_STEP_V]]
+    set levels [list @COL_RST_V@ [dict get $pixel COL_RST_V] @COL_STEP_V@ [dict get $pixel COL_STEP_V] \
+        @R_COL_OHM@ [format %.6g [dict get $pixel R_COL_OHM]]]
     write_deck $root/benches/model.core.sp [concat $tokens $levels] $dir/model.core.sp
     set core [core_parameters [run_ngspice $dir/model.core.sp {
+        out_r_trk20 out_s_trk20 out_r_trk out_s_trk out_r_held20 out_s_held20
         col_dark_r col_dark_s out_r_dark out_s_dark col_lit_r col_lit_s out_r_lit out_s_lit
         diff_16 diff_16h diff_0 diff_15 diff_31}]]
+
+    # COMPARATOR ON THE CORE
+    set codes [decision_codes [dict get $core OFFSET_MV] [dict get $core STEP_MV] [dict get $core HALF_MV] [dict get $core CARRY_MV]]
+    set trials [list @CODE_UP@ [lindex $codes 0] @CODE_DOWN@ [lindex $codes 1]]
+    write_deck $root/benches/model.decision.sp [concat $tokens $levels $trials] $dir/model.decision.sp
+    set t_dec_ns [decision_delay [run_ngspice $dir/model.decision.sp {
+        diff_up_mv diff_down_mv dec_first_high delay_fall2_ns delay_rise3_ns delay_fall4_ns}]]
 
     # NOISE ESTIMATE
     set noise_e [noise_estimate $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $dir/noise $::env(SIGNOFF_TEMP)]
 
     # PARAMETERS
-    # OFFSET_MV is the model's offset_mv input at code 16. NOISE_E is an estimate, left out of the
-    # gain's rows so that it reads the gain alone.
+    # OFFSET_MV is the model's offset_mv input at code 16 with both holds tracking. NOISE_E is an
+    # estimate, left out of the range rows so that they read the gain alone.
     set parameters [dict create]
     foreach name {C_FD_F ETA_TX A_PIX TAU_NS SLEW_V_PER_US} { dict set parameters $name [dict get $pixel $name] }
-    foreach name {A_CORE V_DARK_V OFFSET_MV STEP_MV HALF_MV CARRY_MV} { dict set parameters $name [dict get $core $name] }
+    foreach name {A_CORE V_DARK_V OFFSET_MV STEP_MV HALF_MV CARRY_MV PED_R_MV PED_S_MV K_HOLD} {
+        dict set parameters $name [dict get $core $name]
+    }
+    dict set parameters T_DEC_NS $t_dec_ns
     dict set parameters NOISE_E $noise_e
     set f [open $dir/column_model.params w]
     puts $f "# column_model parameters at $::env(SIGNOFF_CORNER), from the block decks in this folder"
@@ -290,12 +301,16 @@ proc model::main {} {
     close $f
     puts "model: noise_e is an ESTIMATE from .noise weighted by the CDS transfer function"
     puts "c_fd_ff = [format_value [expr {[dict get $parameters C_FD_F] * 1e15}]]"
-    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV NOISE_E} {
+    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV
+            PED_R_MV PED_S_MV K_HOLD T_DEC_NS NOISE_E} {
         puts "[string tolower $name] = [format_value [dict get $parameters $name]]"
     }
+    puts "r_col_kohm = [format_value [expr {[dict get $pixel R_COL_OHM] * 1e-3}]]"
+    puts "cds_dark_mv = [format_value [dict get $core CDS_DARK_MV]]"
     puts "out_step_v = [format_value [dict get $pixel STEP_V]]"
 
-    # MODEL ON THE CG ROWS
+    # MODEL ON THE RANGE ROWS
+    set electrons [range_electrons $root/benches/linearity.rows.inc]
     set command [list iverilog -g2012 -s model_top -o $dir/model.vvp]
     dict for {name value} $parameters {
         if {$name ne "NOISE_E"} { lappend command -Pmodel_top.$name=[format %.9g $value] }
@@ -304,17 +319,25 @@ proc model::main {} {
     if {[catch {exec {*}$command >& $dir/model.iverilog.log} message]} { error "iverilog: $message (see $dir/model.iverilog.log)" }
     if {[catch {exec vvp -n $dir/model.vvp >& $dir/model.vvp.log} message]} { error "vvp: $message (see $dir/model.vvp.log)" }
     set f [open $dir/model.vvp.log]; set text [read $f]; close $f
-    set cg_model [dict get [read_values $text {cg_uv_per_e}] cg_uv_per_e]
+    set model_rows [model_range $text $electrons]
 
-    # TRANSISTORS ON THE CG ROWS
-    write_deck $root/benches/model.cg.sp $tokens $dir/model.cg.sp
-    set cds [run_ngspice $dir/model.cg.sp {out_r_dark out_s_dark out_r_lit out_s_lit}]
-    dict with cds {}
-    set cg_transistors [cds_gain $out_r_dark $out_s_dark $out_r_lit $out_s_lit $signal_e]
+    # TRANSISTORS ON THE RANGE ROWS
+    write_deck $root/benches/model.range.sp $tokens $dir/model.range.sp
+    set values [run_ngspice $dir/model.range.sp {y0 y1 y2 y3 y4 y5}]
+    set transistor_rows {}
+    foreach e $electrons name {y0 y1 y2 y3 y4 y5} {
+        if {$e eq "" || $name eq ""} { error "the range deck reads six rows, the row file gives [llength $electrons]" }
+        lappend transistor_rows $e [expr {[dict get $values $name] * 1e3}]
+    }
+    set inside [range_rows $transistor_rows]
+    set slope_model [slope_uv_per_e $model_rows $inside]
+    set slope_transistors [slope_uv_per_e $transistor_rows $inside]
 
-    puts "cg_model_uv_per_e = [format_value $cg_model]"
-    puts "cg_transistors_uv_per_e = [format_value $cg_transistors]"
-    puts "cg_err_pct = [format_value [error_pct $cg_model $cg_transistors]]"
+    puts "range_rows = [llength $inside]"
+    puts "range_top_e = [lindex $inside end]"
+    puts "cg_model_uv_per_e = [format_value $slope_model]"
+    puts "cg_transistors_uv_per_e = [format_value $slope_transistors]"
+    puts "cg_err_pct = [format_value [error_pct $slope_model $slope_transistors]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
