@@ -67,10 +67,11 @@ set num_threads=1
 save cmp_clk dec out_r out_s
 run
 let hl = vlo / 2
+let diff = v(out_r) - v(out_s)
 
 * INPUTS AT EACH DECISION
-meas tran diff_up find v(out_r) - v(out_s) at=595n
-meas tran diff_down find v(out_r) - v(out_s) at=795n
+meas tran diff_up find diff at=595n
+meas tran diff_down find diff at=795n
 let diff_up_mv = diff_up * 1e3
 let diff_down_mv = diff_down * 1e3
 
