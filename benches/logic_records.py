@@ -16,47 +16,96 @@ LIMIT_MV = 1.5
 
 # CAL BENCH SAMPLES
 
-def read_cal_samples(run_folder):
-    """Figures of every mismatch sample of a cal bench run, one dict a sample."""
-    logs = sorted(pathlib.Path(run_folder).glob("spec/cal/*_sample_*/run.log"))
+def read_figures(log):
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"{log}: {line.strip()!r} is not a number")
+    return figures
+
+
+def read_cal_samples(run_folder, corner, names=("pretrim_mv", "cmp_offset_lsb", "ped_mv")):
+    """Figures of every mismatch sample of a cal bench run at a corner, one dict a sample, in
+    sample order."""
+    logs = list(pathlib.Path(run_folder).glob(f"spec/cal/{corner}_sample_*/run.log"))
     if not logs:
-        raise ValueError(f"no cal bench samples under {run_folder}")
+        raise ValueError(f"no cal bench samples at {corner} under {run_folder}")
+    logs.sort(key=lambda log: int(log.parent.name.rsplit("_", 1)[1]))
     samples = []
     for log in logs:
-        figures = {}
-        for line in log.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ValueError(f"{log}: {line.strip()!r} is not a number")
-        for name in ("pretrim_mv", "cmp_offset_lsb", "step_mv"):
+        figures = read_figures(log)
+        for name in names:
             if name not in figures or not math.isfinite(figures[name]):
                 raise ValueError(f"{log}: no {name}")
+        figures["sample"] = log.parent.name
         samples.append(figures)
     return samples
 
 
-def cal_statistics(samples):
-    """Mean and sigma of the column offset, the comparator offset and the step, in mV."""
+def cal_statistics(samples, step_mv):
+    """Mean and sigma of the column offset, the comparator offset and the pedestal, in mV.
+
+    The comparator offset is seen as out_r - out_s in the straight run, which moves the straight
+    code down and the swapped code up, so it is -(c2 - c1) / 2 steps."""
     if len(samples) < 2:
         raise ValueError("a sigma needs two samples or more")
+    if not step_mv > 0:
+        raise ValueError(f"the trim step must be positive, not {step_mv}")
     column = [s["pretrim_mv"] for s in samples]
-    comparator = [s["cmp_offset_lsb"] * s["step_mv"] for s in samples]
-    step = [s["step_mv"] for s in samples]
+    comparator = [-s["cmp_offset_lsb"] * step_mv for s in samples]
+    pedestal = [s["ped_mv"] for s in samples]
     return {
         "count": len(samples),
         "column_mean": statistics.fmean(column),
         "column_sigma": statistics.stdev(column),
         "comparator_mean": statistics.fmean(comparator),
         "comparator_sigma": statistics.stdev(comparator),
-        "step_mean": statistics.fmean(step),
-        "step_sigma": statistics.stdev(step),
-        "step_min": min(step),
-        "step_max": max(step),
+        "pedestal_mean": statistics.fmean(pedestal),
+        "pedestal_sigma": statistics.stdev(pedestal),
         "residuals": sorted(s["residual_mv"] for s in samples if "residual_mv" in s),
     }
+
+
+# MODEL PARAMETERS
+# column_model.params of the model bench: "NAME value" lines, comments after #.
+RECORD_PARAMETERS = ("STEP_MV", "HALF_MV", "CARRY_MV", "PED_R_MV", "PED_S_MV", "K_HOLD", "T_DEC_NS")
+
+
+def read_parameters(path, step_mv=None):
+    """The search's parameters from a model run, with the step (and the half cell in proportion)
+    set from an option where one is given."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"no model parameters at {path}")
+    parameters = {}
+    for line in path.read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}: garbled line {line!r}")
+        try:
+            parameters[fields[0]] = float(fields[1])
+        except ValueError:
+            raise ValueError(f"{path}: {line!r} is not a number")
+    chosen = {}
+    for name in RECORD_PARAMETERS:
+        if name not in parameters or not math.isfinite(parameters[name]):
+            raise ValueError(f"{path}: no {name}")
+        chosen[name] = parameters[name]
+    if not chosen["STEP_MV"] > 0:
+        raise ValueError(f"{path}: STEP_MV is not positive")
+    if step_mv is not None:
+        if not step_mv > 0:
+            raise ValueError(f"the trim step must be positive, not {step_mv}")
+        chosen["HALF_MV"] *= step_mv / chosen["STEP_MV"]
+        chosen["STEP_MV"] = step_mv
+    return chosen
 
 
 # ICARUS
@@ -102,13 +151,17 @@ def parse_calibrations(lines):
 # RESIDUAL RECORD
 
 def residual_record(args):
-    stats = cal_statistics(read_cal_samples(args.cal))
+    model = read_parameters(args.params, args.step_mv)
+    stats = cal_statistics(read_cal_samples(args.cal, args.corner), model["STEP_MV"])
     draw = random.Random(args.seed)
     groups = []
     for group in range(args.groups):
-        step = draw.gauss(stats["step_mean"], stats["step_sigma"])
+        step = draw.gauss(model["STEP_MV"], args.step_sigma_mv)
         carry = draw.gauss(0.0, args.carry_sigma_lsb) * step
-        groups.append({"STEP_MV": step, "HALF_MV": step / 2.0, "CARRY_MV": carry,
+        pedestal = draw.gauss(stats["pedestal_mean"], stats["pedestal_sigma"])
+        groups.append({"STEP_MV": step, "HALF_MV": model["HALF_MV"] * step / model["STEP_MV"],
+                       "CARRY_MV": carry, "PED_R_MV": pedestal, "PED_S_MV": 0.0,
+                       "K_HOLD": model["K_HOLD"], "T_DEC_NS": model["T_DEC_NS"],
                        "COLUMN_SIGMA_MV": stats["column_sigma"],
                        "CMP_SIGMA_MV": stats["comparator_sigma"],
                        "COUNT": args.count, "SEED": group + 1})
@@ -119,7 +172,8 @@ def residual_record(args):
         lines = simulate("residual_record", work / f"group_{index}", groups[index])
         rows = parse_calibrations(lines)
         for row in rows:
-            row.update(step=groups[index]["STEP_MV"], carry=groups[index]["CARRY_MV"], group=index)
+            row.update(step=groups[index]["STEP_MV"], carry=groups[index]["CARRY_MV"],
+                       pedestal=groups[index]["PED_R_MV"], group=index)
         return rows
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -140,13 +194,16 @@ def residual_record(args):
     lines = [
         "# Residual offset after trim, on the model",
         "",
-        f"The trim search (rtl/trim_sar.sv) ran {len(rows):,} calibrations against the column "
-        f"model (model/column_model.sv) in Icarus, made by `make logic-residual`. The column and "
-        f"comparator offsets are Gaussian, with the sigmas of the cal bench's "
-        f"{stats['count']} mismatch samples ({args.title_run}). The calibrations fall into "
-        f"{args.groups} groups of {args.count}, and each group draws its own trim step from the "
-        f"samples' step and its own carry from code 15 to 16, because the model takes both as "
-        f"parameters.",
+        f"The trim search (rtl/trim_sar.sv, coarse runs on tracking holds and a fine phase on "
+        f"held samples) ran {len(rows):,} calibrations against the column model "
+        f"(model/column_model.sv) in Icarus, made by `make logic-residual`. The row lines follow "
+        f"the cal bench, and the residual is read on one pair of samples in a row's order after "
+        f"cal_done. The column and comparator offsets are Gaussian, with the sigmas of the cal "
+        f"bench's {stats['count']} mismatch samples ({args.title_run}). The calibrations fall "
+        f"into {args.groups} groups of {args.count}, and each group draws its own trim step, "
+        f"carry from code 15 to 16 and hold pedestal, because the model takes them as "
+        f"parameters. The held step and the decision delay are the model bench's "
+        f"({args.params}).",
         "",
         "| input | value | source |",
         "|---|---|---|",
@@ -154,12 +211,17 @@ def residual_record(args):
         f"(mean {stats['column_mean']:+.3f} mV, not applied) | cal bench, pretrim_mv |",
         f"| comparator offset, sigma | {stats['comparator_sigma']:.3f} mV "
         f"(mean {stats['comparator_mean']:+.3f} mV, not applied) | cal bench, "
-        f"cmp_offset_lsb times step_mv |",
-        f"| trim step | {stats['step_mean']:.3f} mV, sigma {stats['step_sigma']:.3f} mV "
-        f"({stats['step_min']:.3f} to {stats['step_max']:.3f}) | cal bench, step_mv |",
-        f"| half cell | half the group's step | nominal |",
+        f"cmp_offset_lsb times the step |",
+        f"| hold pedestal, out_r - out_s | {stats['pedestal_mean']:+.3f} mV, sigma "
+        f"{stats['pedestal_sigma']:.3f} mV | cal bench, ped_mv |",
+        f"| trim step | {model['STEP_MV']:.3f} mV, sigma {args.step_sigma_mv:.3f} mV | "
+        f"{args.step_source} |",
+        f"| half cell | {model['HALF_MV'] / model['STEP_MV']:.3f} of the group's step | "
+        f"model bench, HALF_MV over STEP_MV |",
         f"| carry from code 15 to 16 | sigma {args.carry_sigma_lsb:.3f} step | "
         f"{args.carry_source} |",
+        f"| extra share of a step on held samples | {model['K_HOLD']:.3f} | model bench, K_HOLD |",
+        f"| decision delay | {model['T_DEC_NS']:.2f} ns | model bench, T_DEC_NS |",
         "",
         "| result | value |",
         "|---|---|",
@@ -185,14 +247,15 @@ def residual_record(args):
     ]
     if over or unfinished:
         lines += ["Calibrations over the limit or without cal_done:", "",
-                  "| group | step (mV) | carry (mV) | column (mV) | comparator (mV) | trim | "
-                  "residual (mV) |", "|---|---|---|---|---|---|---|"]
+                  "| group | step (mV) | carry (mV) | pedestal (mV) | column (mV) | "
+                  "comparator (mV) | trim | residual (mV) |",
+                  "|---|---|---|---|---|---|---|---|"]
         for row in (over + unfinished)[:50]:
             residual = "none" if row["residual"] is None else f"{row['residual']:+.3f}"
             trim = "none" if row["trim"] is None else str(row["trim"])
             lines.append(f"| {row['group']} | {row['step']:.3f} | {row['carry']:+.3f} | "
-                         f"{row['column']:+.3f} | {row['comparator']:+.3f} | {trim} | "
-                         f"{residual} |")
+                         f"{row['pedestal']:+.3f} | {row['column']:+.3f} | "
+                         f"{row['comparator']:+.3f} | {trim} | {residual} |")
         lines.append("")
     else:
         lines += [f"No calibration left more than {LIMIT_MV} mV, and every one raised cal_done.",
@@ -200,6 +263,90 @@ def residual_record(args):
     out.with_suffix(".md").write_text("\n".join(lines))
     print(f"residual record: {len(rows)} calibrations, {len(over)} over {LIMIT_MV} mV, "
           f"{len(unfinished)} without cal_done")
+    return 0
+
+
+# MODEL ON THE CAL BENCH'S SAMPLES
+# Each sample's own offsets go through the model, one calibration each, once with the sample's
+# pedestal (ped_mv) and once with the model bench's (PED_R_MV - PED_S_MV). The cal bench reads
+# ped_mv against a tracking level 90 ns after the coarse mean is applied, so both are shown.
+
+def sample_parameters(sample, model, pedestal_mv=None):
+    if pedestal_mv is None:
+        pedestal_mv = sample["ped_mv"]
+    return {"STEP_MV": model["STEP_MV"], "HALF_MV": model["HALF_MV"],
+            "CARRY_MV": model["CARRY_MV"], "K_HOLD": model["K_HOLD"],
+            "T_DEC_NS": model["T_DEC_NS"], "PED_R_MV": pedestal_mv, "PED_S_MV": 0.0,
+            "COLUMN_MEAN_MV": sample["pretrim_mv"], "COLUMN_SIGMA_MV": 0.0,
+            "CMP_MEAN_MV": -sample["cmp_offset_lsb"] * model["STEP_MV"], "CMP_SIGMA_MV": 0.0,
+            "COUNT": 1, "SEED": 1}
+
+
+def compare_medians(rows, key="model"):
+    """Medians of |residual| over the samples that have one on both, model and transistors."""
+    both = [row for row in rows
+            if row[key] is not None and row["transistors"] is not None]
+    if not both:
+        raise ValueError("no sample has a residual on both the model and the transistors")
+    return (statistics.median(abs(row[key]) for row in both),
+            statistics.median(abs(row["transistors"]) for row in both), len(both))
+
+
+def sample_record(args):
+    model = read_parameters(args.params, args.step_mv)
+    samples = read_cal_samples(args.cal, args.corner, ("pretrim_mv", "cmp_offset_lsb", "ped_mv", "trim"))
+    work = pathlib.Path(args.work)
+
+    def run_model(sample, folder, pedestal_mv):
+        lines = simulate("residual_record", work / sample["sample"] / folder,
+                         sample_parameters(sample, model, pedestal_mv))
+        calibration = parse_calibrations(lines)
+        if len(calibration) != 1:
+            raise ValueError(f"{sample['sample']}: {len(calibration)} calibrations, not one")
+        return calibration[0]
+
+    def run_sample(index):
+        sample = samples[index]
+        own = run_model(sample, "sample_pedestal", None)
+        deck = run_model(sample, "deck_pedestal", model["PED_R_MV"] - model["PED_S_MV"])
+        return {"sample": sample["sample"], "pretrim": sample["pretrim_mv"],
+                "pedestal": sample["ped_mv"], "cmp_lsb": sample["cmp_offset_lsb"],
+                "trim_transistors": int(sample["trim"]), "trim_model": own["trim"],
+                "trim_deck": deck["trim"], "transistors": sample.get("residual_mv"),
+                "model": own["residual"], "deck": deck["residual"]}
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = list(pool.map(run_sample, range(len(samples))))
+
+    def shown(value, text="{:.4f}"):
+        return "none" if value is None else text.format(value)
+
+    print(f"model on the cal samples of {args.cal} at {args.corner}: step "
+          f"{model['STEP_MV']:.4f} mV, half {model['HALF_MV']:.4f} mV, carry "
+          f"{model['CARRY_MV']:+.4f} mV, K_HOLD {model['K_HOLD']:.4f}, T_DEC "
+          f"{model['T_DEC_NS']:.2f} ns, model bench's pedestal "
+          f"{model['PED_R_MV'] - model['PED_S_MV']:+.4f} mV ({args.params})")
+    print("sample pretrim_mv ped_mv cmp_lsb | trim: transistors model model_deck_ped | "
+          "residual_mv: transistors model model_deck_ped")
+    for row in rows:
+        print(f"{row['sample']} {row['pretrim']:+.4f} {row['pedestal']:+.4f} "
+              f"{row['cmp_lsb']:+.1f} | {row['trim_transistors']} {shown(row['trim_model'], '{}')} "
+              f"{shown(row['trim_deck'], '{}')} | {shown(row['transistors'])} "
+              f"{shown(None if row['model'] is None else abs(row['model']))} "
+              f"{shown(None if row['deck'] is None else abs(row['deck']))}")
+    missing = [row["sample"] for row in rows
+               if row["transistors"] is None or row["model"] is None or row["deck"] is None]
+    if missing:
+        print(f"left out of a median, no residual on one side: {' '.join(missing)}")
+    model_median, transistor_median, count = compare_medians(rows, "model")
+    deck_median, deck_transistors, deck_count = compare_medians(rows, "deck")
+    print(f"samples = {count}")
+    print(f"median_residual_transistors_mv = {transistor_median:.4f}")
+    print(f"median_residual_model_mv = {model_median:.4f}")
+    if deck_count != count:
+        print(f"samples_deck_ped = {deck_count}")
+        print(f"median_residual_transistors_deck_ped_mv = {deck_transistors:.4f}")
+    print(f"median_residual_model_deck_ped_mv = {deck_median:.4f}")
     return 0
 
 
@@ -227,8 +374,8 @@ def plot_residual(magnitudes, transistors, path):
 
 # SEQUENCE RECORD
 
-TRACE = re.compile(r"^trace (\S+) rst_n ([01]) trim (\d+) swap ([01]) cmp_clk ([01]) dec ([01]) "
-                   r"cal_done ([01]) diff (\S+)$")
+TRACE = re.compile(r"^trace (\S+) rst_n ([01]) shr ([01]) shs ([01]) trim (\d+) swap ([01]) "
+                   r"cmp_clk ([01]) dec ([01]) cal_done ([01]) diff (\S+)$")
 
 
 def parse_trace(lines):
@@ -240,44 +387,45 @@ def parse_trace(lines):
         if not match:
             raise ValueError(f"garbled line {line!r}")
         values = match.groups()
-        points.append([float(values[0])] + [int(v) for v in values[1:7]] + [float(values[7])])
+        points.append([float(values[0])] + [int(v) for v in values[1:9]] + [float(values[9])])
     if len(points) < 2:
         raise ValueError("no trace was printed")
     return points
 
 
 def sequence_record(args):
-    stats = cal_statistics(read_cal_samples(args.cal))
-    step = stats["step_mean"]
-    parameters = {"STEP_MV": step, "HALF_MV": step / 2.0, "CARRY_MV": 0.0,
-                  "COLUMN_MV": args.column_mv, "CMP_MV": args.comparator_mv}
+    model = read_parameters(args.params, args.step_mv)
+    parameters = dict(model, COLUMN_MV=args.column_mv, CMP_MV=args.comparator_mv)
     points = parse_trace(simulate("sequence_record", pathlib.Path(args.work), parameters))
 
     out = pathlib.Path(args.out)
     plot_sequence(points, out.with_suffix(".png"), args)
     release = next(p[0] for p in points if p[1] == 1)
-    done = next(p[0] for p in points if p[6] == 1)
+    done = next(p[0] for p in points if p[8] == 1)
     final = points[-1]
     lines = [
         "# Calibration sequence, on the model",
         "",
         f"One calibration of the trim search (rtl/trim_sar.sv) against the column model, made by "
         f"`make logic-sequence`. The column offset is {args.column_mv:+.2f} mV and the comparator "
-        f"offset {args.comparator_mv:+.2f} mV, with the mean trim step of the cal bench's samples "
-        f"({step:.3f} mV at {args.title_run}), a half cell of half a step and no carry. The bench "
-        f"clock is 10 MHz.",
+        f"offset {args.comparator_mv:+.2f} mV. The trim step ({model['STEP_MV']:.3f} mV), half "
+        f"cell, carry, hold pedestals "
+        f"({model['PED_R_MV'] - model['PED_S_MV']:+.3f} mV on out_r - out_s), held step and "
+        f"decision delay are the model bench's at {args.title_run} ({args.params}). The bench "
+        f"clock is 10 MHz, and shr and shs follow the cal bench: both hold for the fine phase, "
+        f"and the residual is read on one pair of samples in a row's order after cal_done.",
         "",
         "| result | value |",
         "|---|---|",
         f"| rst_n rising to cal_done rising | {(done - release) / 1000.0:.3f} us |",
-        f"| final trim | {final[2]} half units |",
-        f"| out_r - out_s after cal_done | {final[7]:+.3f} mV |",
+        f"| final trim | {final[4]} half units |",
+        f"| out_r - out_s in a row's order after cal_done | {final[9]:+.3f} mV |",
         "",
         f"![Calibration sequence]({out.with_suffix('.png').name})",
         "",
     ]
     out.with_suffix(".md").write_text("\n".join(lines))
-    print(f"sequence record: trim {final[2]}, residual {final[7]:+.3f} mV")
+    print(f"sequence record: trim {final[4]}, residual {final[9]:+.3f} mV")
     return 0
 
 
@@ -288,17 +436,17 @@ def plot_sequence(points, path, args):
 
     end = points[-1][0]
     times = [p[0] / 1000.0 for p in points] + [end / 1000.0]
-    rows = [("trim", 2), ("swap", 3), ("cmp_clk", 4), ("dec", 5), ("cal_done", 6),
-            ("out_r - out_s (mV)", 7)]
-    heights = [2.0, 0.6, 0.6, 0.6, 0.6, 2.0]
-    figure, axes = plt.subplots(len(rows), 1, sharex=True, figsize=(6.5, 5.2), dpi=100,
+    rows = [("shr", 2), ("shs", 3), ("trim", 4), ("swap", 5), ("cmp_clk", 6), ("dec", 7),
+            ("cal_done", 8), ("out_r - out_s (mV)", 9)]
+    heights = [0.6, 0.6, 2.0, 0.6, 0.6, 0.6, 0.6, 2.0]
+    figure, axes = plt.subplots(len(rows), 1, sharex=True, figsize=(6.5, 6.2), dpi=100,
                                 gridspec_kw={"height_ratios": heights})
     for axis, (label, column) in zip(axes, rows):
         values = [p[column] for p in points] + [points[-1][column]]
         axis.step(times, values, where="post", color="#4a6fa5", linewidth=1.0)
         axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
         axis.tick_params(labelsize=7)
-        if column in (3, 4, 5, 6):
+        if column in (2, 3, 5, 6, 7, 8):
             axis.set_yticks([0, 1])
             axis.set_ylim(-0.2, 1.2)
     axes[-1].axhline(0.0, color="#888888", linewidth=0.6)
@@ -318,6 +466,11 @@ def main(argv):
 
     residual = commands.add_parser("residual")
     residual.add_argument("--cal", required=True)
+    residual.add_argument("--corner", required=True)
+    residual.add_argument("--params", required=True)
+    residual.add_argument("--step-mv", type=float)
+    residual.add_argument("--step-sigma-mv", type=float, required=True)
+    residual.add_argument("--step-source", required=True)
     residual.add_argument("--out", required=True)
     residual.add_argument("--work", default="build/logic_records/residual")
     residual.add_argument("--groups", type=int, default=40)
@@ -328,8 +481,17 @@ def main(argv):
     residual.add_argument("--carry-source", required=True)
     residual.add_argument("--title-run", required=True)
 
+    samples = commands.add_parser("samples")
+    samples.add_argument("--cal", required=True)
+    samples.add_argument("--corner", required=True)
+    samples.add_argument("--params", required=True)
+    samples.add_argument("--step-mv", type=float)
+    samples.add_argument("--work", default="build/logic_records/samples")
+    samples.add_argument("--jobs", type=int, default=2)
+
     sequence = commands.add_parser("sequence")
-    sequence.add_argument("--cal", required=True)
+    sequence.add_argument("--params", required=True)
+    sequence.add_argument("--step-mv", type=float)
     sequence.add_argument("--out", required=True)
     sequence.add_argument("--work", default="build/logic_records/sequence")
     sequence.add_argument("--column-mv", type=float, default=4.3)
@@ -340,6 +502,8 @@ def main(argv):
     try:
         if args.record == "residual":
             return residual_record(args)
+        if args.record == "samples":
+            return sample_record(args)
         return sequence_record(args)
     except (ValueError, RuntimeError, subprocess.CalledProcessError) as error:
         print(f"logic_records: {error}", file=sys.stderr)

@@ -40,7 +40,7 @@ proc model::log_errors {text} {
 
 # PIXEL
 # fd's capacitance from a charge put on fd with tx low, and the transfer's share from the same
-# charge moved from pg, less a dark transfer. The follower's gain is col over fd for the charge on
+# charge moved from pg, less a dark transfer. The dark transfer's own fall of fd is tx's injection. The follower's gain is col over fd for the charge on
 # fd. The slew is taken between 20 and 80 % of the 16,000 e- step at out_s, and the pole from its
 # tail between 40 and 10 mV from the final level. col's source resistance is its fall for 0.5 uA.
 proc model::pixel_parameters {v} {
@@ -62,6 +62,7 @@ proc model::pixel_parameters {v} {
     return [dict create \
         C_FD_F        [expr {$signal_e * $q_e / $fd_inj}] \
         ETA_TX        [expr {$fd_lit / $fd_inj}] \
+        TX_DARK_MV    [expr {($fd_dark_pre - $fd_dark_post) * 1e3}] \
         A_PIX         [expr {$col_inj / $fd_inj}] \
         TAU_NS        [expr {($t_10mv - $t_40mv) / log(4.0) * 1e9}] \
         SLEW_V_PER_US [expr {0.6 * $step / ($t_80 - $t_20) * 1e-6}] \
@@ -288,7 +289,7 @@ proc model::main {} {
     # OFFSET_MV is the model's offset_mv input at code 16 with both holds tracking. NOISE_E is an
     # estimate, left out of the range rows so that they read the gain alone.
     set parameters [dict create]
-    foreach name {C_FD_F ETA_TX A_PIX TAU_NS SLEW_V_PER_US} { dict set parameters $name [dict get $pixel $name] }
+    foreach name {C_FD_F ETA_TX TX_DARK_MV A_PIX TAU_NS SLEW_V_PER_US} { dict set parameters $name [dict get $pixel $name] }
     foreach name {A_CORE V_DARK_V OFFSET_MV STEP_MV HALF_MV CARRY_MV PED_R_MV PED_S_MV K_HOLD} {
         dict set parameters $name [dict get $core $name]
     }
@@ -301,7 +302,7 @@ proc model::main {} {
     close $f
     puts "model: noise_e is an ESTIMATE from .noise weighted by the CDS transfer function"
     puts "c_fd_ff = [format_value [expr {[dict get $parameters C_FD_F] * 1e15}]]"
-    foreach name {ETA_TX A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV
+    foreach name {ETA_TX TX_DARK_MV A_PIX A_CORE V_DARK_V OFFSET_MV TAU_NS SLEW_V_PER_US STEP_MV HALF_MV CARRY_MV
             PED_R_MV PED_S_MV K_HOLD T_DEC_NS NOISE_E} {
         puts "[string tolower $name] = [format_value [dict get $parameters $name]]"
     }
@@ -333,6 +334,8 @@ proc model::main {} {
     set slope_model [slope_uv_per_e $model_rows $inside]
     set slope_transistors [slope_uv_per_e $transistor_rows $inside]
 
+    puts "dark_model_mv = [format_value [dict get $model_rows 0]]"
+    puts "dark_transistors_mv = [format_value [dict get $transistor_rows 0]]"
     puts "range_rows = [llength $inside]"
     puts "range_top_e = [lindex $inside end]"
     puts "cg_model_uv_per_e = [format_value $slope_model]"

@@ -3,6 +3,7 @@
 module model_top #(
     parameter real C_FD_F        = 3.75e-15,
     parameter real ETA_TX        = 1.0,
+    parameter real TX_DARK_MV    = 0.0,
     parameter real A_PIX         = 0.83,
     parameter real A_CORE        = 0.99,
     parameter real V_DARK_V      = 2.4,
@@ -24,7 +25,7 @@ module model_top #(
     real        signal_e, offset_mv, cmp_offset_mv, out_r, out_s;
 
     column_model #(
-        .C_FD_F(C_FD_F), .ETA_TX(ETA_TX), .A_PIX(A_PIX), .A_CORE(A_CORE), .V_DARK_V(V_DARK_V),
+        .C_FD_F(C_FD_F), .ETA_TX(ETA_TX), .TX_DARK_MV(TX_DARK_MV), .A_PIX(A_PIX), .A_CORE(A_CORE), .V_DARK_V(V_DARK_V),
         .TAU_NS(TAU_NS), .SLEW_V_PER_US(SLEW_V_PER_US), .STEP_MV(STEP_MV), .HALF_MV(HALF_MV),
         .CARRY_MV(CARRY_MV), .PED_R_MV(PED_R_MV), .PED_S_MV(PED_S_MV), .K_HOLD(K_HOLD),
         .T_DEC_NS(T_DEC_NS)

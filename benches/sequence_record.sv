@@ -4,6 +4,10 @@ module sequence_record #(
     parameter real STEP_MV   = 1.20,
     parameter real HALF_MV   = 0.60,
     parameter real CARRY_MV  = 0.0,
+    parameter real PED_R_MV  = 0.0,
+    parameter real PED_S_MV  = 0.0,
+    parameter real K_HOLD    = 0.0,
+    parameter real T_DEC_NS  = 5.0,
     parameter real COLUMN_MV = 4.3,
     parameter real CMP_MV    = 1.5
 );
@@ -12,6 +16,8 @@ module sequence_record #(
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       shr = 1'b1;
+    logic       shs = 1'b1;
     logic       dec;
     logic [5:0] trim;
     logic       cmp_clk, swap, cal_done;
@@ -35,12 +41,16 @@ module sequence_record #(
     column_model #(
         .STEP_MV (STEP_MV),
         .HALF_MV (HALF_MV),
-        .CARRY_MV(CARRY_MV)
+        .CARRY_MV(CARRY_MV),
+        .PED_R_MV(PED_R_MV),
+        .PED_S_MV(PED_S_MV),
+        .K_HOLD  (K_HOLD),
+        .T_DEC_NS(T_DEC_NS)
     ) column (
         .rst_b        (1'b0),
         .tx           (1'b0),
-        .shr          (1'b1),
-        .shs          (1'b1),
+        .shr          (shr),
+        .shs          (shs),
         .trim         (trim),
         .cmp_clk      (cmp_clk),
         .swap         (swap),
@@ -57,21 +67,31 @@ module sequence_record #(
     logic tracing = 1'b0;
 
     task automatic trace();
-        $display("trace %.3f rst_n %b trim %0d swap %b cmp_clk %b dec %b cal_done %b diff %.5f",
-                 $realtime, rst_n, trim, swap, cmp_clk, dec, cal_done, (out_r - out_s) * 1e3);
+        $display("trace %.3f rst_n %b shr %b shs %b trim %0d swap %b cmp_clk %b dec %b cal_done %b diff %.5f",
+                 $realtime, rst_n, shr, shs, trim, swap, cmp_clk, dec, cal_done, (out_r - out_s) * 1e3);
     endtask
 
-    always @(rst_n or trim or swap or cmp_clk or dec or cal_done)
+    always @(rst_n or shr or shs or trim or swap or cmp_clk or dec or cal_done)
         if (tracing) #0.001 trace();
 
+    // ROW LINES
+    // As the cal bench drives them from rst_n rising at 300 ns: the fine phase's sample, then the
+    // residual's sample in a row's order after cal_done.
     initial begin
         #(PERIOD_NS * 2);
         tracing = 1'b1;
         trace();
-        #(PERIOD_NS * 1.5) rst_n = 1'b1;
-        wait (cal_done === 1'b1);
-        #(PERIOD_NS * 4);
-        trace();
+        #(PERIOD_NS);
+        rst_n = 1'b1;
+        #2550.0 shs = 1'b0;
+        #50.0   shr = 1'b0;
+        #20.0   shs = 1'b1;
+        #530.0  shs = 1'b0;
+        #950.0  shr = 1'b1;
+        #250.0  shr = 1'b0;
+        #20.0   shs = 1'b1;
+        #530.0  shs = 1'b0;
+        #50.0   trace();
         $display("finished sequence_record");
         $finish;
     end

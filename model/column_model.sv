@@ -4,6 +4,7 @@ module column_model #(
     // CORNER FIGURES
     parameter real    C_FD_F        = 4.9e-15,  // fd, all that the transferred charge sees
     parameter real    ETA_TX        = 1.0,      // share of pg's charge that reaches fd in one transfer
+    parameter real    TX_DARK_MV    = 0.0,      // fd's fall in a transfer of no charge, tx's own injection
     parameter real    A_PIX         = 0.83,     // col over fd
     parameter real    A_CORE        = 0.99,     // out over col, through a hold and its follower
     parameter real    V_DARK_V      = 1.60,     // out_r and out_s on a reset level at code 16
@@ -88,7 +89,8 @@ module column_model #(
 
     // PIXEL
     // Reset releases fd at its reset level. The charge reaches fd while tx is high and col starts
-    // to follow when tx closes, which is where the settling time counts from.
+    // to follow when tx closes, which is where the settling time counts from. tx's own injection
+    // lowers fd in every transfer, lit or dark.
     real fd_v;
 
     initial begin
@@ -105,7 +107,7 @@ module column_model #(
 
     always @(negedge tx) begin
         if (rst_b) begin
-            fd_v = fd_v - ETA_TX * signal_e * Q_E / C_FD_F;
+            fd_v = fd_v - ETA_TX * signal_e * Q_E / C_FD_F - TX_DARK_MV * 1e-3;
             retarget(fd_v * A_PIX * A_CORE);
         end
     end

@@ -29,8 +29,8 @@ set pixel {fd_dark_pre 3.1 fd_dark_post 3.099 fd_lit_pre 3.1 fd_lit_post 3.022 f
     fd_inj_post 3.02 col_inj_pre 1.6 col_inj_post 1.5336 out_step_pre 2.4 out_step_final 1.9
     t_20 10e-9 t_80 110e-9 t_40mv 200e-9 t_10mv 269.3147181e-9 col_in 1.603 col_out 1.597}
 set got [model::pixel_parameters $pixel]
-set want {C_FD_F 4.00544e-15 ETA_TX 0.9625 A_PIX 0.83 TAU_NS 50.0 SLEW_V_PER_US 3.0 COL_RST_V 1.6
-    R_COL_OHM 12000.0}
+set want {C_FD_F 4.00544e-15 ETA_TX 0.9625 TX_DARK_MV 1.0 A_PIX 0.83 TAU_NS 50.0 SLEW_V_PER_US 3.0
+    COL_RST_V 1.6 R_COL_OHM 12000.0}
 dict for {name value} $want {
     check pixel_$name [near [dict get $got $name] $value 1e-4] "$name = [dict get $got $name], want $value"
 }
@@ -124,9 +124,9 @@ check cli_without_corner [catch {exec env -u SIGNOFF_DIR -u SIGNOFF_HEADER tclsh
 
 # MODEL ON THE RANGE ROWS
 # With a 5 ns pole and a fast slew every row has settled, and the model's CDS gain is eta q / C_fd A_pix A_core: 0.9625 x 40.0 uV/e-
-# x 0.83 x 0.99 = 31.6352 uV/e- for C_fd = 4.00544 fF. The dark row reads the offset and the
-# pedestals' difference, 1.0 + 0.5 + 0.2 mV.
-set command [list iverilog -g2012 -s model_top -o $dir/model.vvp -Pmodel_top.C_FD_F=4.00544e-15 -Pmodel_top.ETA_TX=0.9625 \
+# x 0.83 x 0.99 = 31.6352 uV/e- for C_fd = 4.00544 fF. The dark row reads the offset, the
+# pedestals' difference and tx's 1 mV on fd through both followers: 1.0 + 0.5 + 0.2 + 0.8217 mV.
+set command [list iverilog -g2012 -s model_top -o $dir/model.vvp -Pmodel_top.C_FD_F=4.00544e-15 -Pmodel_top.ETA_TX=0.9625 -Pmodel_top.TX_DARK_MV=1.0 \
     -Pmodel_top.A_PIX=0.83 -Pmodel_top.A_CORE=0.99 -Pmodel_top.OFFSET_MV=1.0 -Pmodel_top.CARRY_MV=-0.1 \
     -Pmodel_top.PED_R_MV=0.5 -Pmodel_top.PED_S_MV=-0.2 -Pmodel_top.K_HOLD=0.1 \
     -Pmodel_top.TAU_NS=5.0 -Pmodel_top.SLEW_V_PER_US=100.0 \
@@ -138,7 +138,7 @@ if {[catch {exec {*}$command} message] || [catch {exec vvp -n $dir/model.vvp} ou
     check model_rows 0 $rows
 } else {
     check model_slope [near [model::slope_uv_per_e $rows $electrons] 31.6352 1e-4] "slope [model::slope_uv_per_e $rows $electrons]"
-    check model_dark [near [dict get $rows 0] 1.7 1e-6] "dark row [dict get $rows 0] mV"
+    check model_dark [near [dict get $rows 0] 2.5217 1e-6] "dark row [dict get $rows 0] mV"
 }
 
 # NOISE DECK
