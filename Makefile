@@ -95,26 +95,49 @@ transfer: build
 	signoff sim benches/records.toml transfer model --corner tt -j 2 --out build/records
 	python3 benches/transfer_record.py build/records doc/transfer.md doc/transfer_curve.png
 
-# Logic records on the column model, once outside CI; the sigmas and step come from the cal bench's
-# mismatch samples at tt, and the results go to doc/.
+# Logic records on the column model, once outside CI. The offsets' sigmas and the pedestal come
+# from the cal bench's mismatch samples, the model's parameters from the model bench at the same
+# corner, and the results go to doc/. RECORD_STEP_MV, where set, replaces the model bench's step.
+RECORD_CORNER ?= tt
 RECORD_CAL ?= build/record-cal
+RECORD_MODEL ?= build/record-model-$(RECORD_CORNER)
+RECORD_PARAMS = $(RECORD_MODEL)/spec/model/$(RECORD_CORNER)/column_model.params
+RECORD_STEP_MV ?=
+RECORD_STEP_OPTION = $(if $(RECORD_STEP_MV),--step-mv $(RECORD_STEP_MV))
+RECORD_STEP_SIGMA_MV ?= 0.049
+RECORD_STEP_SOURCE ?= model bench (STEP_MV); sigma of each sample's mean of step_0_mv, step_16_mv and step_31_mv over 20 samples of the trim_step bench at tt, extracted core
+.PHONY: record-step
+record-step: | build
+	signoff sim signoff/alertcolumn.toml trim_step --corner tt --samples 20 -j 2 --out build/record-step
 RECORD_CARRY_SIGMA_LSB ?= 0.18
 RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
-RECORD_RUN = tt, readout core extracted, other blocks schematic
-.PHONY: logic-records logic-residual logic-sequence
+RECORD_RUN = $(RECORD_CORNER), readout core extracted, other blocks schematic
+.PHONY: logic-records logic-residual logic-sequence model-samples
 logic-records: logic-residual logic-sequence
 
-$(RECORD_CAL)/spec/cal/tt_sample_20/run.log: | build
-	signoff sim signoff/alertcolumn.toml cal --corner tt --samples 20 -j 2 --out $(RECORD_CAL)
+$(RECORD_CAL)/spec/cal/$(RECORD_CORNER)_sample_20/run.log: | build
+	signoff sim signoff/alertcolumn.toml cal --corner $(RECORD_CORNER) --samples 20 -j 2 --out $(RECORD_CAL)
 
-logic-residual: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
-	python3 benches/logic_records.py residual --cal $(RECORD_CAL) --out doc/logic_residual \
+$(RECORD_PARAMS): | build
+	signoff sim signoff/alertcolumn.toml model --corner $(RECORD_CORNER) --samples 0 -j 2 --out $(RECORD_MODEL)
+
+logic-residual: $(RECORD_CAL)/spec/cal/$(RECORD_CORNER)_sample_20/run.log $(RECORD_PARAMS)
+	python3 benches/logic_records.py residual --cal $(RECORD_CAL) --corner $(RECORD_CORNER) \
+	    --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION) --step-sigma-mv $(RECORD_STEP_SIGMA_MV) \
+	    --step-source "$(RECORD_STEP_SOURCE)" --out doc/logic_residual \
 	    --carry-sigma-lsb $(RECORD_CARRY_SIGMA_LSB) --carry-source "$(RECORD_CARRY_SOURCE)" \
 	    --title-run "$(RECORD_RUN)"
 
-logic-sequence: $(RECORD_CAL)/spec/cal/tt_sample_20/run.log
-	python3 benches/logic_records.py sequence --cal $(RECORD_CAL) --out doc/logic_sequence \
-	    --title-run "$(RECORD_RUN)"
+logic-sequence: $(RECORD_PARAMS)
+	python3 benches/logic_records.py sequence --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION) \
+	    --out doc/logic_sequence --title-run "$(RECORD_RUN)"
+
+# The model on the very samples of a cal bench run folder, beside the transistors' residuals,
+# for example after residual-long: make model-samples RECORD_CORNER=cross_cold
+# RECORD_CAL=build/residual-long. Prints both medians and writes nothing to doc/.
+model-samples: $(RECORD_PARAMS)
+	python3 benches/logic_records.py samples --cal $(RECORD_CAL) --corner $(RECORD_CORNER) \
+	    --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION)
 
 # Once, outside CI: the cal bench over 60 mismatch samples at cross_cold, recorded with its
 # failures in doc/residual_long.md. signoff sim exits non-zero when a sample misses a row; the
