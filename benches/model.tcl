@@ -173,6 +173,15 @@ proc model::range_rows {transistors} {
     return $inside
 }
 
+# ETA_TX is taken at signal_e, which must be none of the rows the slope is fitted on, or the model
+# would agree there by construction.
+proc model::fitted_apart {inside} {
+    variable signal_e
+    foreach e $inside {
+        if {$e == $signal_e} { error "the range rows include $e e-, where ETA_TX is taken" }
+    }
+}
+
 proc model::slope_uv_per_e {rows inside} {
     set n 0; set sx 0.0; set sy 0.0
     foreach e $inside {
@@ -331,6 +340,7 @@ proc model::main {} {
         lappend transistor_rows $e [expr {[dict get $values $name] * 1e3}]
     }
     set inside [range_rows $transistor_rows]
+    fitted_apart $inside
     set slope_model [slope_uv_per_e $model_rows $inside]
     set slope_transistors [slope_uv_per_e $transistor_rows $inside]
 

@@ -18,6 +18,7 @@ check empty_log [catch {model::read_values "" {cg_uv_per_e}}] "an empty log was 
 check clean_log [expr {[llength [model::log_errors "Note: Dynamic gmin stepping completed\nx = 1\nerror_mv = 2\n"]] == 0}] "a clean log was voided"
 check error_line [expr {[llength [model::log_errors "Error: measure  tx  when(WHEN) : out of interval\n"]] == 1}] "an error line passed"
 check failed_measure [expr {[llength [model::log_errors " meas tran t_80 when v(out_s)=2 fall=1 failed!\n"]] == 1}] "a failed measure passed"
+check measure_syntax [expr {[llength [model::log_errors "Error: measure  diff_up  find(FIND) : bad syntax of WHEN\n"]] == 1}] "a measure's syntax error passed"
 check stopped_run [expr {[llength [model::log_errors "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06\n"]] == 1}] "a stopped transient passed"
 
 # PIXEL
@@ -98,6 +99,8 @@ foreach e {0 2860 5720 8580 11440 14300} { lappend line $e [expr {1.0 + 0.035 * 
 set inside [model::range_rows $line]
 check range_rows_known [expr {$inside eq {0 2860 5720 8580 11440}}] "$inside"
 check range_rows_few [catch {model::range_rows {0 1.0 2860 400.0 5720 800.0}}] "a fit on two rows was accepted"
+check fitted_apart [expr {![catch {model::fitted_apart $inside}]}] "rows apart from 2,000 e- were refused"
+check fitted_at_eta [catch {model::fitted_apart {0 2000 5720}}] "a row at the transfer's own 2,000 e- was accepted"
 check slope_known [near [model::slope_uv_per_e $line $inside] 35.0 1e-9] "[model::slope_uv_per_e $line $inside]"
 set bent [dict replace $line 0 0.0 11440 400.0]
 # Rows 0, 101.1, 201.2, 301.3 and 400.0 mV about 5,720 e-: sxy = 5720 x 400 + 2860 x 200.2 =
