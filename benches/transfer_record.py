@@ -13,8 +13,9 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 TRANSISTOR_ROWS = list(range(0, 30001, 2500))
 RANGE_MV = 500.0     # the specification's range for nonlinearity
-MODEL_PARAMETERS = ["C_FD_F", "ETA_TX", "A_PIX", "A_CORE", "V_DARK_V", "TAU_NS", "SLEW_V_PER_US",
-                    "STEP_MV", "HALF_MV", "CARRY_MV", "OFFSET_MV"]
+MODEL_PARAMETERS = ["C_FD_F", "ETA_TX", "TX_DARK_MV", "A_PIX", "A_CORE", "V_DARK_V", "TAU_NS",
+                    "SLEW_V_PER_US", "STEP_MV", "HALF_MV", "CARRY_MV", "PED_R_MV", "PED_S_MV",
+                    "K_HOLD", "T_DEC_NS", "OFFSET_MV"]
 
 
 # READING
