@@ -106,9 +106,6 @@ RECORD_STEP_MV ?=
 RECORD_STEP_OPTION = $(if $(RECORD_STEP_MV),--step-mv $(RECORD_STEP_MV))
 RECORD_STEP_SIGMA_MV ?= 0.049
 RECORD_STEP_SOURCE ?= model bench (STEP_MV); sigma of each sample's mean of step_0_mv, step_16_mv and step_31_mv over 20 samples of the trim_step bench at tt, extracted core
-.PHONY: record-step
-record-step: | build
-	signoff sim signoff/alertcolumn.toml trim_step --corner tt --samples 20 -j 2 --out build/record-step
 RECORD_CARRY_SIGMA_LSB ?= 0.18
 RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
 RECORD_RUN = $(RECORD_CORNER), readout core extracted, other blocks schematic
@@ -131,6 +128,12 @@ logic-residual: $(RECORD_CAL)/spec/cal/$(RECORD_CORNER)_sample_20/run.log $(RECO
 logic-sequence: $(RECORD_PARAMS)
 	python3 benches/logic_records.py sequence --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION) \
 	    --out doc/logic_sequence --title-run "$(RECORD_RUN)"
+
+# The trim DAC's step over 20 mismatch samples, which prints RECORD_STEP_SIGMA_MV.
+.PHONY: record-step
+record-step: | build
+	signoff sim signoff/alertcolumn.toml trim_step --corner tt --samples 20 -j 2 --out build/record-step
+	python3 benches/logic_records.py step --run build/record-step --corner tt
 
 # The model on the very samples of a cal bench run folder, beside the transistors' residuals,
 # for example after residual-long: make model-samples RECORD_CORNER=cross_cold

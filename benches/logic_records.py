@@ -70,6 +70,35 @@ def cal_statistics(samples, step_mv):
     }
 
 
+# TRIM STEP OVER MISMATCH SAMPLES
+# Each sample's step is the mean of the trim_step bench's steps at codes 0, 16 and 31, as the
+# model's single STEP_MV is a mean over the code range.
+STEP_FIGURES = ("step_0_mv", "step_16_mv", "step_31_mv")
+
+
+def step_statistics(run_folder, corner):
+    logs = list(pathlib.Path(run_folder).glob(f"spec/trim_step/{corner}_sample_*/run.log"))
+    if len(logs) < 2:
+        raise ValueError(f"fewer than two trim_step samples at {corner} under {run_folder}")
+    steps = []
+    for log in logs:
+        figures = read_figures(log)
+        for name in STEP_FIGURES:
+            if name not in figures or not math.isfinite(figures[name]) or figures[name] <= 0:
+                raise ValueError(f"{log}: no positive {name}")
+        steps.append(statistics.fmean(figures[name] for name in STEP_FIGURES))
+    return {"count": len(steps), "step_mean": statistics.fmean(steps),
+            "step_sigma": statistics.stdev(steps)}
+
+
+def step_record(args):
+    stats = step_statistics(args.run, args.corner)
+    print(f"samples = {stats['count']}")
+    print(f"step_mean_mv = {stats['step_mean']:.4f}")
+    print(f"step_sigma_mv = {stats['step_sigma']:.4f}")
+    return 0
+
+
 # MODEL PARAMETERS
 # column_model.params of the model bench: "NAME value" lines, comments after #.
 RECORD_PARAMETERS = ("STEP_MV", "HALF_MV", "CARRY_MV", "PED_R_MV", "PED_S_MV", "K_HOLD", "T_DEC_NS")
@@ -489,6 +518,10 @@ def main(argv):
     samples.add_argument("--work", default="build/logic_records/samples")
     samples.add_argument("--jobs", type=int, default=2)
 
+    step = commands.add_parser("step")
+    step.add_argument("--run", required=True)
+    step.add_argument("--corner", required=True)
+
     sequence = commands.add_parser("sequence")
     sequence.add_argument("--params", required=True)
     sequence.add_argument("--step-mv", type=float)
@@ -504,6 +537,8 @@ def main(argv):
             return residual_record(args)
         if args.record == "samples":
             return sample_record(args)
+        if args.record == "step":
+            return step_record(args)
         return sequence_record(args)
     except (ValueError, RuntimeError, subprocess.CalledProcessError) as error:
         print(f"logic_records: {error}", file=sys.stderr)

@@ -75,6 +75,31 @@ folder = cal_run("one", [{"pretrim_mv": 1.0, "cmp_offset_lsb": 1.0, "ped_mv": 0.
 check("cal_single_sample_refused",
       refused(records.cal_statistics, records.read_cal_samples(folder, "tt"), 1.2))
 
+# TRIM STEP
+# Sample 1 steps 1.0, 1.1, 1.2 (mean 1.1) and sample 2 1.2, 1.3, 1.4 (mean 1.3): mean 1.2 mV,
+# sigma 0.141421 mV.
+def step_run(folder, samples):
+    for index, figures in enumerate(samples, start=1):
+        sample = work / folder / "spec" / "trim_step" / f"tt_sample_{index}"
+        sample.mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+        (sample / "run.log").write_text(text)
+    return work / folder
+
+folder = step_run("steps", [{"step_0_mv": 1.0, "step_16_mv": 1.1, "step_31_mv": 1.2},
+                            {"step_0_mv": 1.2, "step_16_mv": 1.3, "step_31_mv": 1.4}])
+got = records.step_statistics(folder, "tt")
+check("step_statistics_known", got["count"] == 2 and abs(got["step_mean"] - 1.2) < 1e-12
+      and abs(got["step_sigma"] - 0.141421) < 1e-6, str(got))
+folder = step_run("steps_one", [{"step_0_mv": 1.0, "step_16_mv": 1.1, "step_31_mv": 1.2}])
+check("step_single_sample_refused", refused(records.step_statistics, folder, "tt"))
+folder = step_run("steps_missing", [{"step_0_mv": 1.0, "step_16_mv": 1.1},
+                                    {"step_0_mv": 1.0, "step_16_mv": 1.1, "step_31_mv": 1.2}])
+check("step_missing_figure_refused", refused(records.step_statistics, folder, "tt"))
+folder = step_run("steps_negative", [{"step_0_mv": -1.0, "step_16_mv": 1.1, "step_31_mv": 1.2},
+                                     {"step_0_mv": 1.0, "step_16_mv": 1.1, "step_31_mv": 1.2}])
+check("step_negative_refused", refused(records.step_statistics, folder, "tt"))
+
 # MODEL PARAMETERS
 params = work / "column_model.params"
 params.write_text("# column_model parameters at tt\nSTEP_MV 1.2\nHALF_MV 0.55\nCARRY_MV -0.05\n"
