@@ -187,7 +187,7 @@ def residual_record(args):
     for group in range(args.groups):
         step = draw.gauss(model["STEP_MV"], args.step_sigma_mv)
         carry = draw.gauss(0.0, args.carry_sigma_lsb) * step
-        pedestal = draw.gauss(stats["pedestal_mean"], stats["pedestal_sigma"])
+        pedestal = draw.gauss(model["PED_R_MV"] - model["PED_S_MV"], stats["pedestal_sigma"])
         groups.append({"STEP_MV": step, "HALF_MV": model["HALF_MV"] * step / model["STEP_MV"],
                        "CARRY_MV": carry, "PED_R_MV": pedestal, "PED_S_MV": 0.0,
                        "K_HOLD": model["K_HOLD"], "T_DEC_NS": model["T_DEC_NS"],
@@ -241,8 +241,9 @@ def residual_record(args):
         f"| comparator offset, sigma | {stats['comparator_sigma']:.3f} mV "
         f"(mean {stats['comparator_mean']:+.3f} mV, not applied) | cal bench, "
         f"cmp_offset_lsb times the step |",
-        f"| hold pedestal, out_r - out_s | {stats['pedestal_mean']:+.3f} mV, sigma "
-        f"{stats['pedestal_sigma']:.3f} mV | cal bench, ped_mv |",
+        f"| hold pedestal, out_r - out_s | {model['PED_R_MV'] - model['PED_S_MV']:+.3f} mV, "
+        f"sigma {stats['pedestal_sigma']:.3f} mV | model bench (PED_R_MV - PED_S_MV); sigma of "
+        f"the cal bench's ped_mv (mean {stats['pedestal_mean']:+.3f} mV, not applied) |",
         f"| trim step | {model['STEP_MV']:.3f} mV, sigma {args.step_sigma_mv:.3f} mV | "
         f"{args.step_source} |",
         f"| half cell | {model['HALF_MV'] / model['STEP_MV']:.3f} of the group's step | "
@@ -297,8 +298,9 @@ def residual_record(args):
 
 # MODEL ON THE CAL BENCH'S SAMPLES
 # Each sample's own offsets go through the model, one calibration each, once with the sample's
-# pedestal (ped_mv) and once with the model bench's (PED_R_MV - PED_S_MV). The cal bench reads
-# ped_mv against a tracking level 90 ns after the coarse mean is applied, so both are shown.
+# pedestal (ped_mv) and once with the model bench's (PED_R_MV - PED_S_MV). Both are shown because
+# the cal bench reads ped_mv against a tracking level 90 ns after the coarse mean is applied, which
+# at tt still lies 0.3 mV from its settled value.
 
 def sample_parameters(sample, model, pedestal_mv=None):
     if pedestal_mv is None:

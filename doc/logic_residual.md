@@ -6,7 +6,7 @@ The trim search (rtl/trim_sar.sv, coarse runs on tracking holds and a fine phase
 |---|---|---|
 | column offset before trim, sigma | 1.511 mV (mean +0.082 mV, not applied) | cal bench, pretrim_mv |
 | comparator offset, sigma | 1.308 mV (mean -0.289 mV, not applied) | cal bench, cmp_offset_lsb times the step |
-| hold pedestal, out_r - out_s | +0.357 mV, sigma 0.125 mV | cal bench, ped_mv |
+| hold pedestal, out_r - out_s | +0.271 mV, sigma 0.125 mV | model bench (PED_R_MV - PED_S_MV); sigma of the cal bench's ped_mv (mean +0.357 mV, not applied) |
 | trim step | 1.158 mV, sigma 0.049 mV | model bench (STEP_MV); sigma of each sample's mean of step_0_mv, step_16_mv and step_31_mv over 20 samples of the trim_step bench at tt, extracted core |
 | half cell | 0.461 of the group's step | model bench, HALF_MV over STEP_MV |
 | carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it |
@@ -17,9 +17,9 @@ The trim search (rtl/trim_sar.sv, coarse runs on tracking holds and a fine phase
 |---|---|
 | calibrations | 20,000 |
 | without cal_done | 0 |
-| median residual | 0.174 mV |
-| 99th percentile | 0.575 mV |
-| largest residual | 0.862 mV |
+| median residual | 0.176 mV |
+| 99th percentile | 0.584 mV |
+| largest residual | 0.846 mV |
 | over 1.5 mV | 0 (0.000 %) |
 
 The same cal bench samples, on transistors, left 0.005 to 0.446 mV (median 0.281 mV), shown as ticks under the histogram.
