@@ -107,7 +107,7 @@ RECORD_STEP_OPTION = $(if $(RECORD_STEP_MV),--step-mv $(RECORD_STEP_MV))
 RECORD_STEP_SIGMA_MV ?= 0.049
 RECORD_STEP_SOURCE ?= model bench (STEP_MV); sigma of each sample's mean of step_0_mv, step_16_mv and step_31_mv over 20 samples of the trim_step bench at tt, extracted core
 RECORD_CARRY_SIGMA_LSB ?= 0.18
-RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it
+RECORD_CARRY_SOURCE ?= hand estimate from the kit's mismatch parameters and a unit's gm/Id (design notes, "Residual offset on the model"); no bench measures it
 RECORD_RUN = $(RECORD_CORNER), readout core extracted, other blocks schematic
 .PHONY: logic-records logic-residual logic-sequence model-samples
 logic-records: logic-residual logic-sequence

@@ -716,6 +716,63 @@ f07c253), so P-2 is closed. In the same run the residual is at most 1.17 mV (cro
 1.15 mV at fast_hot, 0.33 mV inside the limit. Held-sample calibration was not tried again: it
 changes the calibration sequence that the row driver gives, and the residual now holds without it.
 
+## Residual in a row's order and the fine phase
+
+The first release searched with both holds tracking and read its residual after both holds had
+opened together, an order that no row uses. In the drawn core hr couples about 0.16 fF more than
+hs to the other side's switch lines, so with both holds opening together hr took about 0.7 mV more
+pedestal. In a row, shs rises 20 ns after shr opens and falls again 550 ns later, so that charge
+comes back off hr, and only the two holds' own pedestal difference stays.
+
+The cal bench and the core bench therefore read in a row's order: shs holds, shr opens, shs tracks
+again 20 ns later and opens 550 ns after shr, with the pixel in reset and tx low. The core's own
+offset at code 16 then reads 0.23 to 0.29 mV at the five corners, against 0.75 to 1.0 mV before,
+and its row is bounded at 0.5 mV, with a second row on its gain.
+
+The search then gained a fine phase on held samples:
+
+- The coarse search runs as before, twice, on tracking holds, because a code change while a hold
+  holds moves that hold too.
+- After the coarse mean is applied at E24, the row driver samples once in a row's order (shs at
+  E25, shr 50 ns later).
+- Two fine runs, straight and swapped, search a window of four codes about each coarse code
+  (c - 2 to c + 1) on the held levels, and the mean of the two fine codes is applied at E40.
+- cal_done rises at E42, 4.25 us after rst_n at 10 MHz.
+
+On held samples each trial moves out_r - out_s by (1 + K) steps, because the follower's gate
+charge comes off hr as out_r moves. K is 0.110 at tt and 0.114 at cross_cold (model bench, core
+deck). The error acts on the two fine bits only. The cal bench prints the step seen between the
+fine phase's first two trials (held_step_mv) beside the residual, and the trim_step bench gives the
+step in a row at codes 0, 16 and 31 (1.044, 1.156 and 1.297 mV at tt, core extracted).
+
+Sign-off run with the wire loads (cal bench, 20 samples at each corner, readout core extracted,
+other blocks schematic, build/full_w on 97bde43):
+
+| corner | largest residual (mV) | sample | first release (mV) | held step (mV) | droop (mV) |
+|---|---|---|---|---|---|
+| tt | 0.443 | 7 | 1.01 | 0.98 to 1.56 | -0.018 to -0.009 |
+| slow_cold | 0.509 | 18 | 0.93 | 1.09 to 1.55 | -0.011 to -0.006 |
+| slow_hot | 0.601 | 14 | 0.90 | 0.90 to 1.50 | -0.032 to -0.023 |
+| fast_hot | 0.543 | 9 | 1.15 | 0.85 to 1.46 | -0.025 to -0.013 |
+| cross_cold | 0.485 | 7 | 1.17 | 1.15 to 1.39 | -0.010 to -0.002 |
+
+The held step spreads more than the step in a row because it is taken between two neighbouring
+codes of one sample, so it carries that code's unit mismatch and the half cell's error. The droop
+is the change of out_r - out_s while hr holds for 1.35 us, as long as at the fine phase's last
+comparison, and stays within 0.032 mV at 85 C against the 0.05 mV row.
+
+The fine window reaches a pedestal difference of -2 to +1 steps about the coarse code. The core
+deck's pedestal difference is +0.27 mV at tt and +0.31 mV at cross_cold, about a quarter of a step,
+so the window keeps at least three quarters of a step on either side.
+
+### The cal bench's pedestal read too early
+
+The cal bench's ped_mv took its tracking level 90 ns after the coarse mean and the swap changed at
+E24. At tt that level was still recovering from a kick of about 5 mV, so ped_mv read about
+0.55 mV against 0.27 mV from the core deck. The bench now lets both holds track again after the
+droop window and takes the tracking level at the final code 490 ns later, so ped_mv is the held
+level in a row's order less the settled tracking level at the same code.
+
 ## Trim logic through the stock OpenROAD flow
 We take rtl/trim_sar.sv through OpenROAD-flow-scripts with the ihp-sg13g2 platform, from synthesis
 to a routed and filled block, by `make flow` or the flow bench (flow/run.sh). The flow repairs at
@@ -860,74 +917,74 @@ so that row alone would not catch the slip at tt.
 
 ## Logic bench around the model
 The logic bench (benches/logic_bench.sv, command bench `logic`) runs rtl/trim_sar.sv in Icarus with
-model/column_model.sv as its column and comparator. The model takes the trim step, the half cell,
-the carry from code 15 to 16 and the decision delay as parameters, so eight lanes run side by side,
-each with its own logic, column and clock:
+model/column_model.sv as its column and comparator. Eight lanes run side by side, each with its
+own logic, column, clock and row driver:
 
-| lane | step (mV) | half cell (mV) | carry (mV) | dec after cmp_clk (ns) |
-|---|---|---|---|---|
-| 0 | 1.20 | 0.60 | 0 | 5 |
-| 1 | 1.08 | 0.54 | +0.22 | 5 |
-| 2 | 1.35 | 0.68 | -0.25 | 5 |
-| 3 | 1.16 | 0.52 | -0.12 | 20 |
-| 4 | 1.30 | 0.71 | +0.15 | 40 |
-| 5 | 1.12 | 0.60 | +0.30 | 5 |
-| 6 | 1.20 | 0.60 | +0.66 | 5 |
-| 7 | 1.20 | 0.60 | -0.66 | 5 |
+| lane | step (mV) | half cell (mV) | carry (mV) | PED_R, PED_S (mV) | K_HOLD | dec after cmp_clk (ns) |
+|---|---|---|---|---|---|---|
+| 0 | 1.20 | 0.60 | 0 | 0, 0 | 0 | 5 |
+| 1 | 1.08 | 0.54 | +0.22 | 0.55, 0.10 | 0.09 | 5 |
+| 2 | 1.35 | 0.68 | -0.25 | -0.30, 0.85 | 0.11 | 5 |
+| 3 | 1.16 | 0.52 | -0.12 | 0.20, -0.35 | 0.10 | 20 |
+| 4 | 1.30 | 0.71 | +0.15 | -0.80, 0.40 | 0.12 | 40 |
+| 5 | 1.12 | 0.60 | +0.30 | 0.60, 0 | 0.08 | 5 |
+| 6 | 1.20 | 0.60 | +0.66 | 0.30, 0.30 | 0.10 | 5 |
+| 7 | 1.20 | 0.60 | -0.66 | -1.60, 0 | 0.10 | 5 |
 
-The steps cover what the transistors give: 1.18 to 1.37 mV over the cal bench's 20 samples (tt,
-readout core extracted, the run of `make logic-residual` on b70bfc8; 1.18 to 1.35 mV on f07c253)
-and 1.08 to 1.19 mV from the trim_step bench's operating points over the corners (schematic, "Trim
-step over temperature"). Lanes 6 and 7 carry 0.55 step either way, 3 sigma of the carry that the
-DAC units' mismatch gives (see "Residual offset on the model").
+The steps cover what the transistors give (1.04 to 1.30 mV at codes 0, 16 and 31 in the
+trim_step bench at tt, core extracted). Lanes 6 and 7 carry 0.55 step either way, 3 sigma of the
+carry that the DAC units' mismatch gives (see "Residual offset on the model"). The pedestal
+differences run from -1.33 to +0.54 steps, and the held step is 8 to 12 % larger than a row's.
 
-Each lane runs the same 252 cases:
+Each lane's column is sampled as a row samples it. The row driver holds shs at E25, shr 50 ns
+later, tracks shs again after 20 ns and holds it 550 ns after shr. It tracks shr again 50 ns after
+E40 and reads the residual in the same order after cal_done. The driver counts edges from the
+logic's own step counter, so a release near an edge cannot put the two a clock apart.
 
-| kind | cases | what varies |
-|---|---|---|
-| sweep | 131 | column offset from -26 to +26 mV in 0.4 mV steps, comparator offset from nine values of both signs |
-| far | 4 | column offset of 40 mV either way, comparator offset of 3 mV either way |
-| order | 12 | six unequal pairs, each as column and comparator offset and the other way round |
-| threshold | 24 | trials 1, 8, 15, 16, 23 and 31 decided 2 uV either side of their threshold, comparator offset of 1 mV either way |
-| gauss | 50 | column offset of 6 mV rms and comparator offset of 2 mV rms, seeded |
-| reset mid-run | 13 | rst_n low again before E0, or 2 to 99 ns after edges from E0 to E29, for 2 ns to 1 us |
-| clock stopped | 9 | clock held high or low after edges from E1 to E26, for 0.3 to 20 us |
-| release near an edge | 9 | rst_n rising from 2 ns before to 2 ns after a rising edge, on it included |
+Each lane runs 262 cases: sweeps of the column offset from -26 to +26 mV against nine comparator
+offsets, offsets beyond the range, unequal pairs in both orders, trials decided 2 uV either side
+of their threshold, seeded Gaussian offsets, resets and stopped clocks at edges through the coarse
+and the fine phase, and releases of rst_n near a clock edge.
 
-The expected code does not follow the logic's bit order. A second column model in each lane, with
-the same offsets, is asked for every code from 1 to 31 in both swap states whether the trial
-(the code plus th) is kept. c1 is the highest code kept with swap low (0 if none), c2 the same with
-swap high, and the final trim is min(63, c1 + c2 + 2) half units. This equals the search only while
-the model's decisions are monotonic in the code, which holds while the step plus the carry stays
-positive. Its hand-worked cases are in tests/test_logic_bench.sh.
+The expected trim does not follow the logic's averaging. A second model in each lane reads every
+one of the 64 trims in a row's order, and the trim with the least residual is the best one. A case
+fails on any of these:
 
-A case fails on any of these:
+- a residual above half a step, plus the carry, the half cell's error and K/(1 + K) of what a row
+  reads at the coarse mean
+- for a run at a range end (trims 2 and 63), a residual above what that end leaves plus half of
+  what its comparison still sees past it
+- c1, c2 or f1 other than the second model's own decisions
+- cal_done rising anywhere but at E42, or cmp_clk or swap high at other than 14 edges
+- the reset state missing after rst_n falls, or an x or z output after reset
+- in the clocks after cal_done, trim moving or cmp_clk or swap rising while dec runs at random
 
-- the reset state (trim 32, cmp_clk, swap and cal_done low) missing 1 ns after rst_n falls, at
-  two clock edges in reset, or 0.5 ns after a reset pulse starts in the middle of a run
-- an x or z output after reset
-- cal_done rising anywhere but at E26, which is the 27th rising edge after rst_n rises, or the
-  26th when rst_n rises at an edge's instant and the logic takes that edge as E0
-- cmp_clk or swap high at other than 10 edges
-- a final trim or a run 1 code (dut.c1) other than the expected one
-- \|out_r - out_s\| at cal_done over one step, unless a run ended at code 0 or 31
-- in the 8 clocks after cal_done, trim moving, cmp_clk or swap high, or cal_done low, while the
-  bench drives dec at random (the comparator is idle then)
+The bound is not loose. Without a range end the largest residual is 0.862 mV, 86 % of its bound,
+and at a range end the worst case is at 97 %. With the committed logic the bench runs 2,096 cases
+with no failure (signoff sim logic, tt). Its hand-worked cases are in tests/cases/logic_expect_tb.sv.
 
-Every failed case is listed in the run's log as a line starting with "miss". With the committed
-logic the bench runs 2,016 cases with no failure (signoff sim logic, tt, 47 s).
+Slips tried on scratch copies of the RTL (not kept), with the cases that fail of 2,096:
+
+| slip | failed |
+|---|---|
+| the final clamp off by one (tests/faults/trim_clamp_wrap.patch) | 74 |
+| the fine mean half a unit low | 217 |
+| fine run 2's window about c1 | 984 |
+| the fine window from c - 1 | 64 |
+| swap low in fine run 2 | 2,096 |
+| the fine phase 2 clocks early | 2,096 |
+| the coarse mean half a unit high | 0, because the fine phase corrects it |
 
 The reset test (benches/reset_test.sv, command bench `reset`) starts two copies of the logic with
-every register and input unknown. In one the clock stays x until after rst_n falls, in the other
-the clock runs while rst_n and dec are x. Each output bit is sampled at every change and 1 ns
-after every clock edge, during reset and after its release with dec known, then through a second
-reset pulse with dec unknown. It counts 0 unknown bits in 435 samples (signoff sim reset, tt).
-With cmp_clk left out of the reset on a scratch copy it counts 47, and tests/test_logic_bench.sh
-keeps that case.
+every register and input unknown and samples each output bit at every change and 1 ns after every
+clock edge. It also asserts a reset 37 ns after E37, in fine run 2. The outputs must be at their
+reset levels 0.5 ns later, and the calibration after it must end at E42 with the first trim
+(restart_misses, 0). It counts 0 unknown bits in 779 samples (signoff sim reset, tt). On scratch
+copies, cmp_clk left out of the reset and swap reset high are both caught, and
+tests/test_logic_bench.sh keeps those cases.
 
-The logic fault (tests/faults/trim_clamp_wrap.patch) compares the half-unit sum with 64 instead of
-63, so two runs that both end at code 31 wrap to trim 0. On a scratch copy the logic bench lists
-124 failed cases of 2,016, every one a case where both runs saturate at the top.
+The previous bench took its expected trim as c1 + c2 + 2, as the RTL does, and allowed a full
+step, so the same slip written in both went unseen.
 
 ### Figure names of the command benches
 The first logic bench printed `logic.cases = 1512`. signoff adds the bench's name itself and
@@ -941,24 +998,21 @@ The event is now applied before the bench waits for the next edge, and a case wh
 comes fails.
 
 ## Residual offset on the model (make logic-residual)
-`make logic-residual` runs the cal bench at tt with 20 mismatch samples (readout core extracted),
-takes the sigma of the column offset before trim (pretrim_mv, 1.68 mV) and of the comparator
-offset (cmp_offset_lsb times step_mv, 1.44 mV) and the spread of the step, then runs 20,000
-calibrations of the logic on the column model (doc/logic_residual.md, run on f07c253). None
-leaves more than 1.5 mV. The largest is 1.06 mV, the 99th percentile 0.62 mV. On b70bfc8 the
-comparator's sigma read 2.24 mV and the largest residual 0.97 mV; the estimate from the two codes
-is coarse (see "Residual offset over mismatch").
+`make logic-residual` runs 20,000 calibrations of the logic on the column model, with the row
+lines of the cal bench, so the coarse search tracks, the fine phase compares held samples and the
+residual is read in a row's order after cal_done (doc/logic_residual.md). The column and comparator
+offsets are Gaussian with the sigmas of 20 cal bench samples at tt, and each group of 500 draws its
+own step, carry and hold pedestal. The pedestal's mean (+0.271 mV on out_r - out_s) and the held
+step's extra share (K_HOLD 0.110) come from the model bench's core deck at tt. None of the 20,000
+leaves more than 1.5 mV. The median is 0.176 mV, the 99th percentile 0.584 mV and the largest
+0.846 mV. The same 20 samples on transistors leave a median of 0.281 mV.
 
-The same 20 samples on transistors leave 0.13 to 1.01 mV (median 0.68 mV), against a median of
-0.19 mV on the model. The model lacks the terms that make the difference:
-
-- The two holds' pedestal difference, which the search never sees because it compares tracking
-  samples (see "Residual offset with the drawn core").
-- The DAC's unit mismatch at every carry but the one from code 15 to 16, and the bits' own weight
-  errors. The model's correction is a straight line apart from CARRY_MV.
-- A comparator offset that differs between the swap states.
-
-The record therefore bounds the logic's rounding, not the column's residual.
+Run on each transistor sample's own offsets (make model-samples), the model gives a median of
+0.275 mV with the core deck's pedestal against 0.281 mV on transistors (20 samples at tt, readout
+core extracted), and the final trims agree on 16 of the 20. Before the model held its pedestal
+apart from the tracking offset, its median was 0.19 mV against 0.68 mV on transistors. The model
+still has one mean step and no per-code DAC mismatch, so its record bounds the logic's rounding
+more than the column's residual.
 
 No bench measures the carry from code 15 to 16, so the record draws it per group (40 values) with
 a sigma taken by hand. The kit's mismatch parameters for sg13_hv_nmos are delvto 7 mV um and

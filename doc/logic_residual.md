@@ -9,7 +9,7 @@ The trim search (rtl/trim_sar.sv, coarse runs on tracking holds and a fine phase
 | hold pedestal, out_r - out_s | +0.271 mV, sigma 0.125 mV | model bench (PED_R_MV - PED_S_MV); sigma of the cal bench's ped_mv (mean +0.357 mV, not applied) |
 | trim step | 1.158 mV, sigma 0.049 mV | model bench (STEP_MV); sigma of each sample's mean of step_0_mv, step_16_mv and step_31_mv over 20 samples of the trim_step bench at tt, extracted core |
 | half cell | 0.461 of the group's step | model bench, HALF_MV over STEP_MV |
-| carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (doc/design_notes.md); no bench measures it |
+| carry from code 15 to 16 | sigma 0.180 step | hand estimate from the kit's mismatch parameters and a unit's gm/Id (design notes, "Residual offset on the model"); no bench measures it |
 | extra share of a step on held samples | 0.110 | model bench, K_HOLD |
 | decision delay | 6.43 ns | model bench, T_DEC_NS |
 
