@@ -1056,3 +1056,10 @@ What the loads moved, at tt (schematic blocks, core extracted):
   rises to 7.49 e- rms (noise bench, limit 12 e-; the 7 e- goal is missed).
 - The signal sample's settling error at slow_hot is 0.33 mV (settle bench), against 0.42 mV before.
   We have not traced which load moved it.
+
+### Fault patches after the wire loads
+
+The first sign-off run with the wire loads (build/full_w) could not apply fd_cap_typo and
+line_cap_slip, because their context still ended at `.ends`, and the faults check failed. The
+patches were made again against the cells with their wire estimates. The slips they plant are
+unchanged.
