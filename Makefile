@@ -140,7 +140,7 @@ record-step: | build
 # RECORD_CAL=build/residual-long. Prints both medians and writes nothing to doc/.
 model-samples: $(RECORD_PARAMS)
 	python3 benches/logic_records.py samples --cal $(RECORD_CAL) --corner $(RECORD_CORNER) \
-	    --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION)
+	    --params $(RECORD_PARAMS) $(RECORD_STEP_OPTION) $(if $(RECORD_SAMPLES_RECORD),--append-record $(RECORD_SAMPLES_RECORD))
 
 # Once, outside CI: the cal bench over 60 mismatch samples at cross_cold, recorded with its
 # failures in doc/residual_long.md. signoff sim exits non-zero when a sample misses a row; the
@@ -151,7 +151,9 @@ RESIDUAL_LONG_JOBS ?= 4
 residual-long: build
 	-signoff sim signoff/alertcolumn.toml cal --corner cross_cold --samples 60 -j $(RESIDUAL_LONG_JOBS) --out $(RESIDUAL_LONG)
 	tclsh benches/cal_record.tcl $(RESIDUAL_LONG)/spec/cal cross_cold doc/residual_long.md \
-	    "cross_cold, readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
+	    "cross_cold, readout core extracted, other blocks schematic with wire estimates, run $(RESIDUAL_LONG) on commit $$(git describe --always --dirty)"
+	$(MAKE) --no-print-directory model-samples RECORD_CORNER=cross_cold RECORD_CAL=$(RESIDUAL_LONG) \
+	    RECORD_SAMPLES_RECORD=doc/residual_long.md
 
 # Once, outside CI: every device's largest terminal differences over a calibration and the column
 # bench's rows at the five corners, against the kit's model cards, in doc/device_voltages.md.

@@ -323,6 +323,23 @@ def compare_medians(rows, key="model"):
             statistics.median(abs(row["transistors"]) for row in both), len(both))
 
 
+def median_section(corner, count, transistors, model, deck, agree, params):
+    for value in (transistors, model, deck):
+        if value is None or math.isnan(value):
+            raise ValueError("a median is missing")
+    if count < 1 or not 0 <= agree <= count:
+        raise ValueError(f"{agree} trims agreeing of {count} samples")
+    return (f"\n## The model on the same samples\n\n"
+            f"The column model ran on each sample's own column and comparator offsets before "
+            f"trim, with the model bench's parameters at {corner} ({params}), by `make "
+            f"model-samples`. The model's trim equals the transistors' on {agree} of {count} "
+            f"samples.\n\n"
+            f"| residual in a row's order | median, mV |\n|---|---|\n"
+            f"| transistors | {transistors:.3f} |\n"
+            f"| model, with each sample's pedestal | {model:.3f} |\n"
+            f"| model, with the core deck's pedestal | {deck:.3f} |\n")
+
+
 def sample_record(args):
     model = read_parameters(args.params, args.step_mv)
     samples = read_cal_samples(args.cal, args.corner, ("pretrim_mv", "cmp_offset_lsb", "ped_mv", "trim"))
@@ -378,6 +395,12 @@ def sample_record(args):
         print(f"samples_deck_ped = {deck_count}")
         print(f"median_residual_transistors_deck_ped_mv = {deck_transistors:.4f}")
     print(f"median_residual_model_deck_ped_mv = {deck_median:.4f}")
+    if args.append_record:
+        agree = sum(1 for row in rows if row["trim_model"] == row["trim_transistors"])
+        section = median_section(args.corner, count, transistor_median, model_median,
+                                 deck_median, agree, args.params)
+        with open(args.append_record, "a") as record:
+            record.write(section)
     return 0
 
 
@@ -519,6 +542,7 @@ def main(argv):
     samples.add_argument("--step-mv", type=float)
     samples.add_argument("--work", default="build/logic_records/samples")
     samples.add_argument("--jobs", type=int, default=2)
+    samples.add_argument("--append-record")
 
     step = commands.add_parser("step")
     step.add_argument("--run", required=True)

@@ -151,6 +151,13 @@ check("medians_known", records.compare_medians(rows) == (0.3, 0.4, 3),
       str(records.compare_medians(rows)))
 check("medians_reversed", records.compare_medians(rows[::-1]) == (0.3, 0.4, 3))
 check("medians_none_refused", refused(records.compare_medians, [{"model": None, "transistors": 0.2}]))
+section = records.median_section("cross_cold", 60, 0.2333, 0.2242, 0.2020, 57, "params")
+check("median_section_known", "| transistors | 0.233 |" in section and "| model, with each sample's pedestal | 0.224 |" in section
+      and "| model, with the core deck's pedestal | 0.202 |" in section and "on 57 of 60 samples" in section,
+      "" if "on 57 of 60 samples" in section else section)
+check("median_section_missing_refused", refused(records.median_section, "tt", 3, None, 0.2, 0.2, 1, "p"))
+check("median_section_nan_refused", refused(records.median_section, "tt", 3, 0.2, float("nan"), 0.2, 1, "p"))
+check("median_section_agree_over_count_refused", refused(records.median_section, "tt", 3, 0.2, 0.2, 0.2, 4, "p"))
 
 # CALIBRATION AND TRACE LINES
 rows = records.parse_calibrations([
