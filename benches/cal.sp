@@ -10,14 +10,15 @@ xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out
 * The pixel stays in reset. tx pulses in the first two slots and stays low from E24 (2750 ns).
 * Fine phase's sample: shs falls at E25 (2850 ns), shr 50 ns later, shs tracks 2920 to 3450 ns.
 * Residual in a row's order: shr tracks again after E40 and falls at 4650 ns, 100 ns after
-* cal_done; shs, holding, tracks 20 ns later and falls at 5200 ns.
+* cal_done; shs, holding, tracks 20 ns later and falls at 5200 ns. Both track again from 6010 ns
+* for the pedestal's tracking level at the final code.
 vrst rst_s 0 0
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 )
 vpgh pgh 0 1
-vshr shr_s 0 pwl( 0n {vdd} 2900n {vdd} 2901n 0 4400n 0 4401n {vdd} 4650n {vdd} 4651n 0 )
-vshs shs_s 0 pwl( 0n {vdd} 2850n {vdd} 2851n 0 2920n 0 2921n {vdd} 3450n {vdd} 3451n 0 4670n 0 4671n {vdd} 5200n {vdd} 5201n 0 )
+vshr shr_s 0 pwl( 0n {vdd} 2900n {vdd} 2901n 0 4400n 0 4401n {vdd} 4650n {vdd} 4651n 0 6010n 0 6011n {vdd} )
+vshs shs_s 0 pwl( 0n {vdd} 2850n {vdd} 2851n 0 2920n 0 2921n {vdd} 3450n {vdd} 3451n 0 4670n 0 4671n {vdd} 5200n {vdd} 5201n 0 6010n 0 6011n {vdd} )
 .csparam vlo={vdd_lo}
-.tran 1n 6.01u
+.tran 1n 6.51u
 
 .control
 save out_r out_s cal_done rstn_s th t0 t1 t2 t3 t4 c1_0 c1_1 c1_2 c1_3 c1_4 c2_0 c2_1 c2_2 c2_3 c2_4 f1_0 f1_1 f1_2 f1_3 f1_4
@@ -73,13 +74,6 @@ let cmp_offset_lsb = (c2 - c1) / 2
 meas tran dpre find d at=740n
 let pretrim_mv = dpre * 1e3
 
-* PEDESTAL IN A ROW'S ORDER
-* the coarse mean, tracking 90 ns after E24, against the same code held in a row's order 90 ns
-* after shs falls
-meas tran dtrack find d at=2840n
-meas tran dheld find d at=3540n
-let ped_mv = (dheld - dtrack) * 1e3
-
 * STEP ON HELD SAMPLES
 * fine run 1's two trials, one code apart, each 10 ns before cmp_clk rises
 meas tran e0 find v(th) at=3640n
@@ -106,6 +100,12 @@ let held_step_mv = abs((db - da) / ((trial_b - trial_a) / 2)) * 1e3
 meas tran dres find d at=5250n
 meas tran dend find d at=6000n
 let droop_mv = (dend - dres) * 1e3
+
+* PEDESTAL IN A ROW'S ORDER
+* the final code held in a row's order against the same code with both holds tracking, 490 ns
+* after they track again, once the code's and the swap's kicks have settled
+meas tran dtrack find d at=6500n
+let ped_mv = (dres - dtrack) * 1e3
 if t_done < 4.65e-6
   let residual_mv = abs(dres) * 1e3
   print residual_mv
