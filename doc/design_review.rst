@@ -4,10 +4,13 @@ Design review
 Every finding of the reviews of Alertcolumn, with its failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its state now. DR-1 to DR-11 came from the
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
-the first cut, R-8 to R-14 from the review of the revised plan, and P-1 to P-4 from the project's own
-runs on the drawn core, the model and the column. The states quote the sign-off
-run of commit f07c253 (signoff run signoff/alertcolumn.toml, readout core extracted, the other
-blocks schematic) unless they name another bench or record.
+the first cut, R-8 to R-14 from the review of the revised plan, P-1 to P-4 from the project's own
+runs on the drawn core, the model and the column, R-15 to R-29 from the review of the signed-off
+column, and V-1 to V-5 from the review of the second-release plan. The states of DR-1 to P-4 quote
+the sign-off run of commit f07c253, and those of R-15 to V-5 the sign-off run of 8566930
+(build/final, readout core extracted, the other blocks schematic with wire estimates), unless they name
+another bench or record. A finding that belongs to a later part (the core as a strip, the power
+cut, the drawn pixel and comparator, the larger-fd variant) is open with that reason.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +209,11 @@ blocks schematic) unless they name another bench or record.
      - moderate
      - Calibrate on held samples (both holds open before the first decision). Tried in the whole
        column: the cal bench at fast_hot read at most 0.73 mV over 20 samples, but the column
-       bench then missed its ratio at slow_hot (P-2), so it is not in the tree.
+       bench then missed its ratio at slow_hot (P-2), so it was not kept. The fine phase of R-16
+       takes its place.
      - cal bench on the extracted core, 20 samples at five corners.
-     - open: at most 1.17 mV (cross_cold) and 1.15 mV at fast_hot, 0.33 mV inside the limit; held-sample calibration is not in the tree (it changes the row driver's calibration sequence).
+     - closed by R-16: the fine phase on held samples is in the tree, and the residual read in a
+       row's order is at most 0.60 mV over 100 samples at five corners.
    * - P-2
      - The 10k/5k ratio at slow_hot is 2.040 with the dark level taken out, so the function row
        there holds only through the dark offset (+0.12 mV gives 2.0396, -0.44 mV with held-sample
@@ -243,3 +248,172 @@ blocks schematic) unless they name another bench or record.
        the bench photogate are in the design notes.
      - settle bench at five corners; make crossings; column bench (ratio, lag).
      - closed: 0.12 to 0.42 mV at five corners, 0.12 to 0.40 mV at the crossings.
+   * - R-15
+     - In the extracted core hr couples 0.225 fF net to the other side's switch lines against
+       0.064 fF for hs, so with both holds opening together hr takes about 0.7 mV more pedestal,
+       and the core bench read 0.857 mV at tt.
+     - major
+     - The core bench and the cal bench open the holds in a row's order (shs holds, shr opens,
+       shs tracks 20 ns later and opens 550 ns after shr), so the cross term cancels on hr. The
+       mirrored redraw of the core belongs to the core at one column pitch, a later part.
+     - readout_core.toml core_offset row; cal bench residual_offset_row.
+     - fixed for the order: core_offset 0.23 to 0.29 mV at the five corners (limit +/-0.5 mV).
+       Open for the redraw with matched halves (later part: the core as a strip).
+   * - R-16
+     - The search ran on tracking holds and the residual was read after both holds opened
+       together, an order that no row uses. 60 samples at cross_cold read up to 1.38 mV.
+     - major
+     - Residual read in a row's order after cal_done, and a fine phase of the search on held
+       samples taken in a row's order, which takes out the holds' pedestal difference
+       (42 clocks, cal_done at 4.25 us).
+     - cal bench, residual_offset_row (0.75 mV, project's row) and residual_offset (1.5 mV),
+       20 samples at five corners; make residual-long (60 samples, cross_cold).
+     - closed: at most 0.60 mV over 100 samples at five corners (slow_hot, sample 14); 60 samples at
+       cross_cold read at most 0.69 mV (doc/residual_long.md).
+   * - R-17
+     - The core's own row bounded its offset at code 16 by 15 mV, so layouts reading 8.67 and
+       3.89 mV would both pass, and 0.70 mV of its 0.86 mV came from the bench's clock order.
+     - major
+     - core_offset.sp opens the holds in a row's order; core_offset bounded at +/-0.5 mV and a
+       second row core_gain (0.995 to 1.005) over a 500 mV step of col.
+     - readout_core.toml core_offset and core_gain rows; the swapped_source_unit fault (LVS).
+     - closed: 0.23 to 0.29 mV and gain 0.9986 to 1.0002 at the five corners.
+   * - R-18
+     - The two core followers sit side by side with no end dummies, so both edge units belong
+       to out_r.
+     - minor
+     - A cross quad with dummies at both ends, drawn with the core at one column pitch.
+     - none yet.
+     - open: later part (the core as a strip).
+   * - R-19
+     - layout/readout_core.tcl holds a .mag parser, a row placer and a channel router, and
+       comments that tell the design's history.
+     - minor
+     - The redraw places and wires this core alone, and the history goes to the design notes.
+     - none yet.
+     - open: later part (the core as a strip).
+   * - R-20
+     - The bench photogate's hold refills pg in every row, about 38 e- after a dark row and 16
+       to 17 e- after a lit row, so most of the dark level called the transfer gate's injection
+       was the hold's refill, and lag is zero by construction.
+     - major
+     - The column bench prints the hold's charge per row and splits the dark level into the
+       refill and the transfer gate's own injection (a notx row against a pulsed dark row). Two
+       project rows bound the charge. The datasheet states what the bench photogate leaves out.
+     - column bench, pg_hold_charge (50 e-) and pg_hold_signal (+/-25 e-) rows;
+       tests/test_column_ok.tcl with the hold_refill_sign patch.
+     - open: pg_hold_charge met (37.7 e- at most); pg_hold_signal misses at fast_hot with 25.8 e- against 25 e- and stands in signoff/pending. The refill is 0.94 to 1.28 mV and the transfer gate's own injection 0.21 to 0.31 mV of the dark level.
+   * - R-21
+     - Thick-oxide devices run over their model cards' 3.0 V terminal limits and the 1.6 V
+       junction limits, and max_vgs_v could not see gate-drain or drain-source stress.
+     - major
+     - The device-voltage bench prints every MOSFET's largest terminal differences over a
+       calibration and a row read at five corners, against the cards' limits and the header's
+       3.3 V (doc/device_voltages.md). The stress itself is not yet reduced.
+     - make device-voltages (outside CI); tests/test_device_voltages.tcl.
+     - open: table in doc/device_voltages.md. 136 of 352 MOSFETs are over a card limit at some corner, 64 over 3.0 V on a terminal difference and 45 over the header's 3.3 V drain to source (fast_hot). Reducing it is left for the drawn comparator and stands in signoff/pending.
+   * - R-22
+     - The schematic blocks carried no estimated wire loads. About 0.4 fF on fd alone lowers the
+       gain by about 10 %.
+     - major
+     - Plain capacitors on the pixel's fd, sf and col, col_load's bias lines, the comparator's
+       inputs and internal nodes, the level shifters' outputs and the wires between blocks, each
+       with the floorplan length that it assumes (design notes, "Wire load estimates").
+     - every bench of the column; the sign-off run.
+     - closed: gain 29.1 to 33.3 uV/e-, read noise 6.29 to 8.52 e- (7.49 e- at tt, over the 7 e-
+       stretch), settling 0.10 to 0.33 mV.
+   * - R-23
+     - ETA_TX was taken on the same 2,000 e- transfer that the cg row compared, so the model's
+       gain matched there by construction and drifted -1.1 to -1.9 % along the transfer curve.
+     - major
+     - ETA_TX taken at another signal, and the model compared on the slope over the 500 mV
+       range.
+     - model bench, model_gain row; tests/test_model.tcl.
+     - closed: the slope over the range differs by 0.76 to 1.73 % (limit 5 %); tests/test_model.tcl passes, and line_cap_slip still fails model_gain.
+   * - R-24
+     - The model had no hold pedestal, so its calibration nulled what the transistors cannot, and
+       its residual record read 0.19 mV median against 0.68 mV on transistors.
+     - major
+     - Tracking offset and hold pedestals as separate parameters from the core deck at the run's
+       corner, T_DEC_NS and col's source resistance from the corner's own blocks, and the model's
+       records made again with the fine phase.
+     - model bench; make logic-records; the model on the residual-long run's samples.
+     - closed: dark row 1.63 mV on the model against 1.59 mV on transistors at tt; median residual 0.224 mV on the model against 0.233 mV on transistors over the 60 cross_cold samples (doc/residual_long.md).
+   * - R-25
+     - The noise budget's tests passed with flicker scaled by alpha, the flicker corner doubled
+       and beta1 inverted, because the hand-worked sum set kf to zero and beta1 to one.
+     - major
+     - A hand-worked flicker case and a case with beta1 of 2.5, each judged again on copies with
+       the three slips.
+     - tests/test_noise_budget.tcl.
+     - closed: both hand-worked cases pass, and each of the three slips, applied to a copy, fails them.
+   * - R-26
+     - The logic bench's expected trim copied the RTL's averaging rule, its residual check allowed
+       a full step and it skipped saturated cases.
+     - minor
+     - The expected trim is the best of all 64 trims read on the lane's own transfer in a row's
+       order. The residual is bounded at half a step plus the carry, the half cell's error and the
+       held share K/(1 + K). A run at a range end is judged on what that end leaves.
+     - logic bench (2,096 cases), tests/test_logic_bench.sh, the trim_clamp_wrap fault.
+     - closed: 2,096 cases with no failure; the clamp slip fails 74 of them.
+   * - R-27
+     - The flow's violation count took the DRC and antenna lines, not the slew, capacitance and
+       fanout violators of its timing sessions.
+     - minor
+     - flow/run.sh counts those violators too.
+     - flow row; tests/test_flow_figures.sh (a clean and a violating timing log).
+     - closed: no violation; setup slack 66.20 ns (slow) and 68.29 ns (fast).
+   * - R-28
+     - The read-noise figure took the 5 uA reference as noiseless, while its shot noise is
+       1.27 pA/rtHz.
+     - minor
+     - The noise bench prints the column's sensitivity to it (iref_e_per_pa), and the datasheet
+       gives the reference noise that the figure assumes and what the shot noise would add.
+     - noise bench at five corners.
+     - closed: 0.63 to 1.64 e- per pA/rtHz; shot noise would take the tt figure from 7.49 to
+       7.60 e- and the worst corner (fast_hot) from 8.48 to 8.73 e-.
+   * - R-29
+     - Power is mostly bias that a column array would share (353 uW at tt).
+     - moderate
+     - Bias branches scaled to about a quarter and the followers to about 16 uA each.
+     - none yet.
+     - open: later part (the power cut).
+   * - V-1
+     - A search on held samples sees a step about 10 % larger than a row applies and leaves
+       about k/(1 + k) of the offset.
+     - major
+     - The coarse search tracks, and the fine phase on held samples refines only the last two bits.
+       The cal bench prints the step seen on held samples (held_step_mv) beside the step in a row
+       (trim_step bench).
+     - cal bench; trim_step bench; logic bench lanes with K_HOLD up to 0.12.
+     - closed: held step 0.85 to 1.60 mV over the 100 samples, row step 1.04 to 1.30 mV at codes 0, 16
+       and 31 (trim_step, tt); residual as R-16.
+   * - V-2
+     - Followers at 16 uA would move the trim step to 1.3 to 1.6 mV, or shrink the range.
+     - major
+     - The unit set as a current (about 0.18 uA), with the step at codes 0, 16 and 31 at every
+       corner.
+     - trim_step bench (codes 0, 16 and 31).
+     - open: later part (the power cut).
+   * - V-3
+     - A drawn transfer gate puts a pg-side junction back, which the bench's hold refills every
+       row.
+     - major
+     - No n+ toward the photogate with extraction showing no junction on pg, or the transfer gate
+       kept schematic in a cell of its own.
+     - none yet.
+     - open: later part (the drawn pixel).
+   * - V-4
+     - The larger-fd variant had no model row and no margin on the read-noise row.
+     - minor
+     - Size the variant for 20,000 e- at tt and run the model's gain in its configuration.
+     - none yet.
+     - open: later part (the variant).
+   * - V-5
+     - Square hold units do not fit the strip, and a comparator row on the two states'
+       difference cannot see a slip behind the swap.
+     - minor
+     - Units of about 9 by 18.5 um in four columns; the comparator's row is its worst offset in
+       either state.
+     - none yet.
+     - open: later part (the strip and the drawn comparator).

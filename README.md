@@ -21,54 +21,22 @@ logic is SystemVerilog, scripts are Tcl.
 
 ## Results
 
-The figures below come from `signoff run signoff/alertcolumn.toml` on commit f07c253 (a working
-copy, 26 min 17 s on 8 cores shared with the record runs). Every row ran with the readout
-core extracted from its layout (Magic, capacitance only) and the other blocks (pixel, column load,
-comparator, level shifters, return inverter, the logic's buffers) from their schematics; signoff
-labels such a run "on the schematic". The model's gain row compares the real-number model with the
-transistors. The read noise is an estimate from .noise weighted by the CDS transfer function.
-The benches' photogate is its signal charge alone, put into pg while tx is high; between
-transfers pg is held at its empty level, as a photogate's own gate holds its well.
-Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C;
-cross_cold sf 3.6 V -40 C. The datasheet is doc/datasheet.md.
+The datasheet (doc/datasheet.md) gives every figure at the five corners, with the run that made it.
+In short, from `signoff run signoff/alertcolumn.toml` on commit 8566930, with the readout core
+extracted and the other blocks from their schematics with estimated wire loads: conversion gain 29.1
+to 33.3 uV/e-, read noise 6.29 to 8.52 e- rms (an estimate), settling error 0.10 to 0.33 mV,
+residual offset after trim, read in a row's order, at most 0.60 mV over 100 mismatch samples,
+calibration done 4.25 us after reset release, and 353 uW at tt. Every row of the specification is
+met at five corners. One of the project's own rows, on the bench photogate's hold, misses at
+fast_hot and stands in signoff/pending, so the run ends SIGNOFF OPEN.
 
-| figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
-|---|---|---|---|---|---|---|
-| conversion gain, uV/e- | >= 15 | 34.9 | 32.8 | 31.9 | 37.0 | 35.7 |
-| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.92 | 5.91 | 7.90 | 7.83 | 5.80 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.18 | 0.12 | 0.42 | 0.23 | 0.12 |
-| residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.01 | 0.93 | 0.90 | 1.15 | 1.17 |
-| calibration time, us | <= 5 | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
-| readout power, uW | <= 450 (tt) | 353 | | | | |
-| model's gain against the transistors', % (model) | <= 5 | 0.94 | 0.81 | 1.06 | 1.07 | 0.96 |
-| whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10k/5k ratio in column.ok | 2 +- 2 % | 1.997 | 1.997 | 1.997 | 1.998 | 1.998 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.07 | 0.06 | 0.08 | 0.09 | 0.05 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.07 | 0.06 | 0.09 | 0.12 | 0.07 |
-| pg below fd at the end of transfer, mV (own row) | >= 100 | 944 | 1020 | 911 | 873 | 1047 |
-| comparator swap-state difference, mV (own row) | within 0.2 | 0.014 | 0.011 | 0.018 | 0.010 | 0.016 |
-| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.34 | 0.28 | 0.34 | 0.37 |
-| bias start-up after a 10 us ramp, us (own row) | <= 20 | 12.7 | 14.5 | 13.4 | 11.5 | 13.1 |
-| DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0.002 | 0.005 | 0.004 | 0.007 |
+The drawn core alone is judged by `signoff run signoff/readout_core.toml` (DRC, LVS, its offset
+and gain read in a row's order). The planted faults are each caught: the fd capacitor drawn ten
+times too long on each side (conversion gain), the column line's capacitor ten times too large (the model's
+gain), the final trim's clamp off by one (logic bench), and a follower source unit drawn on the
+wrong output (LVS of the core). Open items are listed in signoff/pending, which CI prints.
 
-The logic's rows run once: the logic bench around the model passes 2,016 cases with no failure,
-the reset test finds no unknown output bit, and the stock flow leaves no violation, with setup
-slack 67.43 ns (slow) and 68.82 ns (fast) and hold slack 0.383 ns (slow) and 0.131 ns (fast)
-on the routed block with its extracted parasitics and a 5 % derate.
-
-The drawn core alone (`signoff run signoff/readout_core.toml`, CI of b70bfc8; the core has not
-changed since) passes DRC in the
-kit's KLayout deck and LVS, and its own bench reads an offset of 0.75 to 1.0 mV at code 16 and a
-gain of 0.999 to 1.000 (extracted). The four planted faults are each caught: the fd capacitor
-drawn 10 times too wide (conversion gain), the column line's capacitor ten times too large
-(the model's gain), the final trim's clamp off by one (logic bench), and a follower source unit
-drawn on the wrong output (LVS of the core).
-
-Every row of the specification is met at the five corners and signoff/pending lists nothing.
-Thinnest margins: the settling row at slow_hot (0.42 mV against 0.5 mV; the column's own slope
-and the bias lines' recovery from the signal step), the residual at cross_cold (1.17 mV against
-1.5 mV; the holds' pedestal difference, which calibration does not see) and the stretch read
-noise at tt (6.92 e- against 7 e-). Records outside CI: doc/crossings.md,
+Records outside CI: doc/residual_long.md, doc/device_voltages.md, doc/crossings.md,
 doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence.md.
 
 ## Commands
@@ -83,6 +51,10 @@ doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence
     make crossings       # each block's shortest bench at the crossings of the range (doc/crossings.md)
     make transfer        # transfer curve on transistors and through the model (doc/transfer.md)
     make logic-records   # residual over 20,000 calibrations and one calibration, on the model (doc/logic_*.md)
+    make model-samples   # the model on a cal run's own samples, beside the transistors' residuals
+    make record-step     # the trim step's spread over 20 mismatch samples
+    make residual-long   # the cal bench over 60 mismatch samples at cross_cold (doc/residual_long.md)
+    make device-voltages # every device's terminal voltages against the kit's model cards (doc/device_voltages.md)
     make datasheet-plots # the noise spectrum and settling curves of doc/datasheet.md
 
 ## Tools the project needs
@@ -119,5 +91,5 @@ doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence
 The row timing, calibration sequence, recalibration rule and pins are in doc/datasheet.md. In
 short: tx high level vdd - 0.6 V; during calibration rst_b is held low and rs high, and tx keeps
 pulsing at the row cadence; the first row after calibration is discarded; no row carries a bias
-charge. At the 3.6 V end the thick-oxide gates see more than the kit's stated 3.3 V maximum,
-which is an open reliability item.
+charge. Device stress over the kit's model cards is tabulated in doc/device_voltages.md and is
+an open item.

@@ -55,48 +55,62 @@ two codes, so the comparator's own offset cancels. The code is held until the ne
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit f07c253 (a working
-copy). The readout core is simulated from its extracted
-layout (Magic, capacitance only) and every other block from its schematic, which signoff labels
-"on the schematic". The read noise is an estimate (.noise weighted by the CDS transfer function).
-The model's gain comes from the real-number model with the parameters written at the same corner.
-Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C;
-cross_cold sf 3.6 V -40 C. Every figure meets its limit.
+Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit 8566930 (build/final).
+The readout core is simulated from its extracted layout (Magic, capacitance only) and every other
+block from its schematic with estimated wire loads, which signoff labels "on the schematic". The
+read noise is an estimate (.noise weighted by the CDS transfer function). The model's gain comes
+from the real-number model with the parameters written at the same corner. Corners: tt 3.3 V
+27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C; cross_cold sf
+3.6 V -40 C.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| conversion gain, uV/e- | >= 15 | 34.9 | 32.8 | 31.9 | 37.0 | 35.7 |
-| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.92 | 5.91 | 7.90 | 7.83 | 5.80 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.18 | 0.12 | 0.42 | 0.23 | 0.12 |
-| residual offset after trim, mV (worst of 20 samples) | <= 1.5 | 1.01 | 0.93 | 0.90 | 1.15 | 1.17 |
-| calibration time, us | <= 5 | 2.65 | 2.65 | 2.65 | 2.65 | 2.65 |
+| conversion gain, uV/e- | >= 15 | 31.6 | 29.9 | 29.1 | 33.3 | 32.2 |
+| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 7.49 | 6.40 | 8.52 | 8.48 | 6.29 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | 0.14 | 0.10 | 0.33 | 0.18 | 0.10 |
+| residual offset after trim in a row's order, mV (worst of 20 samples) | <= 1.5 (0.75, own row) | 0.44 | 0.51 | 0.60 | 0.54 | 0.49 |
+| offset before trim, mV (largest magnitude of 20 samples) | printed | 3.67 | 3.67 | 3.75 | 3.69 | 3.66 |
+| calibration time, us | <= 5 | 4.25 | 4.25 | 4.25 | 4.25 | 4.25 |
+| hold droop over the fine phase, mV (own row) | within 0.05 | -0.011 | -0.007 | -0.026 | -0.016 | -0.005 |
 | readout power, uW | <= 450 (tt) | 353 | | | | |
-| model's gain against the transistors', % (model) | <= 5 | 0.94 | 0.81 | 1.06 | 1.07 | 0.96 |
+| model's gain against the transistors', % (model) | <= 5 | 1.02 | 0.79 | 1.48 | 1.73 | 0.76 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10k/5k ratio in column.ok | 2 +- 2 % | 1.997 | 1.997 | 1.997 | 1.998 | 1.998 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.07 | 0.06 | 0.08 | 0.09 | 0.05 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.07 | 0.06 | 0.09 | 0.12 | 0.07 |
-| pg below fd at the end of transfer, mV (own row) | >= 100 | 944 | 1020 | 911 | 873 | 1047 |
+| 10k/5k ratio in column.ok | 2 +- 2 % | 1.996 | 1.997 | 1.996 | 1.997 | 1.997 |
+| lag after a 10,000 e- row, mV | <= 1 | 0.05 | 0.05 | 0.06 | 0.08 | 0.04 |
+| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.07 | 0.06 | 0.09 | 0.11 | 0.07 |
+| pg below fd at the end of transfer, mV (own row) | >= 100 | 955 | 1034 | 921 | 881 | 1059 |
+| bench photogate hold, largest charge in a row, e- (own row) | <= 50 | 34.5 | 31.4 | 36.1 | 37.7 | 33.0 |
+| bench photogate hold, dark row less 10k row, e- (own row) | within 25 | 18.9 | 14.1 | 23.6 | 25.8 | 14.7 |
 | comparator swap-state difference, mV (own row) | within 0.2 | 0.014 | 0.011 | 0.018 | 0.010 | 0.016 |
-| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.34 | 0.28 | 0.34 | 0.37 |
+| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.33 | 0.27 | 0.34 | 0.36 |
 | bias start-up after a 10 us ramp, us (own row) | <= 20 | 12.7 | 14.5 | 13.4 | 11.5 | 13.1 |
 | DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0.002 | 0.005 | 0.004 | 0.007 |
 
-The logic's rows run once: the logic bench around the model passes 2,016 cases with no failure,
-the reset test finds no unknown output bit, and the stock flow leaves no violation, with setup
-slack 67.43 ns (slow) and 68.82 ns (fast) and hold slack 0.383 ns (slow) and 0.131 ns (fast)
-on the routed block with its extracted parasitics and a 5 % derate.
+Every row of the specification is met at the five corners, and so is every row of the project's own
+but one. The bench photogate's hold moves 25.8 e- more in the dark row than in the 10k row at
+fast_hot, against the project's bound of 25 e-, and that row stands in signoff/pending, so the run
+ends SIGNOFF OPEN.
 
-The drawn core alone (`signoff run signoff/readout_core.toml`, CI of b70bfc8; the core has not
-changed since) passes DRC in the
-kit's KLayout deck and LVS, and reads an offset of 0.75 to 1.0 mV at code 16 and a gain of 0.999
-to 1.000 (extracted). Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
-(routed and filled, 132 um square) with no violation and the slacks above.
+The logic's rows run once. The logic bench around the model passes 2,096 cases with no failure,
+and the reset test finds no unknown output bit and restarts correctly after a reset in the fine
+phase. The stock flow leaves no violation (its count takes in the timing sessions' slew,
+capacitance and fanout violators), with setup slack 66.20 ns (slow) and 68.29 ns (fast) and hold
+slack 0.384 ns (slow) and 0.132 ns (fast) on the routed block with its extracted parasitics and a
+5 % derate.
 
-Thinnest margins: the settling row at slow_hot (0.42 mV against 0.5 mV, the column's own slope
-and the bias lines' recovery from the signal step), the residual at cross_cold (1.17 mV against
-1.5 mV, the holds' pedestal difference, which calibration does not see) and the stretch read
-noise at tt (6.92 e- against 7 e-).
+The drawn core alone (`signoff run signoff/readout_core.toml`, build/final_core on 8566930, SIGNOFF
+PASS) passes DRC in the kit's KLayout deck and LVS. Read in a row's order at code 16 its offset is
+0.23 to 0.29 mV (limit +/-0.5 mV) and its gain over a 500 mV step of col is 0.9986 to 1.0002 (limit
+0.995 to 1.005), extracted. Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
+(routed and filled, 132 um square).
+
+Over 60 mismatch samples at cross_cold (`make residual-long`, doc/residual_long.md) the residual
+read in a row's order is at most 0.69 mV.
+
+Thinnest margins: the settling row at slow_hot (0.33 mV against 0.5 mV), the read noise at
+slow_hot (8.52 e- against 12 e-) and the residual at slow_hot (0.60 mV against the
+project's 0.75 mV). The stretch read noise at tt (7.49 e-) misses its 7 e- goal since fd
+carries its wire estimate.
 
 ## Curves
 
@@ -136,6 +150,14 @@ on the held levels, in a window of four codes about each coarse result (c - 2 to
 applies the mean of the two fine codes. The fine phase takes out what a tracking search cannot
 see, the two holds' pedestal difference in a row's order.
 
+The residual is read as a dark row reads it, on one pair of samples in a row's order after
+cal_done, with the pixel in reset and tx low. It is therefore the column offset of a dark row less
+the transfer gate's own injection, which no calibration with the pixel in reset can see (see
+"Bench photogate" below). The search reaches trims 2 to 63 (-15 to +15.5 steps from code 16), and
+an offset beyond either end is left as it is. The fine window takes out a pedestal difference of
+-2 to +1 steps about the coarse code, less K/(1 + K) of the comparator offset on one side, where K
+(about 0.11) is the extra share of a step on held samples.
+
 Edges are the rising edges of clk. E0 is the first edge that samples rst_n high, and En is n
 clocks later. Throughout, rst_b stays low and rs high, so the pixel is held in reset.
 
@@ -167,6 +189,25 @@ code found at 27 C and held at -40 and 85 C left offsets within 0.74 mV on three
 most 0.3 mV over 20 K. We recommend a new calibration whenever the die temperature has moved by
 more than 20 K since the last one. Calibration takes 4.25 us and needs the column in reset.
 
+## Read noise and the reference current
+
+The read-noise figure takes the 5 uA reference on iref as noiseless. The noise bench prints the
+column's sensitivity to white noise on iref, in e- rms per pA/rtHz, and the chip's reference must
+be judged with it:
+
+| corner | read noise, e- rms (estimate) | sensitivity, e- per pA/rtHz | with 1.27 pA/rtHz on iref, e- rms | largest iref noise for 12 e-, pA/rtHz |
+|---|---|---|---|---|
+| tt | 7.49 | 1.04 | 7.60 | 9.0 |
+| slow_cold | 6.40 | 0.63 | 6.45 | 16.1 |
+| slow_hot | 8.52 | 1.13 | 8.64 | 7.5 |
+| fast_hot | 8.48 | 1.64 | 8.73 | 5.2 |
+| cross_cold | 6.29 | 0.76 | 6.37 | 13.4 |
+
+Noise on iref adds in quadrature. At its own shot noise (1.27 pA/rtHz for 5 uA) the worst corner
+reads 8.73 e- (fast_hot), and every corner stays within 12 e- while the reference's white noise
+stays below 5.2 pA/rtHz. The noise of the bias lines that col_load makes from iref is inside the
+figure, and only the reference's own noise is left out.
+
 ## Stability and start-up
 
 Every bias line comes from iref through mirrors and RC filters (col_load), with no loop, so the
@@ -182,27 +223,88 @@ design and is reset every clock. The source followers have no loop.
 ## Model
 
 model/column_model.sv is a real-number SystemVerilog model of the column for the chip's
-simulations. It computes the conversion gain as q / C_fd times the transfer's share, the pixel
-follower's gain and the core's gain; the signal sample's settling as a slew followed by one pole;
-the trim correction from the step, the half cell and the carry at the 15 to 16 transition; the
-comparator's decision with its offset; and the read noise, which is an estimate. The model bench
-writes its parameters at each corner from block simulations and compares its gain with the whole
-column's (model_gain row).
+simulations, from the photogate's charge to the comparator's decision. The model bench
+(benches/model.tcl) writes its parameters at each corner from block decks:
+
+- The pixel deck, loaded by the column load and the core, gives fd's capacitance, the share of the
+  charge that one transfer moves (ETA_TX, at 2,000 e-), tx's own injection, the follower's gain,
+  the settling pole and slew, and col's source resistance.
+- The core deck, driven from that source in a row's order, gives the core's gain, the tracking
+  offset, each hold's pedestal, the extra share of a step on held samples (K_HOLD), and the trim
+  step, half cell and carry.
+- The decision deck gives the comparator's delay, and the noise bench gives NOISE_E, an estimate.
+
+The model's gain is compared with the whole column's as the slope over the linearity bench's rows
+within 500 mV, none of which is the 2,000 e- signal where ETA_TX is taken. It differs by
+0.76 to 1.73 % over the five corners (model_gain row, limit 5 %). The dark row reads 1.63 mV on the
+model against 1.59 mV on transistors at tt. Run on the transistors' own 60 mismatch samples at
+cross_cold (make model-samples, doc/residual_long.md), the model's median residual is 0.224 mV
+against 0.233 mV on transistors.
+
+## Bench photogate
+
+The benches' photogate is a bench source, not a device. Its node pg carries only the transfer
+gate's overlap capacitance (about 0.24 fF, with no junction on the pg side). The signal is a 10 ns
+current pulse of 5,000 or 10,000 e- put into pg while tx is fully high, so it passes straight to
+fd. Between transfers a behavioural hold ties pg to the level that a copy of the transfer gate
+reaches at tx's high level and 0.1 nA, as a photogate's own gate holds its well. The hold releases
+pg 4 ns after tx rises and takes it back 1 ns before tx falls.
+
+The bench does not model a photogate's own gate and well capacitance, its clocking, the drift and
+diffusion that empty a real well, incomplete transfer or charge left behind, spill-back, full well
+or blooming, dark current, photon shot noise, or any noise of the hold. The channel charge that
+tx returns to pg as it closes goes into the hold, where a real photogate would add it to the next
+packet, so lag is zero by construction.
+
+The hold moves charge in every row, and the column bench prints it (electrons put back into pg,
+column bench, build/final):
+
+| corner | dark row, e- | 5k row, e- | 10k row, e- | notx row, e- | refill in the dark level, mV | transfer gate's own, mV | dark level, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 34.5 | 16.5 | 15.6 | 0.03 | 1.10 | 0.31 | 1.62 |
+| slow_cold | 31.3 | 18.0 | 17.2 | 0.03 | 0.94 | 0.26 | 1.42 |
+| slow_hot | 36.0 | 13.2 | 12.5 | 0.03 | 1.06 | 0.21 | 1.40 |
+| fast_hot | 37.7 | 12.3 | 11.9 | 0.03 | 1.28 | 0.31 | 1.79 |
+| cross_cold | 33.0 | 19.4 | 18.3 | 0.03 | 1.07 | 0.23 | 1.57 |
+
+The dark level splits into the hold's refill (the dark row's charge times the gain) and the
+transfer gate's own injection (the pulsed dark row less the notx row, less the refill). The
+refill is a property of the bench, so the settling, lag and ratio figures rest on this model of
+the photogate.
+
+## Device voltages
+
+The device-voltage bench (make device-voltages, doc/device_voltages.md, generated) prints every
+MOSFET's largest |VGS|, |VGD|, |VDS|, |VGB|, |VDB| and |VSB| over a calibration and the column
+bench's rows at the five corners, against the kit's model cards. The sg13_hv cards set 3.0 V on
+the four terminal differences and 1.6 V on the junctions, and their header states 3.3 V drain to
+source. The sg13_lv cards set 1.6 V, with 1.5 V in the header.
+
+| corner | sg13_hv over a card limit | over 3.0 V on VGS, VGD, VDS or VGB | VDS over 3.3 V | largest difference, V |
+|---|---|---|---|---|
+| tt | 134 | 63 | 42 | 3.83 |
+| slow_cold | 130 | 58 | 6 | 3.47 |
+| slow_hot | 131 | 58 | 6 | 3.46 |
+| fast_hot | 135 | 64 | 45 | 4.13 |
+| cross_cold | 134 | 64 | 44 | 4.12 |
+
+136 of the column's 352 MOSFETs are over a card limit at some corner. Most are over only on a
+junction, because every hv device with a node at vdd over a grounded body exceeds the 1.6 V
+junction limit. The worst are the level shifters' pmos loads (4.13 V at fast_hot, whose internal
+nodes swing 0.3 to 0.5 V beyond the rails), the comparator's latch and input devices (up to
+4.02 V drain to source), the return inverter's nmos (3.83 V gate to source at cross_cold), the
+core's sample switches (3.84 V) and the pixel's reset, follower and row select (3.6 V gate to
+body). The six sg13_lv devices keep at least 0.25 V to their cards. Reducing this stress is open.
 
 ## Estimates and open items
 
 - The read noise is an estimate from .noise in the tracking states, weighted by 4 sin²(pi f tau)
   with tau 550 ns, plus the holds' kT/C and the followers' noise. ngspice has no periodic noise
-  analysis. The 5 uA reference is noiseless in the bench, and the bias lines add 2.5 to 4.7 e-
-  within the figure.
-- The model's noise is the same estimate.
-- Reliability: at the 3.6 V end the thick-oxide gates see up to 3.61 V (column bench, max_vgs_v),
-  above the kit's stated 3.3 V maximum for sg13_hv devices. This is open.
-- The bench's photogate is its charge alone, injected into pg while tx is high; between transfers
-  pg is held at the level where a copy of the transfer gate passes 0.1 nA, as a photogate's own
-  gate holds its well. The settling, lag and ratio figures rest on that model of the photogate.
-  In a window without charge the released pg creeps up and gives fd about 40 e-, which the dark
-  level carries (injection_mv 1.31 to 1.75 mV, column bench).
+  analysis. The model's noise is the same estimate.
+- The pixel, column load, comparator, level shifters and return inverter are schematics with
+  estimated wire loads (0.2 fF/um of Metal1 or Metal2, each with its floorplan length, in the
+  design notes). fd carries 0.4 fF of them.
+- Device stress over the kit's model cards is open (see "Device voltages").
 - The stock flow's KLayout deck flags the whole-block density rules (Activ, GatPoly, Metal1 to
   Metal5) on the 132 um logic block. They are left to the chip's own fill and are not counted in
   flow.violations.

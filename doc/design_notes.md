@@ -746,7 +746,7 @@ fine phase's first two trials (held_step_mv) beside the residual, and the trim_s
 step in a row at codes 0, 16 and 31 (1.044, 1.156 and 1.297 mV at tt, core extracted).
 
 Sign-off run with the wire loads (cal bench, 20 samples at each corner, readout core extracted,
-other blocks schematic, build/full_w on 97bde43):
+other blocks schematic, build/final on 8566930):
 
 | corner | largest residual (mV) | sample | first release (mV) | held step (mV) | droop (mV) |
 |---|---|---|---|---|---|
@@ -754,7 +754,7 @@ other blocks schematic, build/full_w on 97bde43):
 | slow_cold | 0.509 | 18 | 0.93 | 1.09 to 1.55 | -0.011 to -0.006 |
 | slow_hot | 0.601 | 14 | 0.90 | 0.90 to 1.50 | -0.032 to -0.023 |
 | fast_hot | 0.543 | 9 | 1.15 | 0.85 to 1.46 | -0.025 to -0.013 |
-| cross_cold | 0.485 | 7 | 1.17 | 1.15 to 1.39 | -0.010 to -0.002 |
+| cross_cold | 0.485 | 7 | 1.17 | 1.15 to 1.60 | -0.010 to -0.002 |
 
 The held step spreads more than the step in a row because it is taken between two neighbouring
 codes of one sample, so it carries that code's unit mismatch and the half cell's error. The droop
@@ -762,7 +762,7 @@ is the change of out_r - out_s while hr holds for 1.35 us, as long as at the fin
 comparison, and stays within 0.032 mV at 85 C against the 0.05 mV row.
 
 The fine window reaches a pedestal difference of -2 to +1 steps about the coarse code. The core
-deck's pedestal difference is +0.27 mV at tt and +0.31 mV at cross_cold, about a quarter of a step,
+deck's pedestal difference is +0.27 mV at tt and +0.30 mV at cross_cold, about a quarter of a step,
 so the window keeps at least three quarters of a step on either side.
 
 ### The cal bench's pedestal read too early
@@ -771,7 +771,8 @@ The cal bench's ped_mv took its tracking level 90 ns after the coarse mean and t
 E24. At tt that level was still recovering from a kick of about 5 mV, so ped_mv read about
 0.55 mV against 0.27 mV from the core deck. The bench now lets both holds track again after the
 droop window and takes the tracking level at the final code 490 ns later, so ped_mv is the held
-level in a row's order less the settled tracking level at the same code.
+level in a row's order less the settled tracking level at the same code. It now reads 0.19 to 0.46 mV
+over the 100 samples of the same run, and 0.32 mV at tt without mismatch.
 
 ## Trim logic through the stock OpenROAD flow
 We take rtl/trim_sar.sv through OpenROAD-flow-scripts with the ihp-sg13g2 platform, from synthesis
@@ -883,6 +884,41 @@ free pg kept. Three parts of the gap were read at tt (signoff run of f07c253):
   while the core deck's A_CORE is 0.9909, 1 % lower.
 The last two lie between the block decks and the blocks in the column, and were not traced
 further.
+
+### The model in the second release
+
+The first model's gain was compared on the same 2,000 e- transfer at which ETA_TX was taken, so
+it matched there by construction and read -1.1 to -1.9 % along the transfer curve. It also added
+the core's held dark offset to out_r and out_s whether the holds tracked or held, so its
+calibration nulled a pedestal that the transistors cannot, and its residual record read a median
+of 0.19 mV against 0.68 mV on the same samples on transistors. Now:
+
+- The gain is compared as a least-squares slope over the linearity bench's rows within 500 mV,
+  on the model and on the whole column. ETA_TX is still taken at 2,000 e-, which is none of those
+  rows, and the bench refuses a range row at that signal.
+- The core deck holds the samples in a row's order and gives the tracking offset and each hold's
+  pedestal apart (PED_R_MV, PED_S_MV), and the extra share of a step when the code moves while hr
+  holds (K_HOLD).
+- T_DEC_NS comes from a decision deck at the run's corner, and the core deck's column source
+  resistance (R_COL) from the pixel deck, in place of a fixed 12 kohm.
+- TX_DARK_MV carries fd's drop from tx's own injection in every transfer. Without it the model's
+  dark row read 0.26 mV against 1.73 mV on the transistors, because the pixel deck's dark transfer
+  (fd falls 1.82 mV) was only taken out of ETA_TX.
+
+Model bench in the sign-off run (build/final, readout core extracted, other blocks schematic with wire
+estimates):
+
+| corner | C_FD_F (fF) | ETA_TX | PED_R_MV | PED_S_MV | K_HOLD | T_DEC_NS | R_COL (kohm) | CG model (uV/e-) | CG transistors (uV/e-) | cg_err_pct | dark row, model/transistors (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.186 | 0.9924 | 0.239 | -0.030 | 0.110 | 6.46 | 10.00 | 31.55 | 31.87 | 1.02 | 1.63 / 1.59 |
+| slow_cold | 4.395 | 0.9952 | -0.187 | -0.388 | 0.100 | 5.99 | 8.42 | 29.84 | 30.08 | 0.79 | 1.41 / 1.40 |
+| slow_hot | 4.438 | 0.9902 | -0.346 | -0.545 | 0.099 | 7.30 | 11.92 | 28.96 | 29.40 | 1.48 | 1.49 / 1.38 |
+| fast_hot | 3.977 | 0.9871 | 0.963 | 0.598 | 0.124 | 7.91 | 11.24 | 33.28 | 33.87 | 1.73 | 1.88 / 1.78 |
+| cross_cold | 4.143 | 0.9959 | 0.753 | 0.450 | 0.114 | 5.96 | 8.32 | 32.23 | 32.47 | 0.76 | 1.59 / 1.55 |
+
+The decision deck first stopped the model bench, because ngspice rejects an expression inside
+`meas ... find`. It now measures a named difference vector, and a test checks that this log line
+voids a run.
 
 ### Complete transfer put the model 5.5 % high at slow_hot
 The first cut of the model took the transfer as complete. With ETA_TX set to 1 and every other
@@ -1009,7 +1045,10 @@ leaves more than 1.5 mV. The median is 0.176 mV, the 99th percentile 0.584 mV an
 
 Run on each transistor sample's own offsets (make model-samples), the model gives a median of
 0.275 mV with the core deck's pedestal against 0.281 mV on transistors (20 samples at tt, readout
-core extracted), and the final trims agree on 16 of the 20. Before the model held its pedestal
+core extracted, before the wire loads), and the final trims agree on 16 of the 20. On the 60
+samples of make residual-long at cross_cold, with the wire loads, it gives 0.224 mV with each
+sample's pedestal and 0.202 mV with the core deck's, against 0.233 mV on transistors, and the
+trims agree on 37 of the 60. Before the model held its pedestal
 apart from the tracking offset, its median was 0.19 mV against 0.68 mV on transistors. The model
 still has one mean step and no per-code DAC mismatch, so its record bounds the logic's rounding
 more than the column's residual.
@@ -1050,7 +1089,8 @@ The floorplan below the array is, top down: col_load, the readout core, the comp
 level shifters and return inverter, then the logic's pins. The drawn core's own wires come from its
 extraction and are not counted again.
 
-What the loads moved, at tt (schematic blocks, core extracted):
+What the loads moved, at tt (schematic blocks, core extracted, sign-off run of 97bde43 in
+build/full_w):
 
 - fd's 0.4 fF lowers the conversion gain from 34.9 to 31.6 uV/e- (cg bench), and the read noise
   rises to 7.49 e- rms (noise bench, limit 12 e-; the 7 e- goal is missed).
@@ -1063,3 +1103,34 @@ The first sign-off run with the wire loads (build/full_w) could not apply fd_cap
 line_cap_slip, because their context still ended at `.ends`, and the faults check failed. The
 patches were made again against the cells with their wire estimates. The slips they plant are
 unchanged.
+
+## Bench photogate's hold charge
+
+The bench photogate's hold ties pg to its empty level between transfers, so it puts charge back
+into pg after every row, and that charge reaches fd with the next transfer. The column bench now
+integrates the hold's current over each read row and prints it in electrons (put back into pg is
+positive). It splits the dark level into the hold's refill (the dark row's charge times the gain
+from the dark row to the 10k row, taken on the charge each delivered) and the transfer gate's own
+injection (the pulsed dark row less the notx row, less the refill).
+
+Two project rows bound it. The largest charge in any row must stay under 50 e-, which is under
+0.5 % of the 10,000 e- row and under 2 mV of the bench's dark level at up to 40 uV/e-. The dark row
+less the 10k row must stay within 25 e- (1 mV at 40 uV/e-, the bench's lag bound), or the refill
+reads as a row-dependent offset that the lag and ratio checks cannot tell from the column's own.
+
+At fast_hot the dark row less the 10k row is 25.8 e- against the 25 e- bound (0.86 mV at 33.3 uV/e-), so that row misses and stands in signoff/pending (sign-off run build/final on 8566930). The largest charge in any row is 37.7 e-, inside its 50 e-. The hold is part of the bench, not of the column, and the datasheet gives its charge per row at every corner.
+
+## Device voltages
+
+The device-voltage bench runs the column bench's calibration and rows with every node saved. Its
+script rebuilds the flattened netlist from the run's deck, resolves each MOSFET's drain, gate,
+source and body, reads each card's limits from the kit, and lets ngspice compute each node pair's
+largest difference. A device whose terminals cannot be resolved stops the script.
+
+136 of the 352 MOSFETs are over a card limit at some corner (make device-voltages, five corners,
+with the wire loads). Most are over only on the 1.6 V junction limit, which every hv device with
+a node at vdd over a grounded body exceeds. The sg13_hv cards give VDB and VSB the same 1.6 V as
+the sg13_lv cards, which looks like a card error for a 3.3 V device, but the table follows the
+cards as written. The terminal stress comes mostly from nodes that swing beyond the rails: the
+level shifters' internal nodes (-0.54 to 3.44 V at tt), the comparator's oa (3.61 V at tt) and q.
+Reducing it is left for the drawn comparator.
