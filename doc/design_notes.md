@@ -726,7 +726,8 @@ comes back off hr, and only the two holds' own pedestal difference stays.
 
 The cal bench and the core bench therefore read in a row's order: shs holds, shr opens, shs tracks
 again 20 ns later and opens 550 ns after shr, with the pixel in reset and tx low. The core's own
-offset at code 16 then reads 0.23 to 0.29 mV at the five corners, against 0.75 to 1.0 mV before,
+offset at code 16 then reads 0.23 to 0.29 mV at the five corners (build/final_core on 8566930),
+against 0.75 to 1.0 mV before,
 and its row is bounded at 0.5 mV, with a second row on its gain.
 
 The search then gained a fine phase on held samples:
@@ -756,8 +757,9 @@ other blocks schematic, build/final on 8566930):
 | fast_hot | 0.543 | 9 | 1.15 | 0.85 to 1.46 | -0.025 to -0.013 |
 | cross_cold | 0.485 | 7 | 1.17 | 1.15 to 1.60 | -0.010 to -0.002 |
 
-The held step spreads more than the step in a row because it is taken between two neighbouring
-codes of one sample, so it carries that code's unit mismatch and the half cell's error. The droop
+The held step spreads more than the step in a row. It is taken between two neighbouring codes of
+one sample, so it carries that pair's unit mismatch and the half cell's error, which the
+trim_step bench's nominal steps do not. We have not traced the spread further. The droop
 is the change of out_r - out_s while hr holds for 1.35 us, as long as at the fine phase's last
 comparison, and stays within 0.032 mV at 85 C against the 0.05 mV row.
 
