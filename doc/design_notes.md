@@ -1120,7 +1120,10 @@ Two project rows bound it. The largest charge in any row must stay under 50 e-, 
 less the 10k row must stay within 25 e- (1 mV at 40 uV/e-, the bench's lag bound), or the refill
 reads as a row-dependent offset that the lag and ratio checks cannot tell from the column's own.
 
-At fast_hot the dark row less the 10k row is 25.8 e- against the 25 e- bound (0.86 mV at 33.3 uV/e-), so that row misses and stands in signoff/pending (sign-off run build/final on 8566930). The largest charge in any row is 37.7 e-, inside its 50 e-. The hold is part of the bench, not of the column, and the datasheet gives its charge per row at every corner.
+At fast_hot the dark row less the 10k row is 25.8 e- against the 25 e- bound (0.86 mV at 33.3
+uV/e-), so that row misses and stands in signoff/pending (sign-off run build/final on 8566930). The
+largest charge in any row is 37.7 e-, inside its 50 e-. The hold is part of the bench, not of the
+column, and the datasheet gives its charge per row at every corner.
 
 ## Device voltages
 
@@ -1134,5 +1137,6 @@ with the wire loads). Most are over only on the 1.6 V junction limit, which ever
 a node at vdd over a grounded body exceeds. The sg13_hv cards give VDB and VSB the same 1.6 V as
 the sg13_lv cards, which looks like a card error for a 3.3 V device, but the table follows the
 cards as written. The terminal stress comes mostly from nodes that swing beyond the rails: the
-level shifters' internal nodes (-0.54 to 3.44 V at tt), the comparator's oa (3.61 V at tt) and q.
+level shifters' internal nodes (up to about half a volt beyond the rails, read on the bench's
+run before the wire loads), the comparator's oa and q.
 Reducing it is left for the drawn comparator.
