@@ -83,27 +83,27 @@ hold_fast_ns = 1"
 
 # VIOLATORS OF THE LIBERTY LIMITS
 # tests/cases/sta_violators.log lists 3 slew, 1 capacitance and 2 fanout violators.
-make_run slow_violators "$drc_two" "[INFO ANT-0002] Found 1 net violations." 1 1 1 1
-cp tests/cases/sta_violators.log "$work/slow_violators/sta_slow.log"
-cp tests/cases/sta_clean.log "$work/slow_violators/sta_fast.log"
+sta_run() {
+    make_run "$1" "$2" "$3" 1 1 1 1
+    cp "tests/cases/$4" "$work/$1/sta_slow.log"
+    cp "tests/cases/$5" "$work/$1/sta_fast.log"
+}
+
+sta_run slow_violators "$drc_two" "[INFO ANT-0002] Found 1 net violations." sta_violators.log sta_clean.log
 check violators_at_slow slow_violators "violations = 9
 setup_slow_ns = 66.200
 hold_slow_ns = 0.384
 setup_fast_ns = 68.287
 hold_fast_ns = 0.132"
 
-make_run fast_violators "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1
-cp tests/cases/sta_clean.log "$work/fast_violators/sta_slow.log"
-cp tests/cases/sta_violators.log "$work/fast_violators/sta_fast.log"
+sta_run fast_violators "" "[INFO ANT-0002] Found 0 net violations." sta_clean.log sta_violators.log
 check violators_at_fast fast_violators "violations = 6
 setup_slow_ns = 68.287
 hold_slow_ns = 0.132
 setup_fast_ns = 66.200
 hold_fast_ns = 0.384"
 
-make_run both_violators "" "[INFO ANT-0002] Found 0 net violations." 1 1 1 1
-cp tests/cases/sta_violators.log "$work/both_violators/sta_slow.log"
-cp tests/cases/sta_violators.log "$work/both_violators/sta_fast.log"
+sta_run both_violators "" "[INFO ANT-0002] Found 0 net violations." sta_violators.log sta_violators.log
 check violators_at_both both_violators "violations = 12
 setup_slow_ns = 66.200
 hold_slow_ns = 0.384
