@@ -22,9 +22,9 @@ meas tran cds_dark2 find cds at=10.75u
 meas tran cds_notx find cds at=11.95u
 
 * CALIBRATION
-meas tran t_done when v(cal_done)=0.5 rise=1
-let cal_done_us = (t_done - 301n) * 1e6
 let hl = vlo_half
+meas tran t_done when v(cal_done)=hl rise=1
+let cal_done_us = (t_done - 301n) * 1e6
 meas tran b0 find v(th) at=4.7u
 meas tran b1 find v(t0) at=4.7u
 meas tran b2 find v(t1) at=4.7u

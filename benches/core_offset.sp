@@ -10,10 +10,11 @@ iref vdd iref 5u
 xload col iref vrd vbn vbc vbp vdd 0 col_load
 
 * COLUMN LINE
-* The pixel follower is replaced by a source of 4 kohm (its 1/gm at 25 uA) with 10 ns edges. The
+* The pixel follower is replaced by a source with 10 ns edges behind 10 kohm, col's source
+* resistance at tt from the model bench's pixel deck (8.3 to 11.9 kohm over the corners). The
 * second row's signal step comes 80 ns after shs starts to track.
 vcol col_s 0 pwl(0 {vcr} 1.8u {vcr} 1.81u {vcr-vstep})
-rcol col_s col 4k
+rcol col_s col 10k
 xcline col 0 cap_cmim w=36.51u l=36.51u
 
 * SAMPLE CLOCKS

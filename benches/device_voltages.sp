@@ -14,7 +14,8 @@ run
 * The terminal differences are taken by benches/device_voltages.tcl from this file, on every
 * point the simulator kept.
 write device_voltages.raw
-meas tran t_done when v(cal_done)=0.5 rise=1
+let hl = vlo_half
+meas tran t_done when v(cal_done)=hl rise=1
 let cal_done_us = (t_done - 301n) * 1e6
 print cal_done_us
 .endc

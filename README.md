@@ -21,14 +21,11 @@ logic is SystemVerilog, scripts are Tcl.
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives every figure at the five corners, with the run that made it.
-In short, from `signoff run signoff/alertcolumn.toml` on commit 8566930, with the readout core
-extracted and the other blocks from their schematics with estimated wire loads: conversion gain 29.1
-to 33.3 uV/e-, read noise 6.29 to 8.52 e- rms (an estimate), settling error 0.10 to 0.33 mV,
-residual offset after trim, read in a row's order, at most 0.60 mV over 100 mismatch samples,
-calibration done 4.25 us after reset release, and 353 uW at tt. Every row of the specification is
-met at five corners. One of the project's own rows, on the bench photogate's hold, misses at
-fast_hot and stands in signoff/pending, so the run ends SIGNOFF OPEN.
+The datasheet (doc/datasheet.md) gives every figure at the five corners, with the run that made it:
+`signoff run signoff/alertcolumn.toml` on commit 8566930, with the readout core extracted and the
+other blocks from their schematics with estimated wire loads. Every row of the specification is met
+at five corners. One of the project's own rows, on the bench photogate's hold, misses at fast_hot
+and stands in signoff/pending, so the run ends SIGNOFF OPEN.
 
 The drawn core alone is judged by `signoff run signoff/readout_core.toml` (DRC, LVS, its offset
 and gain read in a row's order). The planted faults are each caught: the fd capacitor drawn ten
