@@ -257,7 +257,8 @@ cut, the drawn pixel and comparator, the larger-fd variant) is open with that re
        shs tracks 20 ns later and opens 550 ns after shr), so the cross term cancels on hr. The
        mirrored redraw of the core belongs to the core at one column pitch, a later part.
      - readout_core.toml core_offset row; cal bench residual_offset_row.
-     - fixed for the order: core_offset 0.23 to 0.29 mV at the five corners (limit +/-0.5 mV).
+     - fixed for the order: core_offset 0.23 to 0.36 mV at the five corners (limit +/-0.5 mV,
+       build/core_rcol on 4169ab3).
        Open for the redraw with matched halves (later part: the core as a strip).
    * - R-16
      - The search ran on tracking holds and the residual was read after both holds opened
@@ -277,7 +278,8 @@ cut, the drawn pixel and comparator, the larger-fd variant) is open with that re
      - core_offset.sp opens the holds in a row's order; core_offset bounded at +/-0.5 mV and a
        second row core_gain (0.995 to 1.005) over a 500 mV step of col.
      - readout_core.toml core_offset and core_gain rows; the swapped_source_unit fault (LVS).
-     - closed: 0.23 to 0.29 mV and gain 0.9986 to 1.0002 at the five corners.
+     - closed: 0.23 to 0.36 mV and gain 0.9983 to 1.0001 at the five corners (build/core_rcol on
+       4169ab3).
    * - R-18
      - The two core followers sit side by side with no end dummies, so both edge units belong
        to out_r.
@@ -291,7 +293,7 @@ cut, the drawn pixel and comparator, the larger-fd variant) is open with that re
      - minor
      - The redraw places and wires this core alone, and the history goes to the design notes.
      - none yet.
-     - open: later part (the core as a strip).
+     - open: later part (the core as a strip); listed in signoff/pending as layout_script.
    * - R-20
      - The bench photogate's hold refills pg in every row, about 38 e- after a dark row and 16
        to 17 e- after a lit row, so most of the dark level called the transfer gate's injection

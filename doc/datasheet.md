@@ -98,9 +98,9 @@ capacitance and fanout violators), with setup slack 66.20 ns (slow) and 68.29 ns
 slack 0.384 ns (slow) and 0.132 ns (fast) on the routed block with its extracted parasitics and a
 5 % derate.
 
-The drawn core alone (`signoff run signoff/readout_core.toml`, build/final_core on 8566930, SIGNOFF
+The drawn core alone (`signoff run signoff/readout_core.toml`, build/core_rcol on 4169ab3, SIGNOFF
 PASS) passes DRC in the kit's KLayout deck and LVS. Read in a row's order at code 16 its offset is
-0.23 to 0.29 mV (limit +/-0.5 mV) and its gain over a 500 mV step of col is 0.9986 to 1.0002 (limit
+0.23 to 0.36 mV (limit +/-0.5 mV) and its gain over a 500 mV step of col is 0.9983 to 1.0001 (limit
 0.995 to 1.005), extracted. Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
 (routed and filled, 132 um square).
 

@@ -726,7 +726,7 @@ comes back off hr, and only the two holds' own pedestal difference stays.
 
 The cal bench and the core bench therefore read in a row's order: shs holds, shr opens, shs tracks
 again 20 ns later and opens 550 ns after shr, with the pixel in reset and tx low. The core's own
-offset at code 16 then reads 0.23 to 0.29 mV at the five corners (build/final_core on 8566930),
+offset at code 16 then reads 0.23 to 0.36 mV at the five corners (build/core_rcol on 4169ab3),
 against 0.75 to 1.0 mV before,
 and its row is bounded at 0.5 mV, with a second row on its gain.
 
@@ -766,6 +766,14 @@ comparison, and stays within 0.032 mV at 85 C against the 0.05 mV row.
 The fine window reaches a pedestal difference of -2 to +1 steps about the coarse code. The core
 deck's pedestal difference is +0.27 mV at tt and +0.30 mV at cross_cold, about a quarter of a step,
 so the window keeps at least three quarters of a step on either side.
+
+### The core bench's column source
+
+The core bench drove col through 4 kohm, taken as the pixel follower's 1/gm at 25 uA. The model
+bench's pixel deck measures col's source resistance, the follower with the load on col, at 10.0
+kohm at tt and 8.3 to 11.9 kohm over the corners. With 10 kohm the core's offset at code 16 reads
+0.23 to 0.36 mV (0.23 to 0.29 mV with 4 kohm) and its gain 0.9983 to 1.0001 (build/core_rcol on
+4169ab3), so both rows still hold. We have not traced which part of the offset moved.
 
 ### The cal bench's pedestal read too early
 
