@@ -51,10 +51,10 @@ echo "noise: the 5 uA reference is noiseless here; iref_e_per_pa gives the read 
 * OPERATING POINT
 * The signal-sample state: shs tracks, shr holds.
 op
-let i_sf_ua = @n.xcol.xpix.xmsf.nsg13_hv_nmos[ids] * 1e6
-let gm_sf_us = @n.xcol.xpix.xmsf.nsg13_hv_nmos[gm] * 1e6
-let c_gs_ff = (@n.xcol.xpix.xmsf.nsg13_hv_nmos[cgs] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgsol]) * 1e15
-let c_gd_ff = (@n.xcol.xpix.xmsf.nsg13_hv_nmos[cgd] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgdol] + @n.xcol.xpix.xmsf.nsg13_hv_nmos[cgb]) * 1e15
+let i_sf_ua = @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[ids] * 1e6
+let gm_sf_us = @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[gm] * 1e6
+let c_gs_ff = (@n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgs] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgsol]) * 1e15
+let c_gd_ff = (@n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgd] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgdol] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgb]) * 1e15
 let gm_load_us = 20 * @n.xcol.xload.xml1.nsg13_hv_nmos[gm] * 1e6
 let fd_v = v(xcol.xpix.fd)
 let col_v = v(xcol.col)
