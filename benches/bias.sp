@@ -1,5 +1,6 @@
 * bias: start-up of the column's bias lines from a supply ramp, then the trim DAC reference loop's step response
 .include ../cells/readout_core.sp
+.include ../cells/pixel.sp
 
 * SUPPLIES
 * vdd, vdd_lo and iref rise from zero together over 10 us, so the operating point at t = 0 has

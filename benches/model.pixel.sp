@@ -1,6 +1,7 @@
 model pixel: fd's capacitance, the transfer's share, the follower's gain and col's source resistance, on col_load with the core as load
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/cells/pixel.sp
 .include @ROOT@/benches/common.inc
 xpix pg col tx rst_b rs vrd vdd 0 pixel
 xload col iref vrd vbn vbc vbp vdd 0 col_load

@@ -1,5 +1,15 @@
+.include pixel.sp
+.include pixel_large_fd.sp
 .subckt column pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo vss
+* PIXEL
+* large_fd (1) selects the pixel with the larger floating diffusion, the column's second mode.
+.if (large_fd == 1)
+Xpix pg col tx rst_b rs vrd vdd vss pixel_large_fd
+.else
 Xpix pg col tx rst_b rs vrd vdd vss pixel
+.endif
+
+* COLUMN CIRCUITS
 Xload col iref vrd vbn vbc vbp vdd vss col_load
 Xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd vss readout_core
 Xlsc cmp_clk clk clk_b vdd_lo vdd vss level_shifter

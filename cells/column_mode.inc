@@ -1,0 +1,1 @@
+.param large_fd = 0
