@@ -21,6 +21,10 @@ generated:
 	tclsh benches/gen_rows.tcl settle 2 track 16000
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
+	tclsh benches/gen_rows.tcl settle_large_fd 2 track 21000
+	tclsh benches/gen_rows.tcl linearity_large_fd 2 row 0 0 4000 8000 12000 16000 20000
+	tclsh benches/gen_rows.tcl full_well 2 row 0 0 9000 11500 14000 16500 19000
+	tclsh benches/gen_rows.tcl full_well_large_fd 2 row 0 0 13000 16500 20000 23500 27000
 	tclsh benches/gen_rows.tcl transfer 2 row 0 0 2500 5000 7500 10000 12500 15000 17500 20000 22500 25000 27500 30000
 	@for f in benches/*.rows.inc; do n=$$(basename $$f .rows.inc); grep -q "gen_rows.tcl ($$n " $$f || { echo "$$f: not made by a rule here"; exit 1; }; done
 	git diff --exit-code -- cells/trim_dac.sp benches/*.rows.inc
@@ -94,6 +98,12 @@ model: build
 transfer: build
 	signoff sim benches/records.toml transfer model --corner tt -j 2 --out build/records
 	python3 benches/transfer_record.py build/records doc/transfer.md doc/transfer_curve.png
+
+# Once, outside CI: the base pixel's full well at the five corners, for the datasheet's comparison
+# with the large fd (whose own row is in signoff/alertcolumn_large_fd.toml).
+.PHONY: full-well-base
+full-well-base: build
+	signoff sim benches/records.toml full_well --corner tt,slow_cold,slow_hot,fast_hot,cross_cold --samples 0 -j 2 --out build/full-well-base
 
 # Logic records on the column model, once outside CI. The offsets' sigmas and the pedestal come
 # from the cal bench's mismatch samples, the model's parameters from the model bench at the same

@@ -3,8 +3,17 @@
 .include ../cells/column.sp
 .include common.inc
 .include code16.inc
+.if (large_fd == 1)
+.include linearity_large_fd.rows.inc
+.else
 .include linearity.rows.inc
+.endif
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
+
+* ROW STEP
+* Thousands of electrons between rows: 0 to 20,000 e- (large fd) or 0 to 14,300 e- (base) in
+* five equal steps.
+.csparam step_ke = {large_fd == 1 ? 4 : 2.86}
 .tran 1n 10.8u
 .control
 save out_r out_s xcol.col xcol.xpix.fd
@@ -12,8 +21,8 @@ run
 let cds = v(out_r) - v(out_s)
 
 * ROWS
-* Rows start at 2.4 us: a discarded row, then 0 to 14,300 e- in six equal steps (about 500 mV of
-* CDS at tt), each read 1.15 us in.
+* Rows start at 2.4 us: a discarded row, then six rows of equal steps from the dark row, each
+* read 1.15 us in.
 meas tran y0 find cds at=4.75u
 meas tran y1 find cds at=5.95u
 meas tran y2 find cds at=7.15u
@@ -23,17 +32,17 @@ meas tran y5 find cds at=10.75u
 meas tran col_min min v(xcol.col) from=3.6u to=10.8u
 
 * BEST-FIT LINE
-* x in thousands of electrons: 0 2.86 5.72 8.58 11.44 14.3, mean 7.15, sum of (x - 7.15)^2 143.143.
-* The worst deviation is judged against the measured span.
+* Row k carries k steps, so the slope is sum((k - 2.5) y_k) / (17.5 step) and the line passes
+* through the means. The worst deviation is judged against the measured span.
 let ym = (y0 + y1 + y2 + y3 + y4 + y5) / 6
-let b = (-7.15 * y0 - 4.29 * y1 - 1.43 * y2 + 1.43 * y3 + 4.29 * y4 + 7.15 * y5) / 143.143
-let a = ym - 7.15 * b
+let b = (-2.5 * y0 - 1.5 * y1 - 0.5 * y2 + 0.5 * y3 + 1.5 * y4 + 2.5 * y5) / (17.5 * step_ke)
+let a = ym - 2.5 * step_ke * b
 let d0 = abs(y0 - a)
-let d1 = abs(y1 - a - 2.86 * b)
-let d2 = abs(y2 - a - 5.72 * b)
-let d3 = abs(y3 - a - 8.58 * b)
-let d4 = abs(y4 - a - 11.44 * b)
-let d5 = abs(y5 - a - 14.3 * b)
+let d1 = abs(y1 - a - step_ke * b)
+let d2 = abs(y2 - a - 2 * step_ke * b)
+let d3 = abs(y3 - a - 3 * step_ke * b)
+let d4 = abs(y4 - a - 4 * step_ke * b)
+let d5 = abs(y5 - a - 5 * step_ke * b)
 let dmax = max(d0, max(d1, max(d2, max(d3, max(d4, d5)))))
 let span_mv = abs(y5 - y0) * 1e3
 let nl_pct = dmax * 1e3 / span_mv * 100

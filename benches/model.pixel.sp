@@ -2,8 +2,13 @@ model pixel: fd's capacitance, the transfer's share, the follower's gain and col
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/pixel.sp
+.include @ROOT@/cells/pixel_large_fd.sp
 .include @ROOT@/benches/common.inc
+.if (large_fd == 1)
+xpix pg col tx rst_b rs vrd vdd 0 pixel_large_fd
+.else
 xpix pg col tx rst_b rs vrd vdd 0 pixel
+.endif
 xload col iref vrd vbn vbc vbp vdd 0 col_load
 xcore col shr shs out_r out_s th t0 t1 t2 t3 t4 vbc vbp vdd 0 readout_core
 xcline col 0 cap_cmim w=36.51u l=36.51u
@@ -22,7 +27,10 @@ xbth th llo vdd_lo 0 sg13g2_buf_2
 * ROWS
 * A slot in reset with tx high from the start and pg held (benches/common.inc), then four rows
 * at 1.2, 2.4, 3.6 and 4.8 us: a dark transfer, 2,000 e- through the transfer gate, 2,000 e- into
-* fd with tx low, and 16,000 e- into fd with shs left tracking.
+* fd with tx low, and a step of about 500 mV of CDS into fd with shs left tracking (16,000 e-,
+* or 21,000 e- with the large fd).
+.param fd_step_e = {large_fd == 1 ? 21000 : 16000}
+.csparam large_fd = {large_fd}
 vrst rst_s 0 pwl( 0n 0 1300n 0 1302n {vdd} 2398n {vdd} 2400n 0 2500n 0 2502n {vdd} 3598n {vdd}
 + 3600n 0 3700n 0 3702n {vdd} 4798n {vdd} 4800n 0 4900n 0 4902n {vdd} )
 vtx tx_s 0 pwl( 0n {vtx} 650n {vtx} 652n 0 1720n 0 1722n {vtx} 1850n {vtx} 1852n 0 2920n 0
@@ -39,7 +47,7 @@ vshs shs_s 0 pwl( 0n {vdd} 1200n {vdd} 1201n 0 1720n 0 1721n {vdd} 2250n {vdd} 2
 * subcircuit's node, so the pixel file stays as it is.
 ipg pg 0 pwl( 0n 0 2927n 0 2928n 3.20435e-08 2937n 3.20435e-08 2938n 0 )
 ifd xpix.fd 0 pwl( 0n 0 4123n 0 4124n 3.20435e-08 4133n 3.20435e-08 4134n 0
-+ 5323n 0 5324n 2.56348e-07 5333n 2.56348e-07 5334n 0 )
++ 5323n 0 5324n {fd_step_e * 1.602176634e-19 / 10n} 5333n {fd_step_e * 1.602176634e-19 / 10n} 5334n 0 )
 
 .tran 1n 6.5u
 .control
@@ -76,6 +84,7 @@ meas tran t_10mv when v(out_s)=$&level_10mv fall=1 from=5.32u
 
 print fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre col_inj_post
 print out_step_pre out_step_final t_20 t_80 t_40mv t_10mv
+print large_fd
 
 * COL'S SOURCE RESISTANCE
 * Operating points with fd held at its reset level: 0.25 uA into col and then out of it. The

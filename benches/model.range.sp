@@ -4,7 +4,7 @@ model range: out_r - out_s of the whole column over the linearity bench's rows, 
 .include @ROOT@/cells/column.sp
 .include @ROOT@/benches/common.inc
 .include @ROOT@/benches/code16.inc
-.include @ROOT@/benches/linearity.rows.inc
+.include @RANGE_ROWS@
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 10.8u
 .control
@@ -14,7 +14,7 @@ run
 let cds = v(out_r) - v(out_s)
 
 * ROWS
-* A discarded row from 2.4 us, then the rows of linearity.rows.inc, each read 1.15 us in.
+* A discarded row from 2.4 us, then the linearity bench's rows for this pixel, each read 1.15 us in.
 meas tran y0 find cds at=4.75u
 meas tran y1 find cds at=5.95u
 meas tran y2 find cds at=7.15u

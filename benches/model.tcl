@@ -41,7 +41,7 @@ proc model::log_errors {text} {
 # PIXEL
 # fd's capacitance from a charge put on fd with tx low, and the transfer's share from the same
 # charge moved from pg, less a dark transfer. The dark transfer's own fall of fd is tx's injection. The follower's gain is col over fd for the charge on
-# fd. The slew is taken between 20 and 80 % of the 16,000 e- step at out_s, and the pole from its
+# fd. The slew is taken between 20 and 80 % of the large step at out_s, and the pole from its
 # tail between 40 and 10 mV from the final level. col's source resistance is its fall for 0.5 uA.
 proc model::pixel_parameters {v} {
     variable q_e
@@ -140,6 +140,24 @@ proc model::decision_delay {v} {
 }
 
 # RANGE
+# The pixel deck prints large_fd, the column's mode from the corner's netlist, and the range rows
+# are the linearity bench's for that pixel.
+proc model::range_rows_file {root mode} {
+    if {![string is double -strict $mode] || ($mode != 0 && $mode != 1)} { error "large_fd is '$mode', neither 0 nor 1" }
+    return [file join $root benches [expr {$mode == 1 ? "linearity_large_fd.rows.inc" : "linearity.rows.inc"}]]
+}
+
+# The model reads six rows of equal steps from zero: the step in electrons.
+proc model::range_step {electrons} {
+    if {[llength $electrons] != 6} { error "the range has [llength $electrons] rows, not six" }
+    set step [lindex $electrons 1]
+    if {$step <= 0} { error "the range's first step is not positive ($step e-)" }
+    foreach e $electrons k {0 1 2 3 4 5} {
+        if {$e != $k * $step} { error "the range's rows are not equal steps from zero: $electrons" }
+    }
+    return $step
+}
+
 # The rows' electrons, from the row file's header line; the first row is discarded.
 proc model::range_electrons {rows_file} {
     set f [open $rows_file]; set text [read $f]; close $f
@@ -271,9 +289,11 @@ proc model::main {} {
 
     # PIXEL ON ITS LOAD
     write_deck $root/benches/model.pixel.sp $tokens $dir/model.pixel.sp
-    set pixel [pixel_parameters [run_ngspice $dir/model.pixel.sp {
+    set pixel_values [run_ngspice $dir/model.pixel.sp {
         fd_dark_pre fd_dark_post fd_lit_pre fd_lit_post fd_inj_pre fd_inj_post col_inj_pre
-        col_inj_post out_step_pre out_step_final t_20 t_80 t_40mv t_10mv col_in col_out}]]
+        col_inj_post out_step_pre out_step_final t_20 t_80 t_40mv t_10mv col_in col_out large_fd}]
+    set pixel [pixel_parameters $pixel_values]
+    set range_file [range_rows_file $root [dict get $pixel_values large_fd]]
 
     # CORE AT THE PIXEL'S LEVELS
     set levels [list @COL_RST_V@ [dict get $pixel COL_RST_V] @COL_STEP_V@ [dict get $pixel COL_STEP_V] \
@@ -320,8 +340,8 @@ proc model::main {} {
     puts "out_step_v = [format_value [dict get $pixel STEP_V]]"
 
     # MODEL ON THE RANGE ROWS
-    set electrons [range_electrons $root/benches/linearity.rows.inc]
-    set command [list iverilog -g2012 -s model_top -o $dir/model.vvp]
+    set electrons [range_electrons $range_file]
+    set command [list iverilog -g2012 -s model_top -o $dir/model.vvp -Pmodel_top.RANGE_STEP_E=[range_step $electrons]]
     dict for {name value} $parameters {
         if {$name ne "NOISE_E"} { lappend command -Pmodel_top.$name=[format %.9g $value] }
     }
@@ -332,7 +352,7 @@ proc model::main {} {
     set model_rows [model_range $text $electrons]
 
     # TRANSISTORS ON THE RANGE ROWS
-    write_deck $root/benches/model.range.sp $tokens $dir/model.range.sp
+    write_deck $root/benches/model.range.sp [concat $tokens [list @RANGE_ROWS@ $range_file]] $dir/model.range.sp
     set values [run_ngspice $dir/model.range.sp {y0 y1 y2 y3 y4 y5}]
     set transistor_rows {}
     foreach e $electrons name {y0 y1 y2 y3 y4 y5} {

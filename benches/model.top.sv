@@ -17,6 +17,7 @@ module model_top #(
     parameter real K_HOLD        = 0.0,
     parameter real T_DEC_NS      = 5.0,
     parameter real OFFSET_MV     = 0.0,
+    parameter real    RANGE_STEP_E = 2860.0, // the linearity bench's step for this pixel
     parameter integer SWEEP_TO_E = 0        // rows of 500 e- steps after the cg rows, for the transfer curve
 );
 
@@ -65,9 +66,9 @@ module model_top #(
 
     // ROWS
     // Two calibration slots hold the pixel in reset with both holds tracking, then a dark row is
-    // discarded, and the rows of benches/linearity.rows.inc are read as the linearity bench reads
-    // them.
-    real range_e[6] = '{0.0, 2860.0, 5720.0, 8580.0, 11440.0, 14300.0};
+    // discarded, and the linearity bench's rows are read as that bench reads them.
+    real range_e[6] = '{0.0, RANGE_STEP_E, 2.0 * RANGE_STEP_E, 3.0 * RANGE_STEP_E, 4.0 * RANGE_STEP_E,
+                        5.0 * RANGE_STEP_E};
     real cds_discarded, cds;
 
     initial begin

@@ -3,7 +3,11 @@
 .include ../cells/column.sp
 .include common.inc
 .include code16.inc
+.if (large_fd == 1)
+.include settle_large_fd.rows.inc
+.else
 .include settle.rows.inc
+.endif
 xcol pg tx rst_b rs shr shs iref cmp_clk swap cal_done th t0 t1 t2 t3 t4 dec out_r out_s vdd vdd_lo 0 column
 .tran 1n 5.1u
 .control

@@ -8,7 +8,7 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-XCfd fd vss cap_cmim w=1.6u l=1.6u                       $ provisional: sized for 20,000 e- at tt
+XCfd fd vss cap_cmim w=1.46u l=1.46u                     $ 20,000 e- at tt with 3 % spare; more costs read noise at slow_hot
 
 * WIRE ESTIMATES
 * Metal1 at 0.2 fF/um: 0.085 fF/um to substrate from the kit's Magic extraction rules (area and

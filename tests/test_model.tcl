@@ -93,6 +93,20 @@ set text "range 0 1.5\nrange 2860 101.5\nrange 5720 201.5\n"
 check model_range_read [expr {[model::model_range $text {0 2860 5720}] eq {0 1.5 2860 101.5 5720 201.5}}] "[model::model_range $text {0 2860 5720}]"
 check model_range_garbled [catch {model::model_range "range 0 1.5\nrange 2860 1o1.5\nrange 5720 2.0\n" {0 2860 5720}}] "a garbled row was accepted"
 check model_range_missing [catch {model::model_range "range 0 1.5\nrange 5720 201.5\n" {0 2860 5720}}] "a missing row was accepted"
+# The range rows follow the pixel deck's large_fd: the base's file or the large fd's.
+check range_file_base [expr {[file tail [model::range_rows_file $root 0]] eq "linearity.rows.inc"}] "[model::range_rows_file $root 0]"
+check range_file_large [expr {[file tail [model::range_rows_file $root 1]] eq "linearity_large_fd.rows.inc"}] "[model::range_rows_file $root 1]"
+check range_file_printed [expr {[file tail [model::range_rows_file $root 1.0]] eq "linearity_large_fd.rows.inc"}] "large_fd printed as 1.0 was refused"
+check range_file_bad_mode [catch {model::range_rows_file $root 2}] "large_fd 2 was accepted"
+check range_file_half [catch {model::range_rows_file $root 0.5}] "large_fd 0.5 was accepted"
+check range_file_empty_mode [catch {model::range_rows_file $root ""}] "an empty large_fd was accepted"
+check range_step_base [expr {[model::range_step [model::range_electrons [model::range_rows_file $root 0]]] == 2860}] "base step"
+check range_step_large [expr {[model::range_step [model::range_electrons [model::range_rows_file $root 1]]] == 4000}] "large fd step"
+check range_step_unequal [catch {model::range_step {0 4000 8000 12000 16000 21000}}] "unequal steps were accepted"
+check range_step_five [catch {model::range_step {0 4000 8000 12000 16000}}] "five rows were accepted"
+check range_step_zero [catch {model::range_step {0 0 0 0 0 0}}] "a zero step was accepted"
+check range_step_falling [catch {model::range_step {0 -4000 -8000 -12000 -16000 -20000}}] "a falling range was accepted"
+
 # 35 uV/e- from 1.0 mV: 14,300 e- lies 500.5 mV above the first row and is left out.
 set line {}
 foreach e {0 2860 5720 8580 11440 14300} { lappend line $e [expr {1.0 + 0.035 * $e}] }
@@ -142,6 +156,19 @@ if {[catch {exec {*}$command} message] || [catch {exec vvp -n $dir/model.vvp} ou
 } else {
     check model_slope [near [model::slope_uv_per_e $rows $electrons] 31.6352 1e-4] "slope [model::slope_uv_per_e $rows $electrons]"
     check model_dark [near [dict get $rows 0] 2.5217 1e-6] "dark row [dict get $rows 0] mV"
+}
+
+# The large fd's rows through the model with the same parameters: the slope is the same and the
+# rows are those of its row file.
+set command_large [linsert $command 6 -Pmodel_top.RANGE_STEP_E=4000]
+set electrons [model::range_electrons [model::range_rows_file $root 1]]
+if {[catch {exec {*}$command_large} message] || [catch {exec vvp -n $dir/model.vvp} output]} {
+    check model_large_runs 0 "iverilog or vvp: [expr {[info exists output] ? $output : $message}]"
+} elseif {[catch {model::model_range $output $electrons} rows]} {
+    check model_large_rows 0 $rows
+} else {
+    check model_large_slope [near [model::slope_uv_per_e $rows $electrons] 31.6352 1e-4] "slope [model::slope_uv_per_e $rows $electrons]"
+    check model_large_top [expr {[lindex [dict keys $rows] end] == 20000}] "top row [lindex [dict keys $rows] end] e-"
 }
 
 # NOISE DECK
