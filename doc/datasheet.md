@@ -112,6 +112,46 @@ slow_hot (8.52 e- against 12 e-) and the residual at slow_hot (0.60 mV against t
 project's 0.75 mV). The stretch read noise at tt (7.49 e-) misses its 7 e- goal since fd
 carries its wire estimate.
 
+## Pixel with the larger floating diffusion
+
+The column has a second mode with a pixel whose fd carries a larger MIM (cells/pixel_large_fd.sp,
+selected by large_fd = 1). Its devices are the base pixel's, and only the MIM grows from 1.14 um
+to 1.46 um square, which takes fd's capacitance from 4.19 to 5.49 fF at tt (model bench). The size
+is set by the full well, the charge that moves out_r - out_s by 500 mV from the dark row, which
+must reach 20,000 e- at tt. The read noise grows with fd's capacitance and binds first at
+slow_hot, so the MIM was not made larger than the full well needs.
+
+Every figure below comes from `signoff run signoff/alertcolumn_large_fd.toml` on commit e05d4d3
+(SIGNOFF PASS), with the readout core extracted and every other block, the sense cell too, from
+its schematic with estimated wire loads. The base pixel's figures are those of the Results table,
+and its full well comes from `make full-well-base` (the same bench in the base's mode).
+
+| figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
+|---|---|---|---|---|---|---|
+| full well, e- | >= 20,000 at tt (18,500 at the other corners, own row) | 20,568 | 22,016 | 22,487 | 19,131 | 20,227 |
+| full well of the base pixel, e- | printed | 15,700 | 16,634 | 17,027 | 14,772 | 15,405 |
+| conversion gain, uV/e- | >= 15 | 24.1 | 22.6 | 22.0 | 25.8 | 24.6 |
+| read noise, e- rms (estimate) | <= 12 | 9.47 | 8.21 | 10.89 | 10.54 | 7.98 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | 0.12 | 0.08 | 0.22 | 0.13 | 0.09 |
+| nonlinearity over 0 to 20,000 e-, % (stretch) | <= 0.5 | 0.05 | 0.04 | 0.06 | 0.07 | 0.05 |
+| model's gain against the transistors', % | <= 5 | 0.93 | 0.75 | 1.34 | 1.61 | 0.71 |
+| whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
+| pg below fd at the end of transfer, column bench rows, mV (own row) | >= 100 | 980 | 1068 | 946 | 897 | 1085 |
+| pg below fd at the end of transfer, full-well charge, mV (own row) | >= 100 | 682 | 746 | 620 | 624 | 792 |
+
+The full well follows fd's capacitance over the chain's gain, so it is lowest at fast_hot, where
+the MIM sits at its -10 % corner and the gain is highest. A 1.535 um MIM would hold 20,000 e-
+there (20,301 e-) but would put the read noise at 11.53 e- at slow_hot (`signoff sim`, schematic),
+so we hold the other corners to 18,500 e- and keep about 1 e- of room under the noise limit. With
+the full-well charge fd falls 584 mV at tt and stays at least 620 mV above pg's emptied level.
+
+The full-well bench reads dark and lit rows in a row's order (13,000 to 27,000 e- in 3,500 e-
+steps, or 9,000 to 19,000 e- in 2,500 e- steps for the base) and interpolates linearly between the
+two rows about 500 mV. The settling row's step is 21,000 e- (469 to 550 mV of step at col over the
+corners) and the linearity and model rows run from 0 to 20,000 e-, so that each spans about the
+same 500 mV as the base's. Calibration, the residual, power and the logic are the column's own and
+are not run again in this mode.
+
 ## Curves
 
 | curve | file | from |
