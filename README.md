@@ -27,6 +27,10 @@ other blocks from their schematics with estimated wire loads. Every row of the s
 at five corners. One of the project's own rows, on the bench photogate's hold, misses at fast_hot
 and stands in signoff/pending, so the run ends SIGNOFF OPEN.
 
+The pixel with the larger floating diffusion is the column's second mode. Its configuration,
+`signoff/alertcolumn_large_fd.toml`, runs the rows that depend on the pixel, with its full well,
+and its figures are in the datasheet's section on that pixel.
+
 The drawn core alone is judged by `signoff run signoff/readout_core.toml` (DRC, LVS, its offset
 and gain read in a row's order). The planted faults are each caught: the fd capacitor drawn ten
 times too long on each side (conversion gain), the column line's capacitor ten times too large (the model's
