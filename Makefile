@@ -163,3 +163,18 @@ device-voltages: build
 	signoff sim benches/device_voltages.toml device_voltages --corner tt,slow_cold,slow_hot,fast_hot,cross_cold --samples 0 -j 2 --out $(DEVICE_VOLTAGES)
 	tclsh benches/device_voltages.tcl doc $(DEVICE_VOLTAGES) doc/device_voltages.md \
 	    "run $(DEVICE_VOLTAGES), readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
+
+# The drawn comparator and its LEF abstract, from the kit's device generators in Magic.
+build: build/layout/comparator.gds
+layout: build/layout/comparator.gds
+
+build/layout/comparator.lef: build/layout/comparator.gds
+build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@ build/layout/comparator.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl </dev/null >build/layout_comparator.log 2>&1 || true
+	@test -s $@ && test -s build/layout/comparator.lef || { tail -20 build/layout_comparator.log; exit 1; }
+
+.PHONY: comparator-png
+comparator-png: build/layout/comparator.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator.png

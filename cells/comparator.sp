@@ -75,18 +75,4 @@ XN2P2 qb q  vdd vdd sg13_hv_pmos w=1u l=0.5u
 XN2N1 qb q  n2  vss sg13_hv_nmos w=1u l=0.6u
 XN2N2 n2 rb vss vss sg13_hv_nmos w=1u l=0.6u
 
-* WIRE ESTIMATES
-* Metal1 and Metal2 at 0.2 fF/um, as in the pixel. Lengths are the comparator's floorplan: swap
-* switches beside the pair, the pair 15 um from its loads and the latch, clock lines along the latch.
-Cwinp inp vss 2f                                         $ 10 um: input to the swap switches
-Cwinn inn vss 2f
-Cwpos pos vss 3f                                         $ 15 um: swap switches to the pair's gates
-Cwneg neg vss 3f
-Cwpa pa vss 3f                                           $ 15 um: pair drain, load and latch gate
-Cwpb pb vss 3f
-Cwclk clk vss 6f                                         $ 30 um: latch tail and four precharge gates
-Cwsw sw vss 4f                                           $ 20 um: two swap gates each
-Cwswb sw_b vss 4f
-Cwq q vss 1f                                             $ 5 um: output
-
 .ends comparator
