@@ -202,8 +202,9 @@ proc spine_x {net} {
 
 # CHANNELS
 # Tracks on Metal3 in the order given, from the row outwards, each joined to its spine and run
-# to the channel's far end, so the two nets of a pair have tracks of one length. A net named
-# with a leading '.' stays in its channel and has no spine.
+# to the channel's far end, so the two nets of a pair have tracks of one length. A supply with
+# no stub in the channel is a shield. A net named with a leading '.' stays in its channel and
+# has no spine.
 proc channel {dir y0 order} {
     global stubs track_pitch track_w stub_w spines
     set sign [expr {$dir eq "up" ? 1 : -1}]
@@ -225,9 +226,7 @@ proc channel {dir y0 order} {
             via via2 $x $ty
             lappend xs $x
         }
-        if {[llength $xs] < 2 || ![llength [lsearch -all -index 0 $stubs($dir) $net]]} {
-            error "track $net $dir of $y0 joins nothing"
-        }
+        if {[llength $xs] < 2} { error "track $net $dir of $y0 joins nothing" }
         hwire metal3 $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_w
         if {!$local} {
             via via3 [spine_x $net] $ty
@@ -301,29 +300,30 @@ set y_free [build_row 0.0 {
 
 # PREAMPLIFIER PAIR
 # A common-centroid quad, each side two halves on a diagonal, with a dummy (all on vss) at each
-# end of both rows.
+# end of both rows. Every channel that faces another row's clk or inputs ends in a supply: the
+# clock's track beside inn made the two swap states differ by 0.29 mV.
 set y_free [build_row $y_free {
     {XDA1 pair {vss vss} vss ""} {XA1a pair {pa ps} pos ""} {XA2a pair {pb ps} neg ""} {XDA2 pair {vss vss} vss ""}
-} 0.6 1 {ps vss pa {} pb} {pos neg vss} 1]
+} 0.6 1 {pa ps pb vss} {pos neg vss} 1]
 set y_free [build_row $y_free {
     {XDA3 pair {vss vss} vss ""} {XA2b pair {pb ps} neg ""} {XA1b pair {pa ps} pos ""} {XDA4 pair {vss vss} vss ""}
-} 0.6 1 {ps vss pa {} pb} {pos neg vss} 1]
+} 0.6 1 {pa ps pb vss} {pos neg vss} 1]
 
 # LATCH
 set y_free [build_row $y_free {
     {XM3 cross {oa xa} ob ""} {XM1 latch {xa cs} pb ""} {XM2 latch {cs xb} pa ""} {XM4 cross {xb ob} oa ""}
-} 0.6 1 {xa oa cs ob xb} {pb ob oa pa} 1]
+} 0.6 1 {xa oa cs ob xb} {pb ob oa pa vss} 1]
 set y_free [build_row $y_free {
     {XP1 gate_p {oa vdd} clk vdd} {XP3 gate_p {xa vdd} clk vdd} {XM5 load_p {oa vdd} ob vdd}
     {XM6 load_p {vdd ob} oa vdd} {XP4 gate_p {vdd xb} clk vdd} {XP2 gate_p {vdd ob} clk vdd}
-} 0 0 {xa oa vdd ob xb} {oa {} ob {} {} clk} 1]
+} 0 0 {vdd xa oa vdd ob xb vdd} {oa vdd ob vdd {} clk vdd} 1]
 
 # SWAP SWITCHES
 # inp on the left, inn on the right: the straight pair on the outside and the crossed pair inside,
 # so each state is the mirror of itself.
 set y_free [build_row $y_free {
     {XS1 swap {inp pos} sw vdd} {XS3 swap {inp neg} sw_b vdd} {XS4 swap {pos inn} sw_b vdd} {XS2 swap {neg inn} sw vdd}
-} 0 0 {inp pos vdd neg inn} {sw sw_b} 1]
+} 0 0 {inp pos neg inn vdd} {sw sw_b} 1]
 
 # BIAS MIRRORS, BUFFERS AND SR LATCH
 # The cal_done inverter is thin oxide on vdd_lo, kept 3 um or more from the thick-oxide devices.
