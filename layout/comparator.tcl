@@ -292,11 +292,14 @@ set stubs(down) {}
 set stubs(up) {}
 
 # BIAS BRANCH AND TAILS
+# vss runs between vbn and cal_b. Side by side they shared 3.2 fF, and cal_b's step at cal_done
+# moved vbn by about 4 mV, which its 0.5 us filter still held when the holds opened: 1.8 mV of
+# pedestal between the two samples.
 set y_free [build_row 0.0 {
     {XR samp {.nr vss} vbn ""} {XRS sw_n {pd .nr} cal_b ""} {XND diode {nb vss} nb ""}
     {XNO gate_n {nb vss} cal_done ""} {XNL diode {nl vss} nl ""} {XNK gate_n {nl vss} cal_done ""}
     {XAT tail {ps vss} nb ""} {XST stail {.tl vss} nl ""} {XMT sw_n {cs .tl} clk ""}
-} 0.6 1 {.nr .tl vss nb nl ps pd cs} {vbn cal_b nb cal_done nl clk}]
+} 0.6 1 {.nr .tl vss nb nl ps pd cs} {vbn vss cal_b nb cal_done nl clk}]
 
 # PREAMPLIFIER PAIR
 # A common-centroid quad, each side two halves on a diagonal, with a dummy (all on vss) at each
