@@ -163,3 +163,19 @@ device-voltages: build
 	signoff sim benches/device_voltages.toml device_voltages --corner tt,slow_cold,slow_hot,fast_hot,cross_cold --samples 0 -j 2 --out $(DEVICE_VOLTAGES)
 	tclsh benches/device_voltages.tcl doc $(DEVICE_VOLTAGES) doc/device_voltages.md \
 	    "run $(DEVICE_VOLTAGES), readout core extracted, other blocks schematic, commit $$(git describe --always --dirty)"
+
+# The pixel's sense devices, both variants, from one script: Magic with the kit's device
+# generators; each GDS is removed first and must reappear, as Magic returns 0 after an error.
+PIXEL_CELLS := pixel_sense pixel_large_fd_sense
+.PHONY: pixel-png
+build: $(PIXEL_CELLS:%=build/layout/%.gds) $(PIXEL_CELLS:%=build/layout/%.lef)
+layout: $(PIXEL_CELLS:%=build/layout/%.gds) $(PIXEL_CELLS:%=build/layout/%.lef)
+
+build/layout/%_sense.gds build/layout/%_sense.lef: layout/pixel.tcl cells/%_sense.sp
+	@mkdir -p $(@D)
+	rm -f build/layout/$*_sense.gds build/layout/$*_sense.lef
+	PIXEL_CELL=$*_sense magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl </dev/null >build/layout/$*_sense.log 2>&1 || true
+	@test -s build/layout/$*_sense.gds -a -s build/layout/$*_sense.lef || { tail -20 build/layout/$*_sense.log; exit 1; }
+
+pixel-png: build/layout/pixel_sense.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/pixel_sense.gds -rd png=doc/pixel_sense.png

@@ -37,6 +37,16 @@ rhsr xcol.col hsref 1e6 noisy=0
 chsr hsref 0 1
 rhsh hsref xcol.xcore.hs 1e9 noisy=0
 
+* FOLLOWER COPY
+* The drawn pixel's devices carry the extraction's numbers, not their schematic names, so the
+* follower's small-signal figures are read on a copy of its device (cells/pixel_sense.sp) held at
+* the follower's own terminal voltages. The copy's current must equal the column load's, which
+* holds in nominal runs only: under mismatch the copy draws its own offset.
+vsfd sfd 0 0
+vsfg sfg 0 0
+vsfs sfs 0 0
+XMsfc sfd sfg sfs 0 sg13_hv_nmos w=1u l=0.8u
+
 * BIAS-LINE HOLDS
 * 1 aF (nothing) in the free runs, 1 F in the held runs: the difference is the bias lines' share.
 cbn xcol.vbn 0 1e-18
@@ -51,15 +61,27 @@ echo "noise: the 5 uA reference is noiseless here; iref_e_per_pa gives the read 
 * OPERATING POINT
 * The signal-sample state: shs tracks, shr holds.
 op
-let i_sf_ua = @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[ids] * 1e6
-let gm_sf_us = @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[gm] * 1e6
-let c_gs_ff = (@n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgs] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgsol]) * 1e15
-let c_gd_ff = (@n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgd] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgdol] + @n.xcol.xpix.xsense.xmsf.nsg13_hv_nmos[cgb]) * 1e15
+let sf_d = v(vdd)
+let sf_g = v(xcol.xpix.fd)
+let sf_s = v(xcol.xpix.xsense.sf)
+alter vsfd dc = $&sf_d
+alter vsfg dc = $&sf_g
+alter vsfs dc = $&sf_s
+op
+let i_load_ua = @n.xcol.xload.xmlc.nsg13_hv_nmos[ids] * 1e6
+let i_sf_ua = @n.xmsfc.nsg13_hv_nmos[ids] * 1e6
+if abs(i_sf_ua / i_load_ua - 1) > 0.01
+  echo "noise: the follower copy passes $&i_sf_ua uA, the column load $&i_load_ua uA"
+  quit 1
+end
+let gm_sf_us = @n.xmsfc.nsg13_hv_nmos[gm] * 1e6
+let c_gs_ff = (@n.xmsfc.nsg13_hv_nmos[cgs] + @n.xmsfc.nsg13_hv_nmos[cgsol]) * 1e15
+let c_gd_ff = (@n.xmsfc.nsg13_hv_nmos[cgd] + @n.xmsfc.nsg13_hv_nmos[cgdol] + @n.xmsfc.nsg13_hv_nmos[cgb]) * 1e15
 let gm_load_us = 20 * @n.xcol.xload.xml1.nsg13_hv_nmos[gm] * 1e6
 let fd_v = v(xcol.xpix.fd)
 let col_v = v(xcol.col)
 let out_s_v = v(out_s)
-print i_sf_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us fd_v col_v out_s_v
+print i_sf_ua i_load_ua gm_sf_us c_gs_ff c_gd_ff gm_load_us fd_v col_v out_s_v
 
 * GAINS
 ac lin 1 30k 30k

@@ -1,0 +1,200 @@
+drc off
+set cell [expr {[info exists env(PIXEL_CELL)] ? $env(PIXEL_CELL) : "pixel_sense"}]
+set out build/layout
+file mkdir $out/cells
+addpath $out/cells
+
+# The MIM's side comes from the cell's netlist, the one place where it is set.
+set netlist [read [set f [open cells/$cell.sp]]]
+close $f
+if {![regexp -line {^XCfd\s+fd\s+vss\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mim_w mim_l]} {
+    error "$cell.sp: no XCfd line with w and l in um"
+}
+load $cell
+
+proc snap {v} { expr {round($v / 0.005) * 0.005} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A cut with 0.4 um pads on both metals, for the vias' end enclosure and the metals' least area
+array set pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+proc via {layer x y {w 0.26}} {
+    if {[info exists ::pads($layer)]} {
+        foreach metal $::pads($layer) { rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+    }
+    rect $layer [expr {$x - $w / 2}] [expr {$y - $w / 2}] [expr {$x + $w / 2}] [expr {$y + $w / 2}]
+}
+
+proc stack {x y layers} { foreach layer $layers { via $layer $x $y } }
+proc vwire {layer x y1 y2 {w 0.2}} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
+proc hwire {layer y x1 x2 {w 0.26}} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
+
+proc port_label {net n layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $net c $layer
+    port make $n
+}
+
+# GENERATED DEVICES
+# A device is generated and placed with its origin at (x, y). Its S/D contact centres (left to
+# right) and upper gate contact centres are read back from its .mag and returned in the cell's um.
+proc device {inst x y gen args} {
+    global out cell
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gen gen_$inst {*}$args
+    set name [instance list celldef gen_$inst]
+    load $name
+    save $out/cells/$name
+    load $cell
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $name child 0 0
+    identify $inst
+
+    set text [read [set f [open $out/cells/$name.mag]]]
+    close $f
+    set unit 0.01
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> a b]} { set unit [expr {0.01 * $a / $b}] }
+    set layer ""
+    set sd {}
+    set gates {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set cx [expr {$x + ($x1 + $x2) / 2.0 * $unit}]
+        set cy [expr {$y + ($y1 + $y2) / 2.0 * $unit}]
+        if {$layer in {hvndiffc hvpdiffc}} { lappend sd [list $cx $cy] }
+        if {$layer eq "polycont" && $y1 > 0} { lappend gates [list $cx $cy] }
+    }
+    return [dict create sd [lsort -real -index 0 $sd] gates [lsort -real -index 0 $gates]]
+}
+
+# A MIM painted in place, its contact over the whole plate. The kit's generator insets the
+# contact by 0.2 um, which leaves no room for a TopVia1 cut in a plate under about 1.6 um.
+proc mim {x y w l} {
+    set hw [expr {$w / 2.0}]
+    set hl [expr {$l / 2.0}]
+    rect metal5 [expr {$x - $hw - 0.6}] [expr {$y - $hl - 0.6}] [expr {$x + $hw + 0.6}] [expr {$y + $hl + 0.6}]
+    rect mimcap [expr {$x - $hw}] [expr {$y - $hl}] [expr {$x + $hw}] [expr {$y + $hl}]
+    rect mimcc [expr {$x - $hw}] [expr {$y - $hl}] [expr {$x + $hw}] [expr {$y + $hl}]
+    set top [expr {max($hw, $hl, 0.82)}]
+    rect metal6 [expr {$x - $top}] [expr {$y - $top}] [expr {$x + $top}] [expr {$y + $top}]
+}
+
+# FLOORPLAN
+# The pixel is 20 um square. The sense devices take its top strip, the photogate and the
+# transfer gate the area below it, which stays free. Row lines run on Metal3 across the strip,
+# col on Metal4 down the right edge.
+set side 20.0
+set col_x 19.2
+
+# DEVICES
+# The reset pmos has its own well and guard ring (vdd). Its right contact is fd, so fd leaves
+# toward the follower and away from rst_b's stub.
+set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 topc 1 botc 1]
+set sf  [device XMsf 6.2 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0]
+set rs  [device XMrs 10.5 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
+
+# rs runs over the row select's gate contacts, the other lines above it
+set rs_y [expr {[lindex [dict get $rs gates] 0 1] + 0.15}]
+foreach net {rs vss rst_b vrd vdd} offset {0 0.7 1.4 2.1 2.8} { set track($net) [expr {$rs_y + $offset}] }
+
+lassign [lindex [dict get $rst sd] 0] vrd_x vrd_y
+lassign [lindex [dict get $rst sd] 1] fd_x fd_y
+lassign [lindex [dict get $rst gates] 0] rstg_x rstg_y
+lassign [lindex [dict get $sf sd] 0] sfs_x sfs_y
+lassign [lindex [dict get $sf sd] 1] sfd_x sfd_y
+lassign [lindex [dict get $sf gates] 0] sfg_x sfg_y
+
+# Metal1 on the reset's small contacts, out toward its ring, for Metal1's least area
+foreach x [list $vrd_x $fd_x] dir {-1 1} {
+    rect metal1 [expr {$x - $dir * 0.12}] [expr {$fd_y - 0.13}] [expr {$x + $dir * 0.25}] [expr {$fd_y + 0.13}]
+}
+
+# FLOATING DIFFUSION
+# Reset drain on Metal2 to the stack, follower gate on Metal1, port on Metal2 down to just under
+# the reset's well, where the transfer gate's drain abuts. Every um of fd's wire costs gain.
+set stack_x 4.6
+set fd_port_y 13.3
+hwire metal2 $fd_y [expr {$fd_x - 0.1}] $stack_x 0.29
+stack $stack_x $fd_y {via1 via2 via3 via4}
+hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
+vwire metal2 $stack_x $fd_port_y $fd_y
+port_label fd 1 metal2 [expr {$stack_x - 0.1}] $fd_port_y [expr {$stack_x + 0.1}] [expr {$fd_port_y + 0.2}]
+
+# The top plate (TopMetal1) reaches the stack's Metal5 island on the shortest TopMetal1 that
+# spans both; the plate's bottom (Metal5, vss) lies over the rs and vss lines.
+set plate_half [expr {max($mim_w, $mim_l) / 2.0 + 0.6}]
+set mim_x $stack_x
+set mim_y [expr {$fd_y + 0.31 + 0.21 + $plate_half}]
+if {$mim_y + $plate_half > $side - 0.2} { error "MIM of $mim_w um does not fit the strip" }
+mim $mim_x $mim_y $mim_w $mim_l
+via via5 $stack_x $fd_y 0.62
+rect metal6 [expr {$stack_x - 0.82}] [expr {$fd_y - 0.82}] [expr {$stack_x + 0.82}] [expr {$mim_y + 0.82}]
+stack [expr {$mim_x + $plate_half - 0.4}] $track(vss) {via3 via4}
+
+# ROW LINES
+foreach net {rs vss rst_b vrd vdd} { hwire metal3 $track($net) 0 $side 0.3 }
+
+# reset: source, gate, well
+hwire metal2 $vrd_y 0.9 [expr {$vrd_x + 0.1}] 0.29
+vwire metal2 1.0 $vrd_y $track(vrd)
+via via2 1.0 $track(vrd)
+vwire metal2 $rstg_x $rstg_y $track(rst_b) 0.3
+via via2 $rstg_x $track(rst_b)
+set ring_y [expr {$fd_y + 0.74}]
+via via1 3.3 $ring_y
+vwire metal2 3.3 $ring_y $track(vdd)
+via via2 3.3 $track(vdd)
+
+# follower: source to the row select on Metal3, drain up to vdd on Metal4
+set sf_y [expr {$sfs_y + 0.14}]
+via via2 $sfs_x $sf_y
+set hop_y [expr {$sfd_y - 0.43}]
+via via2 $sfd_x $hop_y
+hwire metal3 $hop_y $sfd_x 7.4
+stack 7.4 $hop_y {via3}
+vwire metal4 7.4 $hop_y $track(vdd) 0.3
+via via3 7.4 $track(vdd)
+
+# row select: four fingers, sf on the outer and middle contacts, col between
+set col_y 13.0
+set i 0
+foreach c [dict get $rs sd] {
+    lassign $c x y
+    via via2 $x [expr {$i % 2 ? $col_y : $sf_y}]
+    incr i
+}
+hwire metal3 $sf_y [expr {$sfs_x - 0.13}] [expr {[lindex [dict get $rs sd] end 0] + 0.13}]
+hwire metal3 $col_y [expr {[lindex [dict get $rs sd] 1 0] - 0.13}] [expr {$col_x + 0.2}]
+via via3 $col_x $col_y
+foreach g [dict get $rs gates] { via via2 [lindex $g 0] $track(rs) }
+
+# substrate ties under the nmos devices, up to vss
+set tap_y 11.4
+rect hvpsd 5.2 [expr {$tap_y - 0.32}] 14.0 [expr {$tap_y + 0.32}]
+rect hvpsc 5.4 [expr {$tap_y - 0.17}] 13.8 [expr {$tap_y + 0.17}]
+via via1 13.5 $tap_y
+vwire metal2 13.5 $tap_y $track(vss)
+via via2 13.5 $track(vss)
+
+# COLUMN LINE AND PORTS
+vwire metal4 $col_x 0 $side 0.4
+port_label col 2 metal4 [expr {$col_x - 0.2}] 0 [expr {$col_x + 0.2}] 0.4
+set n 3
+foreach net {rst_b rs vrd vdd vss} {
+    port_label $net $n metal3 0 [expr {$track($net) - 0.15}] 0.4 [expr {$track($net) + 0.15}]
+    incr n
+}
+
+# The abstract is the whole pixel square, so the transfer gate and photogate sit inside it.
+select top cell
+property FIXED_BBOX "0 0 $side $side"
+gds write $out/$cell.gds
+lef write $out/$cell.lef
+puts "$cell: MIM $mim_w x $mim_l um, box [box values]"
+quit -noprompt
