@@ -8,6 +8,6 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-XCfd fd vss cap_cmim w=1.15u l=1.15u                     $ a 1.14 um side is under the least MIM area (1.30 um2)
+XCfd vss fd cap_cmim w=1.15u l=1.15u                     $ a 1.14 um side is under the least MIM area (1.30 um2)
 
 .ends pixel_sense

@@ -7,7 +7,7 @@ addpath $out/cells
 # The MIM's side comes from the cell's netlist, the one place where it is set.
 set netlist [read [set f [open cells/$cell.sp]]]
 close $f
-if {![regexp -line {^XCfd\s+fd\s+vss\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mim_w mim_l]} {
+if {![regexp -line {^XCfd\s+vss\s+fd\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mim_w mim_l]} {
     error "$cell.sp: no XCfd line with w and l in um"
 }
 load $cell
@@ -75,6 +75,7 @@ proc device {inst x y gen args} {
 
 # A MIM painted in place, its contact over the whole plate. The kit's generator insets the
 # contact by 0.2 um, which leaves no room for a TopVia1 cut in a plate under about 1.6 um.
+# The bottom plate (Metal5) is fd and the top plate (TopMetal1) vss, which shields it.
 proc mim {x y w l} {
     set hw [expr {$w / 2.0}]
     set hl [expr {$l / 2.0}]
@@ -95,9 +96,9 @@ set col_x 19.2
 # DEVICES
 # The reset pmos has its own well and guard ring (vdd). Its right contact is fd, so fd leaves
 # toward the follower and away from rst_b's stub.
-set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 topc 1 botc 1]
-set sf  [device XMsf 6.2 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0]
-set rs  [device XMrs 10.5 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
+set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 grc 0 full_metal 0 topc 1 botc 1]
+set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0]
+set rs  [device XMrs 11.7 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
 
 # rs runs over the row select's gate contacts, the other lines above it
 set rs_y [expr {[lindex [dict get $rs gates] 0 1] + 0.15}]
@@ -119,23 +120,29 @@ foreach x [list $vrd_x $fd_x] dir {-1 1} {
 # Reset drain on Metal2 to the stack, follower gate on Metal1, port on Metal2 down to just under
 # the reset's well, where the transfer gate's drain abuts. Every um of fd's wire costs gain.
 set stack_x 4.6
-set fd_port_y 13.3
-hwire metal2 $fd_y [expr {$fd_x - 0.1}] $stack_x 0.29
+set fd_port_y 14.3
+hwire metal2 $fd_y [expr {$fd_x - 0.1}] $stack_x 0.2
 stack $stack_x $fd_y {via1 via2 via3 via4}
 hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
 vwire metal2 $stack_x $fd_port_y $fd_y
 port_label fd 1 metal2 [expr {$stack_x - 0.1}] $fd_port_y [expr {$stack_x + 0.1}] [expr {$fd_port_y + 0.2}]
 
-# The top plate (TopMetal1) reaches the stack's Metal5 island on the shortest TopMetal1 that
-# spans both; the plate's bottom (Metal5, vss) lies over the rs and vss lines.
-set plate_half [expr {max($mim_w, $mim_l) / 2.0 + 0.6}]
-set mim_x $stack_x
-set mim_y [expr {$fd_y + 0.31 + 0.21 + $plate_half}]
-if {$mim_y + $plate_half > $side - 0.2} { error "MIM of $mim_w um does not fit the strip" }
+# The plate lies right of the stack, over the follower, with its top 1.1 um under the row lines,
+# and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5
+# pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
+set plate_top [expr {$rs_y - 1.5}]
+set mim_x [expr {$stack_x + 0.95 + $mim_w / 2.0}]
+set mim_y [expr {$plate_top - 0.6 - $mim_l / 2.0}]
+set plate_right [expr {$mim_x + $mim_w / 2.0 + 0.6}]
+if {$mim_y - $mim_l / 2.0 - 0.6 < 11.0} { error "MIM of $mim_w x $mim_l um does not fit the strip" }
 mim $mim_x $mim_y $mim_w $mim_l
-via via5 $stack_x $fd_y 0.62
-rect metal6 [expr {$stack_x - 0.82}] [expr {$fd_y - 0.82}] [expr {$stack_x + 0.82}] [expr {$mim_y + 0.82}]
-stack [expr {$mim_x + $plate_half - 0.4}] $track(vss) {via3 via4}
+rect metal5 $stack_x [expr {$fd_y - 0.2}] [expr {$mim_x - $mim_w / 2.0 - 0.5}] [expr {$fd_y + 0.2}]
+
+# The top plate reaches the vss line on TopMetal1, away from fd's stack.
+set strap_half [expr {max($mim_w / 2.0, 0.82)}]
+rect metal6 [expr {$mim_x - $strap_half}] $mim_y [expr {$mim_x + $strap_half}] [expr {$track(vss) + 0.63}]
+via via5 $mim_x $track(vss) 0.62
+stack $mim_x $track(vss) {via3 via4}
 
 # ROW LINES
 foreach net {rs vss rst_b vrd vdd} { hwire metal3 $track($net) 0 $side 0.3 }
@@ -147,19 +154,23 @@ via via2 1.0 $track(vrd)
 vwire metal2 $rstg_x $rstg_y $track(rst_b) 0.3
 via via2 $rstg_x $track(rst_b)
 set ring_y [expr {$fd_y + 0.74}]
-via via1 3.3 $ring_y
-vwire metal2 3.3 $ring_y $track(vdd)
-via via2 3.3 $track(vdd)
+set ring_x [expr {$fd_x + 0.06}]
+rect via1 [expr {$ring_x - 0.13}] [expr {$ring_y - 0.13}] [expr {$ring_x + 0.13}] [expr {$ring_y + 0.13}]
+rect metal1 [expr {$ring_x - 0.15}] [expr {$ring_y - 0.15}] [expr {$ring_x + 0.15}] [expr {$ring_y + 0.15}]
+vwire metal2 $ring_x [expr {$ring_y - 0.18}] $track(vdd) 0.26
+via via2 $ring_x $track(vdd)
 
 # follower: source to the row select on Metal3, drain up to vdd on Metal4
 set sf_y [expr {$sfs_y + 0.14}]
 via via2 $sfs_x $sf_y
-set hop_y [expr {$sfd_y - 0.43}]
+set hop_y [expr {$plate_top - $mim_l - 1.6}]
+vwire metal2 $sfd_x $hop_y $sfd_y 0.4
 via via2 $sfd_x $hop_y
-hwire metal3 $hop_y $sfd_x 7.4
-stack 7.4 $hop_y {via3}
-vwire metal4 7.4 $hop_y $track(vdd) 0.3
-via via3 7.4 $track(vdd)
+set riser_x [expr {max($plate_right + 0.5, $sfd_x + 0.6)}]
+hwire metal3 $hop_y $sfd_x $riser_x
+stack $riser_x $hop_y {via3}
+vwire metal4 $riser_x $hop_y $track(vdd) 0.3
+via via3 $riser_x $track(vdd)
 
 # row select: four fingers, sf on the outer and middle contacts, col between
 set col_y 13.0
@@ -176,11 +187,11 @@ foreach g [dict get $rs gates] { via via2 [lindex $g 0] $track(rs) }
 
 # substrate ties under the nmos devices, up to vss
 set tap_y 11.4
-rect hvpsd 5.2 [expr {$tap_y - 0.32}] 14.0 [expr {$tap_y + 0.32}]
-rect hvpsc 5.4 [expr {$tap_y - 0.17}] 13.8 [expr {$tap_y + 0.17}]
-via via1 13.5 $tap_y
-vwire metal2 13.5 $tap_y $track(vss)
-via via2 13.5 $track(vss)
+rect hvpsd 5.2 [expr {$tap_y - 0.32}] 15.2 [expr {$tap_y + 0.32}]
+rect hvpsc 5.4 [expr {$tap_y - 0.17}] 15.0 [expr {$tap_y + 0.17}]
+via via1 14.7 $tap_y
+vwire metal2 14.7 $tap_y $track(vss)
+via via2 14.7 $track(vss)
 
 # COLUMN LINE AND PORTS
 vwire metal4 $col_x 0 $side 0.4
