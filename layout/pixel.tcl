@@ -117,15 +117,13 @@ foreach x [list $vrd_x $fd_x] dir {-1 1} {
 }
 
 # FLOATING DIFFUSION
-# Reset drain on Metal2 to the stack, follower gate on Metal1, port on Metal2 down to just under
-# the reset's well, where the transfer gate's drain abuts. Every um of fd's wire costs gain.
+# Reset drain on Metal2 to the stack, follower gate on Metal1. The port is the stack's Metal2 pad,
+# where the transfer gate's drain is joined. Every um of fd's wire costs gain.
 set stack_x 4.6
-set fd_port_y 14.3
 hwire metal2 $fd_y [expr {$fd_x - 0.1}] $stack_x 0.2
 stack $stack_x $fd_y {via1 via2 via3 via4}
 hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
-vwire metal2 $stack_x $fd_port_y $fd_y
-port_label fd 1 metal2 [expr {$stack_x - 0.1}] $fd_port_y [expr {$stack_x + 0.1}] [expr {$fd_port_y + 0.2}]
+port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
 
 # The plate lies right of the stack, over the follower, with its top 1.1 um under the row lines,
 # and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5
