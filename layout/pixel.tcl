@@ -125,14 +125,14 @@ stack $stack_x $fd_y {via1 via2 via3 via4}
 hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
 port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
 
-# The plate lies right of the stack, over the follower, with its top 1.1 um under the row lines,
+# The plate lies right of the stack, over the follower, with its top 1.3 um under the row lines,
 # and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5
 # pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
 set plate_top [expr {$rs_y - 1.5}]
 set mim_x [expr {$stack_x + 0.95 + $mim_w / 2.0}]
 set mim_y [expr {$plate_top - 0.6 - $mim_l / 2.0}]
 set plate_right [expr {$mim_x + $mim_w / 2.0 + 0.6}]
-if {$mim_y - $mim_l / 2.0 - 0.6 < 11.0} { error "MIM of $mim_w x $mim_l um does not fit the strip" }
+if {$mim_y - $mim_l / 2.0 - 0.6 < 10.8} { error "MIM of $mim_w x $mim_l um does not fit the strip" }
 mim $mim_x $mim_y $mim_w $mim_l
 rect metal5 $stack_x [expr {$fd_y - 0.2}] [expr {$mim_x - $mim_w / 2.0 - 0.5}] [expr {$fd_y + 0.2}]
 
@@ -161,7 +161,7 @@ via via2 $ring_x $track(vdd)
 # follower: source to the row select on Metal3, drain up to vdd on Metal4
 set sf_y [expr {$sfs_y + 0.14}]
 via via2 $sfs_x $sf_y
-set hop_y [expr {$plate_top - $mim_l - 1.6}]
+set hop_y [expr {max($plate_top - $mim_l - 1.6, 11.0)}]
 vwire metal2 $sfd_x $hop_y $sfd_y 0.4
 via via2 $sfd_x $hop_y
 set riser_x [expr {max($plate_right + 0.5, $sfd_x + 0.6)}]
