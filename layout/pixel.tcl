@@ -95,7 +95,8 @@ set col_x 19.2
 
 # DEVICES
 # The reset pmos has its own well and guard ring (vdd). Its right contact is fd, so fd leaves
-# toward the follower and away from rst_b's stub.
+# toward the follower and away from rst_b's stub. The ring has no contacts or Metal1 on that side,
+# so fd's Metal2 crosses bare diffusion and no vdd wire runs beside fd's contact.
 set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 grc 0 full_metal 0 topc 1 botc 1]
 set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0]
 set rs  [device XMrs 11.7 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
@@ -125,7 +126,7 @@ stack $stack_x $fd_y {via1 via2 via3 via4}
 hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
 port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
 
-# The plate lies right of the stack, over the follower, with its top 1.3 um under the row lines,
+# The plate lies right of the stack, over the follower, about 1.3 um under the row lines,
 # and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5
 # pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
 set plate_top [expr {$rs_y - 1.5}]
@@ -151,6 +152,7 @@ vwire metal2 1.0 $vrd_y $track(vrd)
 via via2 1.0 $track(vrd)
 vwire metal2 $rstg_x $rstg_y $track(rst_b) 0.3
 via via2 $rstg_x $track(rst_b)
+# The well's via sits on the ring's upper contact row, the only Metal1 the ring keeps there.
 set ring_y [expr {$fd_y + 0.74}]
 set ring_x [expr {$fd_x + 0.06}]
 rect via1 [expr {$ring_x - 0.13}] [expr {$ring_y - 0.13}] [expr {$ring_x + 0.13}] [expr {$ring_y + 0.13}]
@@ -158,7 +160,8 @@ rect metal1 [expr {$ring_x - 0.15}] [expr {$ring_y - 0.15}] [expr {$ring_x + 0.1
 vwire metal2 $ring_x [expr {$ring_y - 0.18}] $track(vdd) 0.26
 via via2 $ring_x $track(vdd)
 
-# follower: source to the row select on Metal3, drain up to vdd on Metal4
+# follower: source to the row select on Metal3, drain down on Metal2 to below the plate, then
+# up to vdd on Metal4 clear of the plate
 set sf_y [expr {$sfs_y + 0.14}]
 via via2 $sfs_x $sf_y
 set hop_y [expr {max($plate_top - $mim_l - 1.6, 11.0)}]
