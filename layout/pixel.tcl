@@ -96,9 +96,10 @@ set col_x 19.2
 # DEVICES
 # The reset pmos has its own well and guard ring (vdd). Its right contact is fd, so fd leaves
 # toward the follower and away from rst_b's stub. The ring has no contacts or Metal1 on that side,
-# so fd's Metal2 crosses bare diffusion and no vdd wire runs beside fd's contact.
+# so fd's Metal2 crosses bare diffusion and no vdd wire runs beside fd's contact. The follower's
+# gate contact gets no via or Metal2, as fd reaches it on Metal1.
 set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 grc 0 full_metal 0 topc 1 botc 1]
-set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0]
+set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0 viagate 0]
 set rs  [device XMrs 11.7 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
 
 # rs runs over the row select's gate contacts, the other lines above it
