@@ -96,7 +96,7 @@ set col_x 19.2
 # DEVICES
 # The reset pmos has its own well and guard ring (vdd). Its right contact is fd, so fd leaves
 # toward the follower and away from rst_b's stub. The ring has no contacts or Metal1 on that side,
-# so fd's Metal2 crosses bare diffusion and no vdd wire runs beside fd's contact. The follower's
+# so fd's Metal1 crosses bare diffusion and no vdd wire runs beside fd's contact. The follower's
 # gate contact gets no via or Metal2, as fd reaches it on Metal1.
 set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 grc 0 full_metal 0 topc 1 botc 1]
 set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0 viagate 0]
@@ -119,12 +119,12 @@ foreach x [list $vrd_x $fd_x] dir {-1 1} {
 }
 
 # FLOATING DIFFUSION
-# Reset drain on Metal2 to the stack, follower gate on Metal1. The port is the stack's Metal2 pad,
-# where the transfer gate's drain is joined. Every um of fd's wire costs gain.
-set stack_x 4.6
-hwire metal2 $fd_y [expr {$fd_x - 0.1}] $stack_x 0.2
-stack $stack_x $fd_y {via1 via2 via3 via4}
-hwire metal1 $sfg_y [expr {$stack_x - 0.13}] $sfg_x 0.2
+# fd's stack stands on the reset's drain and Metal1 runs on to the follower's gate. The port is
+# the stack's Metal2 pad, where the transfer gate's drain is joined. Every um of fd's wire costs gain.
+# The drain's own Via1 (the generator's) is kept, and the stack starts at Via2 beside it.
+set stack_x [expr {$fd_x + 0.15}]
+stack $stack_x $fd_y {via2 via3 via4}
+hwire metal1 $sfg_y [expr {$fd_x - 0.1}] $sfg_x 0.2
 port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
 
 # The plate lies right of the stack, over the follower, about 1.3 um under the row lines,
@@ -169,7 +169,7 @@ set hop_y [expr {max($plate_top - $mim_l - 1.6, 11.0)}]
 vwire metal2 $sfd_x $hop_y $sfd_y 0.4
 via via2 $sfd_x $hop_y
 set riser_x [expr {max($plate_right + 0.5, $sfd_x + 0.6)}]
-hwire metal3 $hop_y $sfd_x $riser_x
+hwire metal3 $hop_y $sfd_x $riser_x 0.4
 stack $riser_x $hop_y {via3}
 vwire metal4 $riser_x $hop_y $track(vdd) 0.3
 via via3 $riser_x $track(vdd)
