@@ -119,17 +119,17 @@ foreach x [list $vrd_x $fd_x] dir {-1 1} {
 }
 
 # FLOATING DIFFUSION
-# fd's stack stands on the reset's drain and Metal1 runs on to the follower's gate. The port is
-# the stack's Metal2 pad, where the transfer gate's drain is joined. Every um of fd's wire costs gain.
-# The drain's own Via1 (the generator's) is kept, and the stack starts at Via2 beside it.
+# fd's stack stands beside the reset's drain, on the drain's own Via1 and Metal2, and Metal1 runs
+# on to the follower's gate. The port is the stack's Metal2 pad, where the transfer gate's drain
+# is joined. Every um of fd's wire costs gain.
 set stack_x [expr {$fd_x + 0.15}]
 stack $stack_x $fd_y {via2 via3 via4}
 hwire metal1 $sfg_y [expr {$fd_x - 0.1}] $sfg_x 0.2
 port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
 
-# The plate lies right of the stack, over the follower, about 1.3 um under the row lines,
-# and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5
-# pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
+# The plate lies right of the stack, over the well's edge and the follower, about 1.3 um under
+# the row lines, and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the
+# stack's Metal5 pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
 set plate_top [expr {$rs_y - 1.5}]
 set mim_x [expr {$stack_x + 0.95 + $mim_w / 2.0}]
 set mim_y [expr {$plate_top - 0.6 - $mim_l / 2.0}]
