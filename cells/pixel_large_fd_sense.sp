@@ -8,6 +8,6 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-XCfd vss fd cap_cmim w=1.46u l=1.46u                     $ provisional: sized for 20,000 e- at tt on the schematic
+XCfd vss fd cap_cmim w=1.28u l=1.28u                     $ 20,000 e- at tt with 3 % spare, extracted
 
 .ends pixel_large_fd_sense

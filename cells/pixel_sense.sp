@@ -8,6 +8,8 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-XCfd vss fd cap_cmim w=1.15u l=1.15u                     $ a 1.14 um side is under the least MIM area (1.30 um2)
+* fd has no capacitor of its own. Its drawn wire, the junctions and the follower's gate give a C_T
+* of about 2.1 fF at tt (extracted), and the kit's least MIM would bring the full well up to the
+* large-fd pixel's.
 
 .ends pixel_sense

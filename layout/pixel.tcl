@@ -4,11 +4,15 @@ set out build/layout
 file mkdir $out/cells
 addpath $out/cells
 
-# The MIM's side comes from the cell's netlist, the one place where it is set.
+# The MIM's side comes from the cell's netlist, the one place where it is set. The base pixel has
+# no XCfd line and gets no MIM.
 set netlist [read [set f [open cells/$cell.sp]]]
 close $f
-if {![regexp -line {^XCfd\s+vss\s+fd\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mim_w mim_l]} {
-    error "$cell.sp: no XCfd line with w and l in um"
+set mim_w 0
+set mim_l 0
+set has_mim [regexp -line {^XCfd\s+vss\s+fd\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mim_w mim_l]
+if {!$has_mim && [regexp -line -nocase {^XCfd\M} $netlist]} {
+    error "$cell.sp: an XCfd line without w and l in um"
 }
 load $cell
 
@@ -119,30 +123,40 @@ foreach x [list $vrd_x $fd_x] dir {-1 1} {
 }
 
 # FLOATING DIFFUSION
-# fd's stack stands beside the reset's drain, on the drain's own Via1 and Metal2, and Metal1 runs
-# on to the follower's gate. The port is the stack's Metal2 pad, where the transfer gate's drain
-# is joined. Every um of fd's wire costs gain.
-set stack_x [expr {$fd_x + 0.15}]
-stack $stack_x $fd_y {via2 via3 via4}
+# fd runs on Metal1 from the reset's drain to the follower's gate. The port is a Metal2 pad on the
+# drain's own Via1, where the transfer gate's drain is joined, and in the variant the MIM's stack
+# stands on it. Every um of fd's wire costs gain. The pad sits 0.15 um right of the drain's
+# contact because centred it comes 0.1 um from the reset gate's Metal2 (M2.b).
 hwire metal1 $sfg_y [expr {$fd_x - 0.1}] $sfg_x 0.2
-port_label fd 1 metal2 [expr {$stack_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$stack_x + 0.1}] [expr {$fd_y + 0.1}]
+set port_x [expr {$fd_x + 0.15}]
+if {$has_mim} {
+    stack $port_x $fd_y {via2 via3 via4}
+} else {
+    rect metal2 [expr {$port_x - 0.2}] [expr {$fd_y - 0.2}] [expr {$port_x + 0.2}] [expr {$fd_y + 0.2}]
+}
+port_label fd 1 metal2 [expr {$port_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$port_x + 0.1}] [expr {$fd_y + 0.1}]
 
-# The plate lies right of the stack, over the well's edge and the follower, about 1.3 um under
-# the row lines, and grows down and to the right. Via4 must stay 0.81 um from the MIM, so the
-# stack's Metal5 pad joins the plate's edge and the MIM starts 0.95 um right of the cut's centre.
+# MIM
+# The variant's fd rises to the plate on a stack at its port. The plate lies right of the
+# stack, over the well's edge and the follower, about 1.3 um under the row lines, and grows down
+# and to the right. Via4 must stay 0.81 um from the MIM, so the stack's Metal5 pad joins the
+# plate's edge and the MIM starts 0.95 um right of the cut's centre.
 set plate_top [expr {$rs_y - 1.5}]
-set mim_x [expr {$stack_x + 0.95 + $mim_w / 2.0}]
-set mim_y [expr {$plate_top - 0.6 - $mim_l / 2.0}]
-set plate_right [expr {$mim_x + $mim_w / 2.0 + 0.6}]
-if {$mim_y - $mim_l / 2.0 - 0.6 < 10.8} { error "MIM of $mim_w x $mim_l um does not fit the strip" }
-mim $mim_x $mim_y $mim_w $mim_l
-rect metal5 $stack_x [expr {$fd_y - 0.2}] [expr {$mim_x - $mim_w / 2.0 - 0.5}] [expr {$fd_y + 0.2}]
+set plate_right 0
+if {$has_mim} {
+    set mim_x [expr {$port_x + 0.95 + $mim_w / 2.0}]
+    set mim_y [expr {$plate_top - 0.6 - $mim_l / 2.0}]
+    set plate_right [expr {$mim_x + $mim_w / 2.0 + 0.6}]
+    if {$mim_y - $mim_l / 2.0 - 0.6 < 10.8} { error "MIM of $mim_w x $mim_l um does not fit the strip" }
+    mim $mim_x $mim_y $mim_w $mim_l
+    rect metal5 $port_x [expr {$fd_y - 0.2}] [expr {$mim_x - $mim_w / 2.0 - 0.5}] [expr {$fd_y + 0.2}]
 
-# The top plate reaches the vss line on TopMetal1, away from fd's stack.
-set strap_half [expr {max($mim_w / 2.0, 0.82)}]
-rect metal6 [expr {$mim_x - $strap_half}] $mim_y [expr {$mim_x + $strap_half}] [expr {$track(vss) + 0.63}]
-via via5 $mim_x $track(vss) 0.62
-stack $mim_x $track(vss) {via3 via4}
+    # top plate to the vss line on TopMetal1, away from fd's stack
+    set strap_half [expr {max($mim_w / 2.0, 0.82)}]
+    rect metal6 [expr {$mim_x - $strap_half}] $mim_y [expr {$mim_x + $strap_half}] [expr {$track(vss) + 0.63}]
+    via via5 $mim_x $track(vss) 0.62
+    stack $mim_x $track(vss) {via3 via4}
+}
 
 # ROW LINES
 foreach net {rs vss rst_b vrd vdd} { hwire metal3 $track($net) 0 $side 0.3 }
@@ -161,8 +175,8 @@ rect metal1 [expr {$ring_x - 0.15}] [expr {$ring_y - 0.15}] [expr {$ring_x + 0.1
 vwire metal2 $ring_x [expr {$ring_y - 0.18}] $track(vdd) 0.26
 via via2 $ring_x $track(vdd)
 
-# follower: source to the row select on Metal3, drain down on Metal2 to below the plate, then
-# up to vdd on Metal4 clear of the plate
+# follower: source to the row select on Metal3, drain down on Metal2 to below the variant's
+# plate, then up to vdd on Metal4 clear of it
 set sf_y [expr {$sfs_y + 0.14}]
 via via2 $sfs_x $sf_y
 set hop_y [expr {max($plate_top - $mim_l - 1.6, 11.0)}]
@@ -209,5 +223,5 @@ select top cell
 property FIXED_BBOX "0 0 $side $side"
 gds write $out/$cell.gds
 lef write $out/$cell.lef
-puts "$cell: MIM $mim_w x $mim_l um, box [box values]"
+puts "$cell: MIM $mim_w x $mim_l um (0 for none), box [box values]"
 quit -noprompt
