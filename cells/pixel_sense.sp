@@ -8,8 +8,11 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-* fd has no capacitor of its own. Its drawn wire, the junctions and the follower's gate give a C_T
-* of about 2.1 fF at tt (extracted), and the kit's least MIM would bring the full well up to the
-* large-fd pixel's.
+* fd's capacitor is an hv nmos gate held in inversion (source, drain and body on vss): fd stays
+* 2 V or more above its threshold, where its gate capacitance moves by about 1 % over the swing.
+* The drawn fd alone gives a C_T of 2.1 fF, which puts col too low after a 10k e- row, and the
+* kit's least MIM with its plate and stack gives 5.0 fF, which makes the full well the large-fd
+* pixel's, so neither sets it.
+XMcfd vss fd vss vss sg13_hv_nmos w=0.5u l=0.5u          $ C_T 3.8 fF extracted: 35 uV/e- at the column, 14,000 e- of full well
 
 .ends pixel_sense

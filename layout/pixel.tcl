@@ -136,6 +136,24 @@ if {$has_mim} {
 }
 port_label fd 1 metal2 [expr {$port_x - 0.1}] [expr {$fd_y - 0.1}] [expr {$port_x + 0.1}] [expr {$fd_y + 0.1}]
 
+set tap_y 11.4
+
+# FD CAPACITOR
+# The base's capacitor is an nmos gate on fd, below the reset's ring and left of the follower.
+# Its gate rises on Metal1 to fd's wire, its source and drain fall on Metal1 to the tap row.
+set has_mos [regexp -line {^XMcfd\s+vss\s+fd\s+vss\s+vss\s+sg13_hv_nmos\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $netlist -> mos_w mos_l]
+set tap_left 5.2
+if {$has_mos} {
+    set fdcap [device XMcfd 4.5 12.6 sg13_hv_nmos w $mos_w l $mos_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+    lassign [lindex [dict get $fdcap gates] 0] capg_x capg_y
+    vwire metal1 $capg_x $capg_y $sfg_y 0.2
+    foreach c [dict get $fdcap sd] {
+        lassign $c x y
+        vwire metal1 $x $tap_y $y 0.26
+        set tap_left [expr {min($tap_left, $x - 0.4)}]
+    }
+}
+
 # MIM
 # The variant's fd rises to the plate on a stack at its port. The plate lies right of the
 # stack, over the well's edge and the follower, about 1.3 um under the row lines, and grows down
@@ -202,9 +220,8 @@ via via3 $col_x $col_y
 foreach g [dict get $rs gates] { via via2 [lindex $g 0] $track(rs) }
 
 # substrate ties under the nmos devices, up to vss
-set tap_y 11.4
-rect hvpsd 5.2 [expr {$tap_y - 0.32}] 15.2 [expr {$tap_y + 0.32}]
-rect hvpsc 5.4 [expr {$tap_y - 0.17}] 15.0 [expr {$tap_y + 0.17}]
+rect hvpsd $tap_left [expr {$tap_y - 0.32}] 15.2 [expr {$tap_y + 0.32}]
+rect hvpsc [expr {$tap_left + 0.2}] [expr {$tap_y - 0.17}] 15.0 [expr {$tap_y + 0.17}]
 via via1 14.7 $tap_y
 vwire metal2 14.7 $tap_y $track(vss)
 via via2 14.7 $track(vss)
