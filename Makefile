@@ -18,7 +18,7 @@ generated:
 	tclsh cells/gen_trim_dac.tcl
 	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 6500 8500
 	tclsh benches/gen_rows.tcl column 4 row 0 0 5000 10000 0 notx
-	tclsh benches/gen_rows.tcl settle 2 track 16000
+	tclsh benches/gen_rows.tcl settle 2 track 14200
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
 	tclsh benches/gen_rows.tcl settle_large_fd 2 track 21000
@@ -188,3 +188,19 @@ build/layout/comparator.gds: layout/comparator.tcl layout/extblock.py
 .PHONY: comparator-png
 comparator-png: build/layout/comparator.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/comparator.gds -rd png=doc/comparator.png
+
+# The pixel's sense devices, both variants, from one script: Magic with the kit's device
+# generators; each GDS is removed first and must reappear, as Magic returns 0 after an error.
+PIXEL_CELLS := pixel_sense pixel_large_fd_sense
+.PHONY: pixel-png
+build: $(PIXEL_CELLS:%=build/layout/%.gds) $(PIXEL_CELLS:%=build/layout/%.lef)
+layout: $(PIXEL_CELLS:%=build/layout/%.gds) $(PIXEL_CELLS:%=build/layout/%.lef)
+
+build/layout/%_sense.gds build/layout/%_sense.lef: layout/pixel.tcl cells/%_sense.sp
+	@mkdir -p $(@D)
+	rm -f build/layout/$*_sense.gds build/layout/$*_sense.lef
+	PIXEL_CELL=$*_sense magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel.tcl </dev/null >build/layout/$*_sense.log 2>&1 || true
+	@test -s build/layout/$*_sense.gds -a -s build/layout/$*_sense.lef || { tail -20 build/layout/$*_sense.log; exit 1; }
+
+pixel-png: build/layout/pixel_sense.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/pixel_sense.gds -rd png=doc/pixel_sense.png

@@ -8,13 +8,11 @@ XMsf vdd fd sf vss sg13_hv_nmos w=1u l=0.8u              $ L 0.8: flat gain; a l
 XMrs sf rs col vss sg13_hv_nmos w=16u l=0.6u             $ 10 mV drop: a narrower one compresses the gain near reset
 
 * FLOATING DIFFUSION
-XCfd fd vss cap_cmim w=1.14u l=1.14u                     $ the kit's least MIM
+* fd's capacitor is an hv nmos gate held in inversion (source, drain and body on vss): fd stays
+* 2 V or more above its threshold, where its gate capacitance moves by about 1 % over the swing.
+* The drawn fd alone gives a C_T of 2.1 fF, which puts col too low after a 10k e- row, and the
+* kit's least MIM with its plate and stack gives 5.0 fF, which makes the full well the large-fd
+* pixel's, so neither sets it.
+XMcfd vss fd vss vss sg13_hv_nmos w=0.5u l=0.5u          $ C_T 3.8 fF extracted: 35 uV/e- at the column, 14,000 e- of full well
 
-* WIRE ESTIMATES
-* Metal1 at 0.2 fF/um: 0.085 fF/um to substrate from the kit's Magic extraction rules (area and
-* fringe at least width) and about 0.11 fF/um to a neighbour at twice least spacing. Lengths are
-* those of the 20 um pixel's floorplan, with fd's devices and MIM side by side.
-Cwfd fd vss 0.4f                                         $ 2 um: tx drain, MIM, follower gate, reset drain
-Cwsf sf vss 0.2f                                         $ 1 um: follower source to row select drain
-Cwcol col vss 0.4f                                       $ 2 um: row select source to the column line
 .ends pixel_sense
