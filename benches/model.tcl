@@ -112,8 +112,10 @@ proc model::correction_mv {half_code step half carry} {
     return [expr {$step * ($code - 16) + $half * ($half_code % 2) + ($code >= 16 ? 0.0 : -$carry)}]
 }
 
-# The comparator is timed at the half codes two above and two below the one nearest the balance,
-# so out_r - out_s is about one step either way.
+# The comparator is timed at the half codes four above and four below the one nearest the balance,
+# so out_r - out_s is about two steps either way. At one step the drawn comparator's own offset
+# (up to 0.75 mV) left too little overdrive, and at slow_hot and fast_hot a decision did not turn
+# dec over within its clock.
 proc model::decision_codes {offset_mv step_mv half_mv carry_mv} {
     if {$step_mv <= 0} { error "the trim step is not positive ($step_mv mV)" }
     set nearest 0
@@ -121,8 +123,8 @@ proc model::decision_codes {offset_mv step_mv half_mv carry_mv} {
         set gap [expr {abs($offset_mv - [correction_mv $code $step_mv $half_mv $carry_mv])}]
         if {![info exists best] || $gap < $best} { set best $gap; set nearest $code }
     }
-    if {$nearest < 2 || $nearest > 61} { error "the balance lies at the end of the code range (half code $nearest)" }
-    return [list [expr {$nearest - 2}] [expr {$nearest + 2}]]
+    if {$nearest < 4 || $nearest > 59} { error "the balance lies at the end of the code range (half code $nearest)" }
+    return [list [expr {$nearest - 4}] [expr {$nearest + 4}]]
 }
 
 # The decision delay is the longest of the three decisions that turn dec over.

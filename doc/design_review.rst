@@ -6,10 +6,11 @@ reason for none), the test or run that covers it, and its state now. DR-1 to DR-
 review of the plan, S-1 to S-3 from the second review of the plan, R-1 to R-7 from the review of
 the first cut, R-8 to R-14 from the review of the revised plan, P-1 to P-4 from the project's own
 runs on the drawn core, the model and the column, R-15 to R-29 from the review of the signed-off
-column, and V-1 to V-5 from the review of the second-release plan. The states of DR-1 to P-4 quote
-the sign-off run of commit f07c253, and those of R-15 to V-5 the sign-off run of 8566930
-(build/final, readout core extracted, the other blocks schematic with wire estimates), unless they name
-another bench or record. A finding that belongs to a later part (the core as a strip, the power
+column, V-1 to V-5 from the review of the second-release plan, and D-1 to D-7 from drawing the pixel
+and the comparator. The states of DR-1 to P-4 quote the sign-off run of commit f07c253, those of
+R-15 to V-2 the sign-off run of 8566930 (build/final, readout core extracted, the other blocks
+schematic with wire estimates), and those of V-3 to D-7 the sign-off runs on c0affe7 (readout core,
+pixel sense cells and comparator extracted), unless they name another bench or record. A finding that belongs to a later part (the core as a strip, the power
 cut, the drawn pixel and comparator, the larger-fd variant) is open with that reason.
 
 .. list-table::
@@ -401,21 +402,80 @@ cut, the drawn pixel and comparator, the larger-fd variant) is open with that re
      - A drawn transfer gate puts a pg-side junction back, which the bench's hold refills every
        row.
      - major
-     - No n+ toward the photogate with extraction showing no junction on pg, or the transfer gate
-       kept schematic in a cell of its own.
-     - none yet.
-     - open: later part (the drawn pixel).
+     - The transfer gate stays a schematic cell of its own (pixel_tg) with no junction on pg, beside
+       the drawn sense cell; the kit cannot draw the abutting photogate (design notes, "Drawn pixel").
+     - column bench (pg_hold_charge, lag); pixel configuration.
+     - closed: hold charge 31.4 to 37.6 e- a row, lag within 1 mV at five corners (sign-off run on
+       c0affe7, pixel extracted).
    * - V-4
      - The larger-fd variant had no model row and no margin on the read-noise row.
      - minor
-     - Size the variant for 20,000 e- at tt and run the model's gain in its configuration.
-     - none yet.
-     - open: later part (the variant).
+     - The large-fd pixel's MIM (1.28 um) sized on its extracted layout for 20,688 e- at tt, and the
+       model's gain run in its configuration (signoff/alertcolumn_large_fd.toml).
+     - full_well, full_well_corners, read_noise and model_gain rows of that configuration.
+     - closed: full well 19,518 to 22,345 e-, read noise 8.0 to 10.8 e-, model error at most 1.5 %
+       at five corners (large-fd sign-off run on c0affe7; the model bench build/model_fix_lfd).
    * - V-5
      - Square hold units do not fit the strip, and a comparator row on the two states'
        difference cannot see a slip behind the swap.
      - minor
      - Units of about 9 by 18.5 um in four columns; the comparator's row is its worst offset in
        either state.
+     - comparator configuration (comparator_offset, and the clock-track fault it catches).
+     - comparator row closed: 0.12 to 0.75 mV against 1.0 mV at five corners, extracted
+       (signoff/comparator.toml, SIGNOFF PASS); hold units open: later part (the strip).
+   * - D-1
+     - Drawn with the kit's least MIM, fd carried about 2 fF of wire, plate fringe and contact heads
+       against the 0.4 fF estimate: C_T 5.50 fF, 24.3 uV/e-, 9.43 e- at tt, and a full well next to
+       the large-fd pixel's.
+     - major
+     - Six layout attempts reached 5.04 fF; the base's fd capacitor is now an hv nmos gate in
+       inversion (0.5 by 0.5 um) instead of a MIM (design notes, "fd's capacitance once drawn").
+     - pixel configuration (fd_gain rows and the wide-stub fault); cg and noise benches.
+     - closed: C_T 3.79 fF at tt, 34.3 to 36.2 uV/e-, read noise 5.54 to 8.13 e- (6.82 e- at tt,
+       under the 7 e- goal), full well 13,724 to 14,429 e- (sign-off run on c0affe7 and make
+       full-well-base, extracted).
+   * - D-2
+     - The comparator's clock track beside ob made the latch go the same way for any input within
+       5 mV.
+     - serious
+     - Track order with each pair between static lines and supplies between the clock and the latch
+       nodes.
+     - comparator_offset row; the clock-track fault.
+     - closed: offset 0.12 to 0.75 mV at five corners (comparator configuration).
+   * - D-3
+     - The clock's track facing inn in the next channel made the two swap states differ by 0.29 mV.
+     - serious
+     - Every channel that faces the clock or the inputs ends in a supply track.
+     - comparator_swap row.
+     - closed: 0.018 to 0.027 mV at five corners (sign-off run on c0affe7).
+   * - D-4
+     - vbn's track beside cal_b moved vbn by about 4 mV at cal_done, and the residual read 1.29 mV
+       nominal at tt.
+     - serious
+     - A vss track between vbn and cal_b.
+     - residual_offset and residual_offset_row.
+     - open: the specification's 1.5 mV is met (0.91 mV worst), the project's 0.75 mV is missed at
+       slow_hot and fast_hot in 3 of 100 samples (sign-off run on c0affe7); listed in
+       signoff/pending.
+   * - D-5
+     - The drawn comparator (about 90 by 217 um) does not fit a column pitch.
+     - minor
+     - Redrawn with the core as a strip.
      - none yet.
-     - open: later part (the strip and the drawn comparator).
+     - open: later part (the strip); listed in signoff/pending as comparator_pitch.
+   * - D-6
+     - The large-fd MIM sized on the schematic (1.46 um) read 23,748 e- and 10.77 e- extracted.
+     - minor
+     - Sized again on the extracted layout (1.28 um).
+     - full_well rows of the large-fd configuration.
+     - closed: as V-4.
+   * - D-7
+     - With the drawn comparator's slower latch and own offset, the model bench's decision deck at
+       one step of overdrive saw no decision at slow_hot and fast_hot, so the model's gain was not
+       measured there.
+     - serious
+     - The decision deck runs at two steps either side of the balance.
+     - model bench (model_gain at five corners).
+     - closed: 0.58 to 1.60 % for the base and 0.53 to 1.49 % for the large-fd pixel at five
+       corners (model bench, build/model_fix and build/model_fix_lfd, with the sign-off run on c0affe7).

@@ -69,8 +69,8 @@ check core_missing [catch {model::core_parameters [dict remove $core out_s_held2
 check correction_code20 [near [model::correction_mv 40 1.2 0.6 0.1] 4.8 1e-9] "[model::correction_mv 40 1.2 0.6 0.1]"
 check correction_half [near [model::correction_mv 41 1.2 0.6 0.1] 5.4 1e-9] "[model::correction_mv 41 1.2 0.6 0.1]"
 check correction_carry [near [model::correction_mv 30 1.2 0.6 0.1] -1.3 1e-9] "[model::correction_mv 30 1.2 0.6 0.1]"
-check decision_codes_positive [expr {[model::decision_codes 5.0 1.2 0.6 0.0] eq {38 42}}] "[model::decision_codes 5.0 1.2 0.6 0.0]"
-check decision_codes_negative [expr {[model::decision_codes -5.0 1.2 0.6 0.0] eq {22 26}}] "[model::decision_codes -5.0 1.2 0.6 0.0]"
+check decision_codes_positive [expr {[model::decision_codes 5.0 1.2 0.6 0.0] eq {36 44}}] "[model::decision_codes 5.0 1.2 0.6 0.0]"
+check decision_codes_negative [expr {[model::decision_codes -5.0 1.2 0.6 0.0] eq {20 28}}] "[model::decision_codes -5.0 1.2 0.6 0.0]"
 check decision_codes_end [catch {model::decision_codes 40.0 1.2 0.6 0.0}] "a balance past the top code was accepted"
 check decision_codes_no_step [catch {model::decision_codes 1.0 0.0 0.0 0.0}] "a zero step was accepted"
 set decision {diff_up_mv 1.1 diff_down_mv -1.3 dec_first_high 1 delay_fall2_ns 3.1 delay_rise3_ns 4.7 delay_fall4_ns 2.2}

@@ -8,34 +8,45 @@ logic is SystemVerilog, scripts are Tcl.
 
 ```
  3.3 V domain (vdd), sg13_hv devices                                    1.2 V domain (vdd_lo)
-                     pixel                       readout_core
+          pixel = pixel_tg + [pixel_sense]           [readout_core]
  pg -TX- fd -+- SF - RS -+- col --SH_R(1p)- hr - PSF_R -+- out_r -+  1 pF next stage
    rst_b -RSTp(vrd)      |  2 pF line                     | <- trim_dac (th, t0..t4; 16 units on out_s)
-                         |                                |        +- swap - preamp - StrongARM - SR latch
-                    col_load (cascoded sink,   SH_S(1p)- hs - PSF_S -+- out_s -+        ^ clk      | q
+   Cfd (nmos gate; MIM   |                                |        +- swap - preamp - StrongARM - SR latch
+   in the large-fd pixel) col_load (cascoded sink, SH_S(1p)- hs - PSF_S -+- out_s -+        ^ clk      | q   [comparator]
                     vrd, vbn, vbc, vbp)                          level_shifter x2    return_inverter
                                                                    ^ cmp_clk, swap         | dec
                      rtl/trim_sar.sv (d_cosim in the benches): clk, rst_n, dec -> trim[5:0], cmp_clk, swap, cal_done
                      (cal_done also switches the comparator's bias off)
+
+ [ ] drawn in Magic from the kit's device generators and simulated from its extraction:
+     pixel_sense and pixel_large_fd_sense (layout/pixel.tcl), readout_core, comparator
 ```
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at the five corners, with the run that made it:
-`signoff run signoff/alertcolumn.toml` on commit 8566930, with the readout core extracted and the
-other blocks from their schematics with estimated wire loads. Every row of the specification is met
-at five corners. One of the project's own rows, on the bench photogate's hold, misses at fast_hot
-and stands in signoff/pending, so the run ends SIGNOFF OPEN.
+`signoff run signoff/alertcolumn.toml` on commit c0affe7, with the readout core, the pixel's sense
+cell and the comparator extracted and the other blocks from their schematics with estimated wire
+loads. Every row of the specification is met at five corners, and the 7 e- stretch read noise at
+tt too (6.82 e-). Two of the project's own rows miss and stand in signoff/pending, so the run ends
+SIGNOFF OPEN: the residual read in a row's order (0.91 mV worst against the project's 0.75 mV,
+with the specification's 1.5 mV met) and the bench photogate's hold at fast_hot.
 
-The pixel with the larger floating diffusion is the column's second mode. Its configuration,
-`signoff/alertcolumn_large_fd.toml`, runs the rows that depend on the pixel, with its full well,
-and its figures are in the datasheet's section on that pixel.
+The column has two modes, which differ only in the pixel. The base pixel (full well about
+14,000 e-, read noise 5.5 to 8.1 e-) suits faint stars. The pixel with the larger floating
+diffusion (about 20,700 e- at tt, read noise 8.0 to 10.8 e-) suits bright stars at the cost of
+noise. Its configuration, `signoff/alertcolumn_large_fd.toml`, runs the rows that depend on the
+pixel, with its full well, and its figures are in the datasheet's section on that pixel.
 
-The drawn core alone is judged by `signoff run signoff/readout_core.toml` (DRC, LVS, its offset
-and gain read in a row's order). The planted faults are each caught: the fd capacitor drawn ten
-times too long on each side (conversion gain), the column line's capacitor ten times too large (the model's
-gain), the final trim's clamp off by one (logic bench), and a follower source unit drawn on the
-wrong output (LVS of the core). Open items are listed in signoff/pending, which CI prints.
+Each drawn block is judged alone by its own configuration: `signoff/readout_core.toml`,
+`signoff/pixel.toml` and `signoff/comparator.toml` (DRC, LVS, LEF where handed over, and one row
+that a layout slip moves). The planted faults are each caught: the reset rail's resistor a tenth
+of its length (power), the column line's capacitor ten times too large (the model's gain), the
+final trim's clamp off by one (logic bench), a follower source unit drawn on the wrong output (LVS
+of the core), fd's port drawn as a wide stub (the pixel's fd gain), a comparator MIM drawn larger
+(LVS) and its clock track beside a latch node (its offset), and the large-fd MIM left at the base
+size (full well). Open items are listed in signoff/pending, which CI prints. CI takes about an
+hour on this machine's eight cores, most of it the residual row's 100 calibrations.
 
 Records outside CI: doc/residual_long.md, doc/device_voltages.md, doc/crossings.md,
 doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence.md.
@@ -44,8 +55,8 @@ doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence
 
     make                 # the whole column at typical: calibration with the logic in d_cosim, then rows
     make test            # CI: build from source, unit tests, signoff run on each configuration, the open list
-    make layout          # the drawn readout core (build/layout/readout_core.gds), from layout/readout_core.tcl
-    make layout-png      # doc/readout_core.png from that GDS
+    make layout          # the drawn blocks in build/layout: readout core, pixel sense cells, comparator (GDS, LEF)
+    make layout-png      # doc/readout_core.png; make pixel-png and make comparator-png draw the other two
     make model           # the model bench at typical (block decks, parameters, the model against the column)
     make flow            # the trim logic through the stock OpenROAD flow, timed at its slow and fast corners
     make drift           # calibrate at 27 C, hold the code at -40 and 85 C (doc/trim_drift.md)
@@ -54,6 +65,7 @@ doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence
     make logic-records   # residual over 20,000 calibrations and one calibration, on the model (doc/logic_*.md)
     make model-samples   # the model on a cal run's own samples, beside the transistors' residuals
     make record-step     # the trim step's spread over 20 mismatch samples
+    make full-well-base  # the base pixel's full well, on the bench that the large-fd configuration runs
     make residual-long   # the cal bench over 60 mismatch samples at cross_cold (doc/residual_long.md)
     make device-voltages # every device's terminal voltages against the kit's model cards (doc/device_voltages.md)
     make datasheet-plots # the noise spectrum and settling curves of doc/datasheet.md
@@ -71,9 +83,12 @@ doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence
 
 ## Layout of the repository
 
-- cells/: one block a file (pixel, col_load, sample_hold, col_follower, trim_dac (generated by
+- cells/: one block a file (pixel with pixel_tg and pixel_sense, pixel_large_fd with
+  pixel_large_fd_sense, col_load, sample_hold, col_follower, trim_dac (generated by
   cells/gen_trim_dac.tcl), readout_core, comparator, level_shifter, return_inverter, column).
-- layout/: the Magic script that draws the readout core, and the script of its picture.
+  column selects its pixel by the parameter large_fd (cells/column_mode.inc sets 0).
+- layout/: the Magic scripts that draw the readout core, the pixel's sense cells and the
+  comparator, and the script of their pictures.
 - rtl/: trim_sar.sv (the trim search) and trim_sar_cosim.sv (its d_cosim wrapper).
 - model/: column_model.sv (the column's real-number model) and noise_budget.tcl (the
   charge-driven follower noise budget).

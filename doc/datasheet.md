@@ -14,14 +14,16 @@ two codes, so the comparator's own offset cancels. The code is held until the ne
 
 ```
  3.3 V domain (vdd), sg13_hv devices                                    1.2 V domain (vdd_lo)
-                     pixel                       readout_core
+          pixel = pixel_tg + [pixel_sense]           [readout_core]
  pg -TX- fd -+- SF - RS -+- col --SH_R(1p)- hr - PSF_R -+- out_r -+  1 pF next stage
    rst_b -RSTp(vrd)      |  2 pF line                     | <- trim_dac (th, t0..t4)
-                         |                                |        +- swap - preamp - StrongARM - SR latch
-                    col_load (cascoded sink,   SH_S(1p)- hs - PSF_S -+- out_s -+        ^ clk      | q
+   Cfd (nmos gate; MIM   |                                |        +- swap - preamp - StrongARM - SR latch
+   in the large-fd pixel) col_load (cascoded sink, SH_S(1p)- hs - PSF_S -+- out_s -+        ^ clk      | q   [comparator]
                     vrd, vbn, vbc, vbp)                          level_shifter x2    return_inverter
                                                                    ^ cmp_clk, swap         | dec
                      trim_sar (logic): clk, rst_n, dec -> trim[5:0], cmp_clk, swap, cal_done
+
+ [ ] drawn and simulated from its extraction
 ```
 
 ## Pins
@@ -55,41 +57,47 @@ two codes, so the comparator's own offset cancels. The code is held until the ne
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit 8566930 (build/final).
-The readout core is simulated from its extracted layout (Magic, capacitance only) and every other
-block from its schematic with estimated wire loads, which signoff labels "on the schematic". The
-read noise is an estimate (.noise weighted by the CDS transfer function). The model's gain comes
-from the real-number model with the parameters written at the same corner. Corners: tt 3.3 V
-27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C; cross_cold sf
-3.6 V -40 C.
+Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit c0affe7
+(build/signoff/alertcolumn), except the model's gain at tt, slow_hot and fast_hot, which comes from
+the model bench after its decision deck was widened (`signoff sim ... model`, build/model_fix, on
+the commit that follows). The readout core, the pixel's sense cell and the comparator are simulated
+from their extracted layouts (Magic, capacitance only) and col_load, the level shifters, the return
+inverter and the transfer gate from their schematics with estimated wire loads, which signoff
+labels "on the schematic". The read noise is an estimate (.noise weighted by the CDS transfer
+function). The model's gain comes from the real-number model with the parameters written at the
+same corner. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff
+3.6 V 85 C; cross_cold sf 3.6 V -40 C.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| conversion gain, uV/e- | >= 15 | 31.6 | 29.9 | 29.1 | 33.3 | 32.2 |
-| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 7.49 | 6.40 | 8.52 | 8.48 | 6.29 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.14 | 0.10 | 0.33 | 0.18 | 0.10 |
-| residual offset after trim in a row's order, mV (worst of 20 samples) | <= 1.5 (0.75, own row) | 0.44 | 0.51 | 0.60 | 0.54 | 0.49 |
-| offset before trim, mV (largest magnitude of 20 samples) | printed | 3.67 | 3.67 | 3.75 | 3.69 | 3.66 |
+| conversion gain, uV/e- | >= 15 | 35.3 | 35.3 | 34.3 | 35.1 | 36.2 |
+| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.82 | 5.54 | 7.39 | 8.13 | 5.70 |
+| full well (500 mV of CDS), e- (make full-well-base) | printed | 14,068 | 14,095 | 14,429 | 14,038 | 13,724 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | 0.18 | 0.13 | 0.50 | 0.19 | 0.11 |
+| residual offset after trim in a row's order, mV (worst of 20 samples) | <= 1.5 (0.75, own row) | 0.75 | 0.66 | 0.91 | 0.89 | 0.60 |
+| offset before trim, mV (largest magnitude of 20 samples) | printed | 2.89 | 2.90 | 2.82 | 2.86 | 2.91 |
 | calibration time, us | <= 5 | 4.25 | 4.25 | 4.25 | 4.25 | 4.25 |
-| hold droop over the fine phase, mV (own row) | within 0.05 | -0.011 | -0.007 | -0.026 | -0.016 | -0.005 |
+| hold droop over the fine phase, mV (own row) | within 0.05 | -0.015 | -0.009 | -0.031 | -0.021 | -0.008 |
 | readout power, uW | <= 450 (tt) | 353 | | | | |
-| model's gain against the transistors', % (model) | <= 5 | 1.02 | 0.79 | 1.48 | 1.73 | 0.76 |
+| model's gain against the transistors', % (model) | <= 5 | 0.92 | 0.62 | 1.57 | 1.60 | 0.58 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10k/5k ratio in column.ok | 2 +- 2 % | 1.996 | 1.997 | 1.996 | 1.997 | 1.997 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.05 | 0.05 | 0.06 | 0.08 | 0.04 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.07 | 0.06 | 0.09 | 0.11 | 0.07 |
-| pg below fd at the end of transfer, mV (own row) | >= 100 | 955 | 1034 | 921 | 881 | 1059 |
-| bench photogate hold, largest charge in a row, e- (own row) | <= 50 | 34.5 | 31.4 | 36.1 | 37.7 | 33.0 |
-| bench photogate hold, dark row less 10k row, e- (own row) | within 25 | 18.9 | 14.1 | 23.6 | 25.8 | 14.7 |
-| comparator swap-state difference, mV (own row) | within 0.2 | 0.014 | 0.011 | 0.018 | 0.010 | 0.016 |
-| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.32 | 0.33 | 0.27 | 0.34 | 0.36 |
+| 10k/5k ratio in column.ok | 2 +- 2 % | 1.998 | 1.998 | 1.997 | 1.997 | 1.999 |
+| lag after a 10,000 e- row, mV | <= 1 | 0.02 | 0.02 | 0.04 | 0.07 | 0.01 |
+| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.06 | 0.04 | 0.09 | 0.10 | 0.05 |
+| pg below fd at the end of transfer, mV (own row) | >= 100 | 919 | 989 | 879 | 850 | 1023 |
+| bench photogate hold, largest charge in a row, e- (own row) | <= 50 | 34.5 | 31.4 | 36.1 | 37.6 | 32.9 |
+| bench photogate hold, dark row less 10k row, e- (own row) | within 25 | 19.2 | 14.3 | 23.7 | 25.8 | 14.7 |
+| comparator swap-state difference, mV (own row) | within 0.2 | 0.019 | 0.027 | 0.018 | 0.026 | 0.026 |
+| comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.83 | 1.33 | 1.02 | 1.33 | 1.57 |
 | bias start-up after a 10 us ramp, us (own row) | <= 20 | 12.7 | 14.5 | 13.4 | 11.5 | 13.1 |
 | DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0.002 | 0.005 | 0.004 | 0.007 |
 
-Every row of the specification is met at the five corners, and so is every row of the project's own
-but one. The bench photogate's hold moves 25.8 e- more in the dark row than in the 10k row at
-fast_hot, against the project's bound of 25 e-, and that row stands in signoff/pending, so the run
-ends SIGNOFF OPEN.
+Every row of the specification is met at the five corners, and the stretch read noise is met at tt
+(6.82 e- against 7 e-). Two of the project's own rows miss and stand in signoff/pending, so the run
+ends SIGNOFF OPEN: the residual read in a row's order reaches 0.91 mV at slow_hot and 0.89 mV at
+fast_hot against the project's 0.75 mV (3 of 100 samples; 0.60 mV worst before the comparator was
+drawn), and the bench photogate's hold moves 25.8 e- more in the dark row than in the 10k row at
+fast_hot against 25 e-.
 
 The logic's rows run once. The logic bench around the model passes 2,096 cases with no failure,
 and the reset test finds no unknown output bit and restarts correctly after a reset in the fine
@@ -98,59 +106,72 @@ capacitance and fanout violators), with setup slack 66.20 ns (slow) and 68.29 ns
 slack 0.384 ns (slow) and 0.132 ns (fast) on the routed block with its extracted parasitics and a
 5 % derate.
 
-The drawn core alone (`signoff run signoff/readout_core.toml`, build/core_rcol on 4169ab3, SIGNOFF
-PASS) passes DRC in the kit's KLayout deck and LVS. Read in a row's order at code 16 its offset is
-0.23 to 0.36 mV (limit +/-0.5 mV) and its gain over a 500 mV step of col is 0.9983 to 1.0001 (limit
-0.995 to 1.005), extracted. Its area is 52,838 um². The trim logic passes the stock OpenROAD flow
-(routed and filled, 132 um square).
+The drawn blocks are judged alone by their own configurations, each with DRC in the kit's KLayout
+deck, LVS, a LEF abstract where the block is handed over, and one row that a layout slip moves
+(the pixel and comparator runs on c0affe7, the core's on 4169ab3, each SIGNOFF PASS):
 
-Over 60 mismatch samples at cross_cold (`make residual-long`, doc/residual_long.md) the residual
-read in a row's order is at most 0.69 mV.
+| block | configuration | row | figures at five corners, extracted | area |
+|---|---|---|---|---|
+| readout_core | signoff/readout_core.toml | offset at code 16 in a row's order, within 0.5 mV; gain over 500 mV, 0.995 to 1.005 | 0.23 to 0.36 mV; 0.9983 to 1.0001 (build/core_rcol on 4169ab3) | 52,838 um² |
+| pixel_sense | signoff/pixel.toml | fd-referred gain, 40.5 to 44.5 uV/e- | 41.8 to 43.2 uV/e- | 400 um² (20 um square) |
+| pixel_large_fd_sense | signoff/pixel.toml | fd-referred gain, 26.3 to 31.0 uV/e- | 27.2 to 30.1 uV/e- | 400 um² |
+| comparator | signoff/comparator.toml | worst offset in either swap state, at most 1.0 mV | 0.12 to 0.75 mV | 20,528 um² |
 
-Thinnest margins: the settling row at slow_hot (0.33 mV against 0.5 mV), the read noise at
-slow_hot (8.52 e- against 12 e-) and the residual at slow_hot (0.60 mV against the
-project's 0.75 mV). The stretch read noise at tt (7.49 e-) misses its 7 e- goal since fd
-carries its wire estimate.
+Over 60 mismatch samples at cross_cold (`make residual-long`, doc/residual_long.md, run on e51cf3f
+before the comparator was drawn) the residual read in a row's order is at most 0.69 mV.
+
+Thinnest margins: the settling row at slow_hot (0.4987 mV against 0.5 mV), the residual at slow_hot
+against the project's own bar, and the read noise at fast_hot (8.13 e- against 12 e-).
+
+![Pixel sense cell](pixel_sense.png) ![Comparator](comparator.png)
 
 ## Pixel with the larger floating diffusion
 
-The column has a second mode with a pixel whose fd carries a larger MIM (cells/pixel_large_fd.sp,
-selected by large_fd = 1). Its devices are the base pixel's, and only the MIM grows from 1.14 um
-to 1.46 um square, which takes fd's capacitance from 4.19 to 5.49 fF at tt (model bench). The size
-is set by the full well, the charge that moves out_r - out_s by 500 mV from the dark row, which
-must reach 20,000 e- at tt. The read noise grows with fd's capacitance and binds first at
-slow_hot, so the MIM was not made larger than the full well needs.
+The column has a second mode with a pixel whose fd carries a MIM (cells/pixel_large_fd.sp,
+selected by large_fd = 1) in place of the base pixel's nmos-gate capacitor. Its other devices are
+the base pixel's, and the same layout script draws both sense cells. The MIM (1.28 um square) is
+sized on the extracted layout for a full well of 20,000 e- at tt with about 3 % spare, the full
+well being the charge that moves out_r - out_s by 500 mV from the dark row. fd's capacitance is
+5.6 fF against the base's 3.8 fF (fd-gain bench, tt, extracted). The read noise grows with it and
+binds first at slow_hot, so the MIM is not made larger than the full well needs.
 
-Every figure below comes from `signoff run signoff/alertcolumn_large_fd.toml` on commit e05d4d3
-(SIGNOFF PASS), with the readout core extracted and every other block, the sense cell too, from
-its schematic with estimated wire loads. The base pixel's figures are those of the Results table,
-and its full well comes from `make full-well-base` (the same bench in the base's mode).
+| | base pixel | large-fd pixel |
+|---|---|---|
+| full well at tt, e- | 14,068 | 20,688 |
+| conversion gain at tt, uV/e- | 35.3 | 24.0 |
+| read noise at tt (worst corner), e- | 6.82 (8.13) | 9.49 (10.81) |
+| use | faint stars, lowest noise | bright stars, more range |
+
+Every figure below comes from `signoff run signoff/alertcolumn_large_fd.toml` on c0affe7 with the
+comparator's layout key added (build/signoff/alertcolumn_large_fd), with the readout core, both sense
+cells and the comparator extracted and the other blocks from their schematics, except the model's
+gain, which comes from its model bench after the decision deck was widened (build/model_fix_lfd,
+on the commit that follows). The base pixel's full well comes from `make full-well-base`, the same
+bench in the base's mode (build/full-well-base on c0affe7).
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| full well, e- | >= 20,000 at tt (18,500 at the other corners, own row) | 20,568 | 22,016 | 22,487 | 19,131 | 20,227 |
-| full well of the base pixel, e- | printed | 15,700 | 16,634 | 17,027 | 14,772 | 15,405 |
-| conversion gain, uV/e- | >= 15 | 24.1 | 22.6 | 22.0 | 25.8 | 24.6 |
-| read noise, e- rms (estimate) | <= 12 | 9.47 | 8.21 | 10.89 | 10.54 | 7.98 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.12 | 0.08 | 0.22 | 0.13 | 0.09 |
-| nonlinearity over 0 to 20,000 e-, % (stretch) | <= 0.5 | 0.05 | 0.04 | 0.06 | 0.07 | 0.05 |
-| model's gain against the transistors', % | <= 5 | 0.93 | 0.75 | 1.34 | 1.61 | 0.71 |
+| full well, e- | >= 20,000 at tt (19,000 at every corner, own row) | 20,688 | 21,852 | 22,345 | 19,518 | 20,334 |
+| full well of the base pixel, e- | printed | 14,068 | 14,095 | 14,429 | 14,038 | 13,724 |
+| conversion gain, uV/e- | >= 15 | 24.0 | 22.8 | 22.2 | 25.3 | 24.5 |
+| read noise, e- rms (estimate) | <= 12 | 9.49 | 8.14 | 10.81 | 10.70 | 8.00 |
+| settling error 400 ns after tx closes, mV | <= 0.5 | 0.12 | 0.09 | 0.23 | 0.13 | 0.09 |
+| nonlinearity over 0 to 20,000 e-, % (stretch) | <= 0.5 | 0.04 | 0.03 | 0.06 | 0.06 | 0.04 |
+| model's gain against the transistors', % | <= 5 | 0.79 | 0.54 | 1.24 | 1.49 | 0.53 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| pg below fd at the end of transfer, column bench rows, mV (own row) | >= 100 | 980 | 1068 | 946 | 897 | 1085 |
-| pg below fd at the end of transfer, full-well charge, mV (own row) | >= 100 | 682 | 746 | 620 | 624 | 792 |
+| pg below fd at the end of transfer, column bench rows, mV (own row) | >= 100 | 964 | 1054 | 930 | 878 | 1070 |
+| pg below fd at the end of transfer, full-well charge, mV (own row) | >= 100 | 664 | 734 | 605 | 599 | 776 |
 
 The full well follows fd's capacitance over the chain's gain, so it is lowest at fast_hot, where
-the MIM sits at its -10 % corner and the gain is highest. A 1.535 um MIM would hold 20,000 e-
-there (20,301 e-) but would put the read noise at 11.53 e- at slow_hot (`signoff sim`, schematic),
-so we hold the other corners to 18,500 e- and keep about 1 e- of room under the noise limit. With
-the full-well charge fd falls 584 mV at tt and stays at least 620 mV above pg's emptied level.
+the MIM sits at its low corner and the gain is highest. A 1.31 um MIM would bring it to about
+20,000 e- (19,954 e-) but would put the read noise at 11.07 e- at slow_hot (`signoff sim`, extracted), so we
+hold the other corners to 19,000 e- and keep about 1 e- of room under the noise limit.
 
 The full-well bench reads dark and lit rows in a row's order (13,000 to 27,000 e- in 3,500 e-
 steps, or 9,000 to 19,000 e- in 2,500 e- steps for the base) and interpolates linearly between the
-two rows about 500 mV. The settling row's step is 21,000 e- (469 to 550 mV of step at col over the
-corners) and the linearity and model rows run from 0 to 20,000 e-, so that each spans about the
-same 500 mV as the base's. Calibration, the residual, power and the logic are the column's own and
-are not run again in this mode.
+two rows about 500 mV. In this mode the settling row's step is 21,000 e- and the linearity and model
+rows run from 0 to 20,000 e-, so that each spans about the same 500 mV as the base's. Calibration,
+the residual, power and the logic are the column's own and are not run again in this mode.
 
 ## Curves
 
@@ -341,9 +362,15 @@ body). The six sg13_lv devices keep at least 0.25 V to their cards. Reducing thi
 - The read noise is an estimate from .noise in the tracking states, weighted by 4 sin²(pi f tau)
   with tau 550 ns, plus the holds' kT/C and the followers' noise. ngspice has no periodic noise
   analysis. The model's noise is the same estimate.
-- The pixel, column load, comparator, level shifters and return inverter are schematics with
-  estimated wire loads (0.2 fF/um of Metal1 or Metal2, each with its floorplan length, in the
-  design notes). fd carries 0.4 fF of them.
+- The readout core, the pixel's sense cells and the comparator are drawn and simulated from their
+  extractions (capacitance only). The transfer gate, column load, level shifters and return
+  inverter are schematics with estimated wire loads (0.2 fF/um of Metal1 or Metal2, each with its
+  floorplan length, in the design notes), as are the wires between the blocks.
+- The transfer gate stays a schematic cell of its own with no junction on pg, because the kit
+  cannot draw the photogate that abuts it.
+- The residual read in a row's order misses the project's own 0.75 mV bar at slow_hot and fast_hot
+  since the comparator was drawn (0.91 mV worst; the specification's 1.5 mV is met). The drawn
+  comparator is about 90 by 217 um and does not yet fit a column pitch.
 - Device stress over the kit's model cards is open (see "Device voltages").
 - The stock flow's KLayout deck flags the whole-block density rules (Activ, GatPoly, Metal1 to
   Metal5) on the 132 um logic block. They are left to the chip's own fill and are not counted in

@@ -1148,3 +1148,137 @@ cards as written. The terminal stress comes mostly from nodes that swing beyond 
 level shifters' internal nodes (up to about half a volt beyond the rails, read on the bench's
 run before the wire loads), the comparator's oa and q.
 Reducing it is left for the drawn comparator.
+
+## Drawn pixel
+
+The pixel is drawn in two parts. The transfer gate stays a schematic cell of its own
+(cells/pixel_tg.sp), and layout/pixel.tcl draws the rest (cells/pixel_sense.sp): the reset pmos in
+its own n-well and ring, the follower, the row select as four fingers and fd's capacitor, in the
+top strip of the 20 um pixel, with the area below kept free for the photogate and the transfer
+gate. fd's port is a Metal2 pad on the reset drain, where the transfer gate's drain is joined.
+
+- We kept the transfer gate schematic because the kit cannot draw the photogate that abuts it, and
+  any n+ drawn toward pg gives pg a junction again (0.09 to 0.12 fF for the least stub, about half
+  of what showed as 0.94 mV of lag). The schematic gate has no junction on pg and the fd side of
+  one finger, as before, so the bench photogate's hold charge is what it was (38 e- largest, tt).
+- The same script draws the large-fd pixel's sense cell, which adds a MIM. It reads the MIM's side
+  from the cell's netlist, so the netlist is the one place where that size is set.
+
+### fd's capacitance once drawn
+
+The first drawing used the kit's least MIM on fd, as the schematic did. Extracted, fd carried
+about 2 fF of wire, plate fringe and contact heads against the schematic's 0.4 fF estimate, so
+C_T was 5.50 fF at tt against about 4.2 fF, the column's gain 24.3 uV/e- and the read noise 9.43 e-.
+Its full well (about 18,800 e-) sat next to the 20,000 e- of the large-fd pixel, so the two modes
+would have been nearly the same. The attempts, each read on the fd-gain bench at tt, extracted:
+
+| Attempt | Change | Wire on fd | fd gain | C_T |
+|---|---|---|---|---|
+| 0 | least MIM, fd on its top plate with a TopMetal1 strap | 2.04 fF | 29.13 uV/e- | 5.50 fF |
+| 1 to 3 | fd on the MIM's Metal5 plate and vss on its TopMetal1, away from the row lines, no port stub | 1.67 fF | 31.19 uV/e- | 5.14 fF |
+| 4 to 6 | follower gate without a via of its own, stack on the reset drain, one Metal1 run | 1.54 fF | 31.80 uV/e- | 5.04 fF |
+| 7 | no MIM | 0.80 fF | 74.69 uV/e- | 2.15 fF |
+| 8 | an hv nmos gate of 0.5 by 0.5 um on fd, source, drain and body on vss | | 42.27 uV/e- | 3.79 fF |
+
+What is left with the MIM is its own plate and fringe (about 0.5 fF, fixed by TopMetal1's 1.64 um
+least width), the Metal5 stack (0.27 fF) and the follower's gate contact head (0.34 fF), so the
+least MIM cannot give less than about 4.9 fF. With no capacitor at all the gain is 62 uV/e- at the
+column, which the review of the revised plan found puts col at 0.58 V after a 10k e- row at
+slow_cold (R-11), and which takes the bench's dark level past its 3 mV
+at fast_hot (5.1 mV, column bench, schematic pixel without its capacitor). The nmos gate lies
+between the two. fd stays 2 V or more above its threshold, where the gate's capacitance moves by
+about 1 % between 2.2 and 3.3 V (0.7/0.6 um device, tt), so the chain's nonlinearity stays at
+0.06 % (linearity bench, tt). At tt the column then reads 35.3 uV/e- and 6.84 e- of read noise, and
+the settle bench's step is set to 14,200 e- for 500 mV at tt.
+
+### Layout failures in the pixel
+
+- A 1.14 um MIM is 1.2996 um², under the least MIM area of 1.30 um² (MIM.f). The base's MIM was
+  first made 1.15 um, before the base lost its MIM.
+- The kit's Magic MIM generator refuses sides under 2 um and insets its contact by 0.2 um, which
+  leaves no TopVia1 cut under about 1.6 um, so the top plate floated (MIM.h, and LVS showed it
+  open). The script paints the MIM itself with the contact over the whole plate.
+- Plain 0.26 um vias broke the metals' end enclosure and least area (M*.c1, V*.c1, M*.d). Each
+  via carries 0.4 um pads on both metals.
+- Without its lower gate contact the reset pmos's pSD no longer enclosed the gate (pSD.i), so the
+  contact stays. The well's first via put its Metal2 riser over rst_b's, a short, and was moved.
+- Centred on the reset drain, fd's pad came 0.1 um from the reset gate's Metal2 (M2.b); it sits
+  0.15 um to the right.
+- The nmos capacitor's generated Metal2 islands were under the least Metal2 area (M2.d); it is
+  generated without vias and joined on Metal1.
+
+### The follower's operating point in the noise bench
+
+The noise budget reads the follower's gm, Cgs and Cgd. Extraction renames the drawn devices, so
+the noise bench reads them on a copy of the follower's device held at the drawn follower's own
+terminal voltages, and stops if the copy's current differs from the column load's by more than
+1 %. That holds in nominal runs, which are the only runs of the noise bench.
+
+## Pixel with the larger floating diffusion
+
+The large-fd pixel has the base's devices without its nmos capacitor and a MIM on fd instead, sized
+for a full well of 20,000 e- at tt with about 3 % spare on its extracted layout. Its configuration
+(signoff/alertcolumn_large_fd.toml) selects it with large_fd = 1 in every corner's parameters,
+which cells/column.sp reads, and runs only the rows that depend on the pixel.
+
+- The first size (1.46 um) came from the schematic and gave 23,748 e- and 10.77 e- of noise once
+  extracted, because the drawn plate and stack add about 1 fF. The MIM is now 1.28 um (20,688 e- at
+  tt, 9.52 e-). A 1.6 um MIM, 1.4 times the planned base, read 12.11 e- at slow_hot, over the limit.
+- The full well is lowest at fast_hot (19,518 e-), where the MIM sits at its low corner and the
+  gain is highest. A 1.31 um MIM would hold 20,000 e- there, at 11.07 e- of noise at slow_hot. We
+  keep the noise margin, so the corners' row holds 19,000 e- and 20,000 e- is a row at tt.
+- The benches pick the large-fd pixel's own rows (settle, linearity, full well and the model's
+  range) with .if on large_fd. A .param inside .if and .else is not conditional in ngspice (the
+  last definition wins), so the benches use a conditional expression in .csparam instead.
+
+## Drawn comparator
+
+layout/comparator.tcl draws the comparator from the kit's generators in rows: the bias and tails,
+the preamplifier pair as a common-centroid quad in two rows (each side two 12/2 halves, dummies on
+vss), the latch nmos and pmos with the precharge mirrored about the centre line, the swap switches
+so that each state is its own mirror, then the bias mirrors, buffers, SR latch and the thin-oxide
+cal_done inverter. The load bars (each load two 48 um rppd bars in series, dummy bars shorted at
+both ends) sit above the rows with the two 100 fF MIMs on either side. Each channel's Metal3 tracks
+take an order written in the script, with every pair between static lines.
+
+Its own row is the worst offset in either swap state with nominal devices, which is the layout's
+systematic offset: 0.12 to 0.75 mV over the five corners against a bound of 1.0 mV
+(signoff/comparator.toml). A slip behind the swap moves both states alike, which their difference
+cannot show.
+
+Failures met while drawing it:
+
+- The thin-oxide devices' generated Metal2 came 0.1 um from their gate pads (M2.b). They are
+  generated without source and drain vias, with one via at each contact's middle.
+- A shifted exit pad sat 0.03 um from the ring tie on Metal2. Magic gave cal_b an infinite
+  coupling to vdd_lo and its netlist writer looped. The exit was redrawn as above.
+- The latch went the same way for any input within 5 mV, because clk's track ran beside ob (5.2 fF
+  against 0.4 fF on oa). The tracks were reordered, with supplies between clk and the latch nodes.
+  The planted layout fault of the comparator's configuration is this slip.
+- The two swap states differed by 0.29 mV, because clk's track in one channel faced inn's in the
+  next. Every channel that faces the clock or the inputs now ends in a supply track (0.019 mV).
+- The common offset grew to 2.6 mV with pa's track next to ps. The quad channels take the order
+  pa, ps, pb, vss, and xa and xb have supplies on both sides (0.75 mV).
+- The residual after calibration was 1.29 mV nominal, because vbn's track lay beside cal_b's
+  (3.2 fF) and cal_b's step at cal_done moved vbn by about 4 mV while the holds were still to
+  open. A vss track now runs between them (0.04 to 0.22 mV in two samples at tt).
+
+With the drawn comparator the model bench's decision deck, which timed the comparator one step
+either side of the balance, saw no decision within its clock at slow_hot and fast_hot, so the
+model's gain was not measured there (sign-off run on c0affe7). The comparator's own offset (up to
+0.75 mV) and its slower latch left too little overdrive. The deck now runs two steps either side,
+and the model's gain is 0.92 to 1.60 % off the transistors' at the five corners (model bench,
+build/model_fix and the sign-off run). The decision delay it reads is 24.9 ns at tt, against
+6.5 ns with the schematic comparator.
+
+The comparator is about 90 by 217 um, set by its track channels. It is not yet fitted to a column
+pitch, which comes with the core as a strip.
+
+## Fault patches in the second release
+
+The base pixel's capacitor slip (its MIM drawn ten times too long) went with the MIM. The main
+configuration's circuit fault aimed at a short bench is now a slip in the reset rail's first
+resistor (47 um for 470 um), which the power row catches (681 uW at tt against 450 uW). The pixel's
+configuration plants fd's port drawn as a wide Metal2 stub, which LVS cannot see and the fd-gain row
+catches, the comparator's a MIM drawn larger (LVS) and the clock track beside ob (its offset row),
+and the large-fd configuration the MIM left at 1.15 um (its full-well row).
