@@ -1160,7 +1160,8 @@ gate. fd's port is a Metal2 pad on the reset drain, where the transfer gate's dr
 - We kept the transfer gate schematic because the kit cannot draw the photogate that abuts it, and
   any n+ drawn toward pg gives pg a junction again (0.09 to 0.12 fF for the least stub, about half
   of what showed as 0.94 mV of lag). The schematic gate has no junction on pg and the fd side of
-  one finger, as before, so the bench photogate's hold charge is what it was (38 e- largest, tt).
+  one finger, as before, so the bench photogate's hold charge is what it was (37.6 e- largest, at
+  fast_hot, sign-off run on c0affe7).
 - The same script draws the large-fd pixel's sense cell, which adds a MIM. It reads the MIM's side
   from the cell's netlist, so the netlist is the one place where that size is set.
 
@@ -1169,8 +1170,8 @@ gate. fd's port is a Metal2 pad on the reset drain, where the transfer gate's dr
 The first drawing used the kit's least MIM on fd, as the schematic did. Extracted, fd carried
 about 2 fF of wire, plate fringe and contact heads against the schematic's 0.4 fF estimate, so
 C_T was 5.50 fF at tt against about 4.2 fF, the column's gain 24.3 uV/e- and the read noise 9.43 e-.
-Its full well (about 18,800 e-) sat next to the 20,000 e- of the large-fd pixel, so the two modes
-would have been nearly the same. The attempts, each read on the fd-gain bench at tt, extracted:
+Its full well (about 20,500 e-, 500 mV over 24.3 uV/e-, an estimate) sat at the 20,000 e- of the
+large-fd pixel, so the two modes would have been the same. The attempts, each read on the fd-gain bench at tt, extracted:
 
 | Attempt | Change | Wire on fd | fd gain | C_T |
 |---|---|---|---|---|
@@ -1185,11 +1186,11 @@ least width), the Metal5 stack (0.27 fF) and the follower's gate contact head (0
 least MIM cannot give less than about 4.9 fF. With no capacitor at all the gain is 62 uV/e- at the
 column, which the review of the revised plan found puts col at 0.58 V after a 10k e- row at
 slow_cold (R-11), and which takes the bench's dark level past its 3 mV
-at fast_hot (5.1 mV, column bench, schematic pixel without its capacitor). The nmos gate lies
+at fast_hot (5.1 mV, column bench, pixel drawn without a capacitor and extracted). The nmos gate lies
 between the two. fd stays 2 V or more above its threshold, where the gate's capacitance moves by
 about 1 % between 2.2 and 3.3 V (0.7/0.6 um device, tt), so the chain's nonlinearity stays at
-0.06 % (linearity bench, tt). At tt the column then reads 35.3 uV/e- and 6.84 e- of read noise, and
-the settle bench's step is set to 14,200 e- for 500 mV at tt.
+0.06 % (linearity bench, tt). At tt the column then reads 35.3 uV/e- and 6.82 e- of read noise
+(sign-off run on c0affe7), and the settle bench's step is set to 14,200 e- for 500 mV at tt.
 
 ### Layout failures in the pixel
 
@@ -1222,10 +1223,11 @@ for a full well of 20,000 e- at tt with about 3 % spare on its extracted layout.
 which cells/column.sp reads, and runs only the rows that depend on the pixel.
 
 - The first size (1.46 um) came from the schematic and gave 23,748 e- and 10.77 e- of noise once
-  extracted, because the drawn plate and stack add about 1 fF. The MIM is now 1.28 um (20,688 e- at
-  tt, 9.52 e-). A 1.6 um MIM, 1.4 times the planned base, read 12.11 e- at slow_hot, over the limit.
+  extracted, because the drawn plate and stack add about 1 fF. The MIM is now 1.28 um (20,688 e- and
+  9.49 e- at tt, sign-off run on c0affe7). A 1.6 um MIM, 1.4 times the planned base, read 12.11 e-
+  at slow_hot on the schematic, over the limit.
 - The full well is lowest at fast_hot (19,518 e-), where the MIM sits at its low corner and the
-  gain is highest. A 1.31 um MIM would hold 20,000 e- there, at 11.07 e- of noise at slow_hot. We
+  gain is highest. A 1.31 um MIM would bring it to 19,954 e-, at 11.07 e- of noise at slow_hot. We
   keep the noise margin, so the corners' row holds 19,000 e- and 20,000 e- is a row at tt.
 - The benches pick the large-fd pixel's own rows (settle, linearity, full well and the model's
   range) with .if on large_fd. A .param inside .if and .else is not conditional in ngspice (the
@@ -1243,7 +1245,7 @@ take an order written in the script, with every pair between static lines.
 
 Its own row is the worst offset in either swap state with nominal devices, which is the layout's
 systematic offset: 0.12 to 0.75 mV over the five corners against a bound of 1.0 mV
-(signoff/comparator.toml). A slip behind the swap moves both states alike, which their difference
+(signoff/comparator.toml, run on c0affe7). A slip behind the swap moves both states alike, which their difference
 cannot show.
 
 Failures met while drawing it:
@@ -1261,7 +1263,7 @@ Failures met while drawing it:
   pa, ps, pb, vss, and xa and xb have supplies on both sides (0.75 mV).
 - The residual after calibration was 1.29 mV nominal, because vbn's track lay beside cal_b's
   (3.2 fF) and cal_b's step at cal_done moved vbn by about 4 mV while the holds were still to
-  open. A vss track now runs between them (0.04 to 0.22 mV in two samples at tt).
+  open. A vss track now runs between them (0.04 to 0.22 mV in two samples at tt, cal bench).
 
 With the drawn comparator the model bench's decision deck, which timed the comparator one step
 either side of the balance, saw no decision within its clock at slow_hot and fast_hot, so the
