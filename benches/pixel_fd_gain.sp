@@ -22,13 +22,8 @@ rrs rs_s rs 1k
 xcrs rs 0 cap_cmim w=18.26u l=18.26u
 
 * PHOTOGATE HOLDS
-* As in benches/common.inc: between transfers each pg is tied through 1 mS to a copy of the
-* transfer gate at tx's high level passing 0.1 nA, and let go while tx is high.
-vtxr txr 0 {vtx}
-vpgd pgd 0 {vdd}
-XMpgr pgd txr pgr 0 sg13_hv_nmos w=0.6u l=1.6u as=1e-20 ps=1e-14 ad=0.204p pd=1.88u
-ipgr pgr 0 100p
-epgr pgr_b 0 pgr 0 1
+* One copy of the transfer gate holds both photogates between transfers.
+.include photogate_hold.inc
 bpgh pg pgr_b i = 1m * v(pgh) * (v(pg) - v(pgr_b))
 bpghl pgl pgr_b i = 1m * v(pgh) * (v(pgl) - v(pgr_b))
 
