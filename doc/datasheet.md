@@ -243,8 +243,10 @@ settled, which takes up to 4.5 us after the end of a 10 us supply ramp (bias ben
 its start at slow_cold).
 
 The trim step is the DAC's unit current over the follower's gm, and both fall with heat, so the
-step stays within 1.076 to 1.193 mV over process, supply and -40 to 85 C (trim_step bench,
-schematic). From 27 C to either end of the range it moves by at most 4.6 %, about 0.08 %/K. A
+step stays within 1.076 to 1.193 mV at the five corners, whose resistors sit at the corner that
+follows the transistors', over supply and -40 to 85 C (trim_step bench, schematic). With the
+resistor corner crossed against the transistors' the step leaves this range, because the unit
+current follows the rppd resistor and the gm follows the transistors. From 27 C to either end of the range it moves by at most 4.6 %, about 0.08 %/K. A
 code found at 27 C and held at -40 and 85 C left offsets within 0.74 mV on three mismatch samples
 (`make drift`, doc/trim_drift.md). A correction of up to 16 steps (19 mV) therefore moves by at
 most 0.3 mV over 20 K. We recommend a new calibration whenever the die temperature has moved by

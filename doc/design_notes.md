@@ -610,8 +610,8 @@ corner's process and supply at the three temperatures:
 | fast_hot (ff, bcs), 3.6 V | 1.114 | 1.128 | 1.076 |
 | cross_cold (sf), 3.6 V | 1.164 | 1.193 | 1.161 |
 
-The step now stays within 1.076 to 1.193 mV over process, supply and temperature, against
-0.85 to 1.55 mV before. The spread of the resistor and of the nmos threshold partly cancel,
+The step now stays within 1.076 to 1.193 mV at these settings, whose resistor corner follows
+the transistors', against 0.85 to 1.55 mV before. The spread of the resistor and of the nmos threshold partly cancel,
 because ss comes with wcs resistors and ff with bcs. In a transient with t4 switching 16 units on
 (ss, 3.0 V, -40 C, from the comparator bench's netlist), the units' gate line dips 32 mV and is
 back within 20 uV after 90 ns.
