@@ -18,10 +18,10 @@ generated:
 	tclsh cells/gen_trim_dac.tcl
 	tclsh benches/gen_rows.tcl cg 2 row 0 0 2000 6500 8500
 	tclsh benches/gen_rows.tcl column 4 row 0 0 5000 10000 0 notx
-	tclsh benches/gen_rows.tcl settle 2 track 14200
+	tclsh benches/gen_rows.tcl settle 2 track 0 0 14200
 	tclsh benches/gen_rows.tcl power 2 row 0 5000
 	tclsh benches/gen_rows.tcl linearity 2 row 0 0 2860 5720 8580 11440 14300
-	tclsh benches/gen_rows.tcl settle_large_fd 2 track 21000
+	tclsh benches/gen_rows.tcl settle_large_fd 2 track 0 0 21000
 	tclsh benches/gen_rows.tcl linearity_large_fd 2 row 0 0 4000 8000 12000 16000 20000
 	tclsh benches/gen_rows.tcl full_well 2 row 0 0 9000 11500 14000 16500 19000
 	tclsh benches/gen_rows.tcl full_well_large_fd 2 row 0 0 13000 16500 20000 23500 27000

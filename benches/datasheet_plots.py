@@ -72,10 +72,11 @@ def noise(run, out):
 
 
 # SETTLING
-# tx closes at 3.05 us in the settle bench; the plot runs from 100 ns before it.
+# tx closes at 5.45 us in the settle bench's measured row; the plot runs from 100 ns before it.
+# The waves are the run with the charge 8 ns after tx rises, scaled to a 500 mV step.
 def settling(run, out):
     rows = columns(run / "settle_wave.txt", 4)
-    t_close = 3.05e-6
+    t_close = 5.45e-6
     picked = [r for r in rows if r[0] >= t_close - 100e-9]
     if not picked:
         sys.exit(f"datasheet_plots: {run} settle_wave.txt ends before tx closes")
@@ -87,7 +88,7 @@ def settling(run, out):
     top.plot(time_ns, [r[7] for r in picked], label="hs (signal hold)")
     top.set_ylabel("V")
     top.legend(fontsize=8)
-    top.set_title("Signal sample after tx closes, 16,000 e-, tt", fontsize=9)
+    top.set_title("Signal sample after tx closes, 500 mV step, tt", fontsize=9)
     bottom.plot(time_ns, error_mv)
     bottom.axvline(400, color="grey", linewidth=0.5)
     bottom.axhline(0.5, color="grey", linewidth=0.5, linestyle="--")
