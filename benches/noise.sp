@@ -41,11 +41,16 @@ rhsh hsref xcol.xcore.hs 1e9 noisy=0
 * The drawn pixel's devices carry the extraction's numbers, not their schematic names, so the
 * follower's small-signal figures are read on a copy of its device (cells/pixel_sense.sp) held at
 * the follower's own terminal voltages. The copy's current must equal the column load's, which
-* holds in nominal runs only: under mismatch the copy draws its own offset.
+* holds in nominal runs only: under mismatch the copy draws its own offset. The two pixels'
+* followers differ in gate length.
 vsfd sfd 0 0
 vsfg sfg 0 0
 vsfs sfs 0 0
-XMsfc sfd sfg sfs 0 sg13_hv_nmos w=1u l=0.8u
+.if (large_fd == 1)
+XMsfc sfd sfg sfs 0 sg13_hv_nmos w=1u l=0.8u             $ cells/pixel_large_fd_sense.sp
+.else
+XMsfc sfd sfg sfs 0 sg13_hv_nmos w=1u l=0.6u             $ cells/pixel_sense.sp
+.endif
 
 * BIAS-LINE HOLDS
 * 1 aF (nothing) in the free runs, 1 F in the held runs: the difference is the bias lines' share.

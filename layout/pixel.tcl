@@ -14,6 +14,10 @@ set has_mim [regexp -line {^XCfd\s+vss\s+fd\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.
 if {!$has_mim && [regexp -line -nocase {^XCfd\M} $netlist]} {
     error "$cell.sp: an XCfd line without w and l in um"
 }
+# The follower's gate length differs between the variants and comes from the netlist too.
+if {![regexp -line {^XMsf\s+vdd\s+fd\s+sf\s+vss\s+sg13_hv_nmos\s+w=1u\s+l=([0-9.]+)u} $netlist -> sf_l]} {
+    error "$cell.sp: no XMsf line of w=1u with l in um"
+}
 load $cell
 
 proc snap {v} { expr {round($v / 0.005) * 0.005} }
@@ -103,7 +107,7 @@ set col_x 19.2
 # so fd's Metal1 crosses bare diffusion and no vdd wire runs beside fd's contact. The follower's
 # gate contact gets no via or Metal2, as fd reaches it on Metal1.
 set rst [device XMrst 2.3 15.0 sg13_hv_pmos w 0.3 l 1 nf 1 guard 1 grc 0 full_metal 0 topc 1 botc 1]
-set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l 0.8 nf 1 topc 1 botc 0 viagate 0]
+set sf  [device XMsf 5.8 14.36 sg13_hv_nmos w 1 l $sf_l nf 1 topc 1 botc 0 viagate 0]
 set rs  [device XMrs 11.7 14.4 sg13_hv_nmos w 4 l 0.6 nf 4 topc 1 botc 0]
 
 # rs runs over the row select's gate contacts, the other lines above it
