@@ -166,9 +166,9 @@ cut, the drawn pixel and comparator, the larger-fd variant) is open with that re
    * - R-9
      - A smaller fd slows settling past 0.5 mV at slow_hot (the gate's share of fd rises).
      - serious
-     - Keep the gate's share near 0.38.
-     - settle bench at five corners.
-     - closed: 0.12 to 0.42 mV at five corners (settle bench), the column alone 0.08 to 0.30 mV.
+     - Keep the gate's share near 0.38; the base pixel's follower at 1/0.6 um for more gm.
+     - settle bench: 500 mV step at each corner, after two dark rows, charge early and late (own rows).
+     - closed: 0.10 to 0.24 mV at five corners (sign-off run on d53d4b3); 0.70 mV at slow_hot with the 1/0.8 um follower.
    * - R-10
      - The comparator's kick does not cancel while it sits on the followers (9.4 fC a side).
      - serious

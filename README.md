@@ -25,15 +25,15 @@ logic is SystemVerilog, scripts are Tcl.
 ## Results
 
 The datasheet (doc/datasheet.md) gives every figure at the five corners, with the run that made it:
-`signoff run signoff/alertcolumn.toml` on commit c0affe7, with the readout core, the pixel's sense
+`signoff run signoff/alertcolumn.toml` on commit d53d4b3, with the readout core, the pixel's sense
 cell and the comparator extracted and the other blocks from their schematics with estimated wire
 loads. Every row of the specification is met at five corners, and the 7 e- stretch read noise at
-tt too (6.82 e-). Two of the project's own rows miss and stand in signoff/pending, so the run ends
+tt too (6.00 e-). Two of the project's own rows miss and stand in signoff/pending, so the run ends
 SIGNOFF OPEN: the residual read in a row's order (0.91 mV worst against the project's 0.75 mV,
 with the specification's 1.5 mV met) and the bench photogate's hold at fast_hot.
 
 The column has two modes, which differ only in the pixel. The base pixel (full well about
-14,000 e-, read noise 5.5 to 8.1 e-) suits faint stars. The pixel with the larger floating
+13,000 e-, read noise 5.0 to 7.0 e-) suits faint stars. The pixel with the larger floating
 diffusion (about 20,700 e- at tt, read noise 8.0 to 10.8 e-) suits bright stars at the cost of
 noise. Its configuration, `signoff/alertcolumn_large_fd.toml`, runs the rows that depend on the
 pixel, with its full well, and its figures are in the datasheet's section on that pixel.
@@ -46,7 +46,7 @@ final trim's clamp off by one (logic bench), a follower source unit drawn on the
 of the core), fd's port drawn as a wide stub (the pixel's fd gain), a comparator MIM drawn larger
 (LVS) and its clock track beside a latch node (its offset), and the large-fd MIM left at the base
 size (full well). Open items are listed in signoff/pending, which CI prints. CI takes about an
-hour on this machine's eight cores, most of it the residual row's 100 calibrations.
+hour and a half on this machine's eight cores, most of it the residual row's 100 calibrations.
 
 Records outside CI: doc/residual_long.md, doc/device_voltages.md, doc/crossings.md,
 doc/trim_drift.md, doc/transfer.md, doc/logic_residual.md and doc/logic_sequence.md.

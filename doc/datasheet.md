@@ -57,10 +57,8 @@ two codes, so the comparator's own offset cancels. The code is held until the ne
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit c0affe7
-(build/signoff/alertcolumn), except the model's gain at tt, slow_hot and fast_hot, which comes from
-the model bench after its decision deck was widened (`signoff sim ... model`, build/model_fix, on
-the commit that follows). The readout core, the pixel's sense cell and the comparator are simulated
+Every figure below comes from `signoff run signoff/alertcolumn.toml` on commit d53d4b3
+(build/signoff/alertcolumn). The readout core, the pixel's sense cell and the comparator are simulated
 from their extracted layouts (Magic, capacitance only) and col_load, the level shifters, the return
 inverter and the transfer gate from their schematics with estimated wire loads, which signoff
 labels "on the schematic". The read noise is an estimate (.noise weighted by the CDS transfer
@@ -70,33 +68,35 @@ same corner. Corners: tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
-| conversion gain, uV/e- | >= 15 | 35.3 | 35.3 | 34.3 | 35.1 | 36.2 |
-| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.82 | 5.54 | 7.39 | 8.13 | 5.70 |
-| full well (500 mV of CDS), e- (make full-well-base) | printed | 14,068 | 14,095 | 14,429 | 14,038 | 13,724 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.18 | 0.13 | 0.50 | 0.19 | 0.11 |
-| residual offset after trim in a row's order, mV (worst of 20 samples) | <= 1.5 (0.75, own row) | 0.75 | 0.66 | 0.91 | 0.89 | 0.60 |
+| conversion gain, uV/e- | >= 15 | 38.1 | 38.2 | 37.3 | 37.9 | 39.1 |
+| read noise, e- rms (estimate) | <= 12 (7 at tt, stretch) | 6.00 | 5.00 | 6.48 | 7.00 | 5.11 |
+| full well (500 mV of CDS), e- (make full-well-base) | printed | 12,957 | 12,972 | 13,209 | 12,960 | 12,673 |
+| settling error 400 ns after tx closes, 500 mV step, mV (worse arrival) | <= 0.5 | 0.125 | 0.105 | 0.235 | 0.113 | 0.103 |
+| the same, charge 8 ns after tx rises, mV (own row) | <= 0.5 | 0.117 | 0.100 | 0.198 | 0.102 | 0.098 |
+| the same, charge 40 ns after tx rises, mV (own row) | <= 0.5 | 0.125 | 0.105 | 0.235 | 0.113 | 0.103 |
+| residual offset after trim in a row's order, mV (worst of 20 samples) | <= 1.5 (0.75, own row) | 0.72 | 0.65 | 0.91 | 0.85 | 0.59 |
 | offset before trim, mV (largest magnitude of 20 samples) | printed | 2.89 | 2.90 | 2.82 | 2.86 | 2.91 |
 | calibration time, us | <= 5 | 4.25 | 4.25 | 4.25 | 4.25 | 4.25 |
-| hold droop over the fine phase, mV (own row) | within 0.05 | -0.015 | -0.009 | -0.031 | -0.021 | -0.008 |
+| hold droop over the fine phase, mV (own row) | within 0.05 | -0.016 | -0.009 | -0.032 | -0.023 | -0.008 |
 | readout power, uW | <= 450 (tt) | 353 | | | | |
-| model's gain against the transistors', % (model) | <= 5 | 0.92 | 0.62 | 1.57 | 1.60 | 0.58 |
+| model's gain against the transistors', % (model) | <= 5 | 1.23 | 0.97 | 1.53 | 1.84 | 0.90 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
-| 10k/5k ratio in column.ok | 2 +- 2 % | 1.998 | 1.998 | 1.997 | 1.997 | 1.999 |
-| lag after a 10,000 e- row, mV | <= 1 | 0.02 | 0.02 | 0.04 | 0.07 | 0.01 |
-| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.06 | 0.04 | 0.09 | 0.10 | 0.05 |
-| pg below fd at the end of transfer, mV (own row) | >= 100 | 919 | 989 | 879 | 850 | 1023 |
-| bench photogate hold, largest charge in a row, e- (own row) | <= 50 | 34.5 | 31.4 | 36.1 | 37.6 | 32.9 |
-| bench photogate hold, dark row less 10k row, e- (own row) | within 25 | 19.2 | 14.3 | 23.7 | 25.8 | 14.7 |
+| 10k/5k ratio in column.ok | 2 +- 2 % | 2.002 | 2.001 | 1.998 | 2.001 | 2.002 |
+| lag after a 10,000 e- row, mV | <= 1 | 0.04 | 0.03 | 0.05 | 0.09 | 0.02 |
+| nonlinearity over 500 mV, % (stretch) | <= 0.5 | 0.11 | 0.08 | 0.12 | 0.16 | 0.10 |
+| pg below fd at the end of transfer, mV (own row) | >= 100 | 895 | 964 | 852 | 827 | 1001 |
+| bench photogate hold, largest charge in a row, e- (own row) | <= 50 | 34.5 | 31.5 | 36.1 | 37.7 | 32.7 |
+| bench photogate hold, dark row less 10k row, e- (own row) | within 25 | 19.2 | 14.6 | 23.9 | 26.1 | 14.0 |
 | comparator swap-state difference, mV (own row) | within 0.2 | 0.019 | 0.027 | 0.018 | 0.026 | 0.026 |
 | comparator kick on 1 pF, mV (own row) | <= 3.5 | 0.83 | 1.33 | 1.02 | 1.33 | 1.57 |
 | bias start-up after a 10 us ramp, us (own row) | <= 20 | 12.7 | 14.5 | 13.4 | 11.5 | 13.1 |
 | DAC reference loop overshoot, % (own row) | <= 10 | 0.007 | 0.002 | 0.005 | 0.004 | 0.007 |
 
 Every row of the specification is met at the five corners, and the stretch read noise is met at tt
-(6.82 e- against 7 e-). Two of the project's own rows miss and stand in signoff/pending, so the run
-ends SIGNOFF OPEN: the residual read in a row's order reaches 0.91 mV at slow_hot and 0.89 mV at
+(6.00 e- against 7 e-). Two of the project's own rows miss and stand in signoff/pending, so the run
+ends SIGNOFF OPEN: the residual read in a row's order reaches 0.91 mV at slow_hot and 0.85 mV at
 fast_hot against the project's 0.75 mV (3 of 100 samples; 0.60 mV worst before the comparator was
-drawn), and the bench photogate's hold moves 25.8 e- more in the dark row than in the 10k row at
+drawn), and the bench photogate's hold moves 26.1 e- more in the dark row than in the 10k row at
 fast_hot against 25 e-.
 
 The logic's rows run once. The logic bench around the model passes 2,096 cases with no failure,
@@ -108,20 +108,21 @@ slack 0.384 ns (slow) and 0.132 ns (fast) on the routed block with its extracted
 
 The drawn blocks are judged alone by their own configurations, each with DRC in the kit's KLayout
 deck, LVS, a LEF abstract where the block is handed over, and one row that a layout slip moves
-(the pixel and comparator runs on c0affe7, the core's on 4169ab3, each SIGNOFF PASS):
+(the pixel's run on d53d4b3, the comparator's on c0affe7, the core's on 4169ab3, each SIGNOFF PASS):
 
 | block | configuration | row | figures at five corners, extracted | area |
 |---|---|---|---|---|
 | readout_core | signoff/readout_core.toml | offset at code 16 in a row's order, within 0.5 mV; gain over 500 mV, 0.995 to 1.005 | 0.23 to 0.36 mV; 0.9983 to 1.0001 (build/core_rcol on 4169ab3) | 52,838 um² |
-| pixel_sense | signoff/pixel.toml | fd-referred gain, 40.5 to 44.5 uV/e- | 41.8 to 43.2 uV/e- | 400 um² (20 um square) |
+| pixel_sense | signoff/pixel.toml | fd-referred gain, 43.6 to 47.8 uV/e- | 44.9 to 46.4 uV/e- (on d53d4b3) | 400 um² (20 um square) |
 | pixel_large_fd_sense | signoff/pixel.toml | fd-referred gain, 26.3 to 31.0 uV/e- | 27.2 to 30.1 uV/e- | 400 um² |
 | comparator | signoff/comparator.toml | worst offset in either swap state, at most 1.0 mV | 0.12 to 0.75 mV | 20,528 um² |
 
 Over 60 mismatch samples at cross_cold (`make residual-long`, doc/residual_long.md, run on e51cf3f
 before the comparator was drawn) the residual read in a row's order is at most 0.69 mV.
 
-Thinnest margins: the settling row at slow_hot (0.4987 mV against 0.5 mV), the residual at slow_hot
-against the project's own bar, and the read noise at fast_hot (8.13 e- against 12 e-).
+Thinnest margins: the residual at slow_hot and fast_hot against the project's own bar (0.91 and
+0.85 mV against 0.75 mV; 1.5 mV in the specification), the bench photogate's hold at fast_hot, and
+the settling row at slow_hot (0.235 mV against 0.5 mV).
 
 ![Pixel sense cell](pixel_sense.png) ![Comparator](comparator.png)
 
@@ -129,33 +130,33 @@ against the project's own bar, and the read noise at fast_hot (8.13 e- against 1
 
 The column has a second mode with a pixel whose fd carries a MIM (cells/pixel_large_fd.sp,
 selected by large_fd = 1) in place of the base pixel's nmos-gate capacitor. Its other devices are
-the base pixel's, and the same layout script draws both sense cells. The MIM (1.28 um square) is
+the base pixel's, except that its follower keeps a 0.8 um gate where the base's has 0.6 um (a
+shorter gate would raise its gain and lower its full well, and it settles in time without), and the
+same layout script draws both sense cells. The MIM (1.28 um square) is
 sized on the extracted layout for a full well of 20,000 e- at tt with about 3 % spare, the full
 well being the charge that moves out_r - out_s by 500 mV from the dark row. fd's capacitance is
-5.6 fF against the base's 3.8 fF (fd-gain bench, tt, extracted). The read noise grows with it and
+5.6 fF against the base's 3.5 fF (fd-gain bench, tt, extracted). The read noise grows with it and
 binds first at slow_hot, so the MIM is not made larger than the full well needs.
 
 | | base pixel | large-fd pixel |
 |---|---|---|
-| full well at tt, e- | 14,068 | 20,688 |
-| conversion gain at tt, uV/e- | 35.3 | 24.0 |
-| read noise at tt (worst corner), e- | 6.82 (8.13) | 9.49 (10.81) |
+| full well at tt, e- | 12,957 | 20,688 |
+| conversion gain at tt, uV/e- | 38.1 | 24.0 |
+| read noise at tt (worst corner), e- | 6.00 (7.00) | 9.49 (10.81) |
 | use | faint stars, lowest noise | bright stars, more range |
 
-Every figure below comes from `signoff run signoff/alertcolumn_large_fd.toml` on c0affe7 with the
-comparator's layout key added (build/signoff/alertcolumn_large_fd), with the readout core, both sense
-cells and the comparator extracted and the other blocks from their schematics, except the model's
-gain, which comes from its model bench after the decision deck was widened (build/model_fix_lfd,
-on the commit that follows). The base pixel's full well comes from `make full-well-base`, the same
-bench in the base's mode (build/full-well-base on c0affe7).
+Every figure below comes from `signoff run signoff/alertcolumn_large_fd.toml` on d53d4b3
+(build/signoff/alertcolumn_large_fd, SIGNOFF PASS), with the readout core, both sense cells and the
+comparator extracted and the other blocks from their schematics. The base pixel's full well comes from `make full-well-base`, the same
+bench in the base's mode (build/full-well-base on d53d4b3).
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | cross_cold |
 |---|---|---|---|---|---|---|
 | full well, e- | >= 20,000 at tt (19,000 at every corner, own row) | 20,688 | 21,852 | 22,345 | 19,518 | 20,334 |
-| full well of the base pixel, e- | printed | 14,068 | 14,095 | 14,429 | 14,038 | 13,724 |
+| full well of the base pixel, e- | printed | 12,957 | 12,972 | 13,209 | 12,960 | 12,673 |
 | conversion gain, uV/e- | >= 15 | 24.0 | 22.8 | 22.2 | 25.3 | 24.5 |
 | read noise, e- rms (estimate) | <= 12 | 9.49 | 8.14 | 10.81 | 10.70 | 8.00 |
-| settling error 400 ns after tx closes, mV | <= 0.5 | 0.12 | 0.09 | 0.23 | 0.13 | 0.09 |
+| settling error 400 ns after tx closes, 500 mV step, mV (worse arrival) | <= 0.5 | 0.146 | 0.114 | 0.327 | 0.150 | 0.110 |
 | nonlinearity over 0 to 20,000 e-, % (stretch) | <= 0.5 | 0.04 | 0.03 | 0.06 | 0.06 | 0.04 |
 | model's gain against the transistors', % | <= 5 | 0.79 | 0.54 | 1.24 | 1.49 | 0.53 |
 | whole column (column.ok) | 1 | 1 | 1 | 1 | 1 | 1 |
@@ -169,7 +170,8 @@ hold the other corners to 19,000 e- and keep about 1 e- of room under the noise 
 
 The full-well bench reads dark and lit rows in a row's order (13,000 to 27,000 e- in 3,500 e-
 steps, or 9,000 to 19,000 e- in 2,500 e- steps for the base) and interpolates linearly between the
-two rows about 500 mV. In this mode the settling row's step is 21,000 e- and the linearity and model
+two rows about 500 mV. In both modes the settle bench scales its charge to a 500 mV step at each
+corner (from 21,000 e- in this mode, 14,200 e- in the base), and in this mode the linearity and model
 rows run from 0 to 20,000 e-, so that each spans about the same 500 mV as the base's. Calibration,
 the residual, power and the logic are the column's own and are not run again in this mode.
 
@@ -309,7 +311,10 @@ against 0.233 mV on transistors.
 The benches' photogate is a bench source, not a device. Its node pg carries only the transfer
 gate's overlap capacitance (about 0.24 fF, with no junction on the pg side). The signal is a 10 ns
 current pulse of 5,000 or 10,000 e- put into pg while tx is fully high, so it passes straight to
-fd. Between transfers a behavioural hold ties pg to the level that a copy of the transfer gate
+fd. It starts 8 ns after tx rises in every bench. The settling figure depends on when the charge
+arrives, so the settle bench reads its row twice, with the charge 8 ns and 40 ns after tx rises,
+and gives the worse: the later arrival, at every corner (0.235 against 0.198 mV at slow_hot,
+sign-off run on d53d4b3). Between transfers a behavioural hold ties pg to the level that a copy of the transfer gate
 reaches at tx's high level and 0.1 nA, as a photogate's own gate holds its well. The hold releases
 pg 4 ns after tx rises and takes it back 1 ns before tx falls.
 

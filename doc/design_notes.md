@@ -1276,6 +1276,61 @@ build/model_fix and the sign-off run). The decision delay it reads is 24.9 ns at
 The comparator is about 90 by 217 um, set by its track channels. It is not yet fitted to a column
 pitch, which comes with the core as a strip.
 
+## Settling in a row's order
+
+Failure: the settle bench read 0.4987 mV at slow_hot, but the chip reads worse. Read as a row
+reads it (two dark rows first, the charge set for a 500 mV step at the signal hold at that
+corner), the column was 0.55 mV from its final value 400 ns after tx closed with the charge 8 ns
+after tx's rise and 0.70 mV with it 40 ns after, tx still fully high (slow_hot, pixel sense cell
+and core extracted). The bench had passed because three of its conditions each moved the figure
+the kind way: 14,200 e- is 500 mV at tt but about 492 mV at slow_hot, its row came straight after
+reset rather than after other rows, and its charge came at the earliest point of the window.
+
+Bench: the settle bench now reads the measured row after the calibration slots and two dark rows
+in the row's order, scales the charge to a 500 mV step at each corner from a first run, and reads
+the row twice, with the charge 8 ns and 40 ns after tx rises. The specification's row takes the
+worse; each arrival and the step (498 to 502 mV) are rows of their own in both column
+configurations.
+
+Cause: after the step col settles with one pole, about 65 ns at slow_hot. col carries the 2 pF
+line and the tracking 1 pF hold, and the 1/0.8 um follower ran at 0.64 V of overdrive, gm 71 uS
+and gmb 15 uS at 25 uA. fd floats, so it follows col through the follower's Cgs (2.0 fF): fd
+moved 0.39 of hs's motion after tx closed, which leaves the follower about 0.6 of its gm (R-9).
+tx's own fall lowers fd by about 0.1 V as it closes, so col still had about 180 mV to go then.
+
+Attempts on copies of the settle bench at slow_hot (pixel sense cell and core extracted; mV from
+the final value 400 ns after tx closes):
+
+| Change | charge early | charge late | also |
+|---|---|---|---|
+| none (1/0.8 um follower, 20 load units) | 0.55 | 0.70 | cascode 117 mV from triode at col's lowest |
+| 22 load units (27.5 uA) | 0.48 | 0.59 | cascode 93 mV |
+| 24 load units (30 uA) | 0.45 | 0.53 | cascode 69 mV |
+| follower 1.5/0.8 um | 0.27 | 0.34 | 15,770 e- for 500 mV: gain 9 % lower |
+| follower 1/0.7 um | 0.33 | 0.41 | |
+| follower 1/0.6 um | 0.20 | 0.23 | 13,350 e- for 500 mV: gain 7 % higher |
+| follower 1/0.5 um | 0.12 | 0.13 | 12,810 e- for 500 mV |
+
+More load current buys little (gm goes as its square root) and takes the cascode toward triode, as
+it did in the first release. A wider follower adds gate capacitance that fd gives back. A shorter
+gate raises gm at the same current and lowers Cgs, so it acts on both. 0.7 um leaves too little
+room at slow_hot, and 0.5 um raises the gain further than the settling needs.
+
+Fix: the base pixel's follower at 1/0.6 um, in the schematic and the drawn cell (layout/pixel.tcl
+reads the length from the netlist). The large-fd pixel keeps 1/0.8 um: it settles within 0.33 mV
+at slow_hot with the charge late (signoff sim, build/s18_lfd5), and a higher gain would take its
+full well below 20,000 e-. The noise bench's copy of the follower follows the variant.
+
+In the sign-off run on d53d4b3 (core, pixel sense cell and comparator extracted) the settle bench
+reads 0.098 to 0.198 mV with the charge early and 0.103 to 0.235 mV with it late, steps of 500.06 to
+500.29 mV. The gain rose from 34.3 to 36.2 uV/e- to 37.3 to 39.1 uV/e- (C_T 3.52 fF at tt, noise
+bench, against 3.79 fF), the read noise fell from 5.54 to 8.13 e- to 5.00 to 7.00 e- (6.00 e- at
+tt), the nonlinearity rose from at most 0.10 % to at most 0.16 % (fast_hot), and the model's gain
+error is at most 1.84 %. The power (352.7 uW) and the residual (0.91 mV worst, slow_hot sample 14)
+did not move. In the first release a 1/0.6 um follower was turned down because the 10k/5k ratio
+read 2.036 at fast_hot; with pg now held between transfers it reads 1.998 to 2.002 at the five
+corners.
+
 ## Fault patches in the second release
 
 The base pixel's capacitor slip (its MIM drawn ten times too long) went with the MIM. The main
