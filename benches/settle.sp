@@ -30,7 +30,7 @@ save xcol.xcore.hs xcol.xpix.fd xcol.col xcol.vrd xcol.xload.nl xcol.vbc vdd tx 
 
 * STEP OF 500 MV
 * A first run with the charge of the row lines, then the charge scaled to a 500 mV step. The chain
-* is linear within 0.1 % over 500 mV, so one scaling puts the step within 1 mV.
+* is linear within 0.2 % over 500 mV, so one scaling puts the step within 1 mV.
 run
 meas tran n0 find v(n_e) at=1u
 meas tran crst0 find v(xcol.col) at=5.31u
